@@ -1,0 +1,1 @@
+"""Electromigration and load limits for the sky130 lpflow cells."""

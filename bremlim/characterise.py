@@ -1,0 +1,582 @@
+"""Timing, power, capacitance and output current of combinational cells over the slew and load grid."""
+
+import itertools
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import logic, measure, netlist, spice
+from .table import interpolate, interpolation_error, midpoints
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CHUNK = 8
+EXTENSION_FACTOR = 1.5
+EXTENSION_STEPS = 8
+REFINEMENTS = 3
+# Refine at 60% of the 5% / 2 ps arc bound, because signoff simulates each check point again with its own
+# solver settings and the two runs differ by up to about 1%.
+REFINE_SHARE = 0.6
+ARC_REL = 0.05
+ARC_ABS = 2e-12
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    cell: str
+    flavour: str
+    corner: str
+    netlist: Path
+    ports: list
+    models: str
+    temp: float
+    vdd: float
+    supplies: dict
+    thresholds: measure.Thresholds
+    scale: str = "1e-6"
+    reltol: str = "1e-4"
+
+
+@dataclass
+class Arc:
+    setup: Setup
+    output: str
+    related: str
+    side: dict
+    sense: str
+    slews: list
+    loads: list
+    reference: dict
+    results: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+    candidates: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.setup.cell} {self.related}->{self.output}"
+
+
+# deck rendering
+
+def _node(pin):
+    return pin.lower()
+
+
+def _supply_lines(setup):
+    return "\n".join(f"v_{_node(pin)} {_node(pin)} 0 {volts:g}" for pin, volts in setup.supplies.items())
+
+
+def _port_nodes(setup, output):
+    return " ".join(f"{_node(port)}_cell" if port == output else _node(port) for port in setup.ports)
+
+
+def _side_lines(setup, side):
+    return "\n".join(f"v_{_node(pin)} {_node(pin)} 0 {setup.vdd * level:g}" for pin, level in side.items())
+
+
+def estimate_transition(arc, slew, load):
+    """A time scale for the run length, from the shipped tables (only sizes the record)."""
+    values = []
+    for name in ("rise_transition", "fall_transition"):
+        table = arc.reference.get(name)
+        if table is None:
+            continue
+        value = interpolate(table["index_1"], table["index_2"], table["values"], slew * 1e9, load * 1e12)
+        values.append(value * 1e-9)
+    return max([2e-11, *values])
+
+
+def point_timing(arc, slew, load):
+    ramp = measure.ramp_duration(slew, arc.setup.thresholds, True)
+    transition = estimate_transition(arc, slew, load)
+    half = ramp + 12 * transition + 1e-9
+    first = 5e-11
+    second = first + half
+    stop = second + half
+    maximum_step = min(max(min(ramp, transition) / 40, 5e-13), 2e-11)
+    timing = {"ramp": ramp, "first": first, "second": second, "stop": stop, "step": maximum_step}
+    # Round to the digits the deck is written with, so that the edges in the record and here agree.
+    return {name: float(f"{value:.12e}") for name, value in timing.items()}
+
+
+def _signals(arc):
+    setup = arc.setup
+    supplies = " ".join(f"i(v_{_node(pin)})" for pin in setup.supplies)
+    return f"v({_node(arc.related)}) v({_node(arc.output)}) i(vsense) i(vin) {supplies}"
+
+
+def arc_deck(arc, points, side=None):
+    setup = arc.setup
+    side = arc.side if side is None else side
+    lines, outputs = [], []
+    for number, (slew, load) in enumerate(points):
+        timing = point_timing(arc, slew, load)
+        name = f"point{number:03d}.dat"
+        lines += [
+            f"* slew {slew:.12e} load {load:.12e}",
+            f"alterparam ramp={timing['ramp']:.12e}",
+            f"alterparam load={load:.12e}",
+            f"alterparam tfirst={timing['first']:.12e}",
+            f"alterparam tsecond={timing['second']:.12e}",
+            "reset",
+            f"tran {timing['step']:.12e} {timing['stop']:.12e} 0 {timing['step']:.12e}",
+            f"wrdata {name} {_signals(arc)}",
+            "destroy all",
+        ]
+        outputs.append(name)
+    text = spice.render(
+        "arc.sp", cell=setup.cell, related=arc.related, output=arc.output, flavour=setup.flavour,
+        corner=setup.corner, models=setup.models, scale=setup.scale, netlist=str(setup.netlist),
+        temp=f"{setup.temp:g}", reltol=setup.reltol, supplies=_supply_lines(setup),
+        related_node=_node(arc.related), v_start="0", v_end=f"{setup.vdd:g}",
+        side=_side_lines(setup, side), ports=_port_nodes(setup, arc.output),
+        output_node=_node(arc.output), points="\n".join(lines))
+    return spice.Deck(text=text, outputs=tuple(outputs), name=f"{setup.cell}_{arc.related}")
+
+
+# measurement of one run
+
+def _window_slice(data, start, stop):
+    """Samples from the last one at or before start up to, but not at, stop, where the next edge begins."""
+    time = data["time"]
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, stop, side="left"))
+    return {name: values[first:last] for name, values in data.items()}
+
+
+def measure_point(arc, data, slew, load):
+    setup = arc.setup
+    timing = point_timing(arc, slew, load)
+    powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
+    supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
+    data = dict(data, supply=supply)
+    halves = ((True, 0.0, timing["second"], timing["first"]), (False, timing["second"], timing["stop"], timing["second"]))
+    figures = {}
+    for input_rising, start, stop, edge in halves:
+        part = _window_slice(data, start, stop)
+        time = part["time"]
+        output_rising = input_rising == (arc.sense == "positive_unate")
+        edge_name = "rise" if output_rising else "fall"
+        vin, vout, current = part[f"v({_node(arc.related)})"], part[f"v({_node(arc.output)})"], part["i(vsense)"]
+        window = measure.transition_window(time, current, edge)
+        tail = time >= stop - 0.05 * (stop - start)
+        leakage = float(np.mean(part["supply"][tail]))
+        figures[edge_name] = {
+            "delay": measure.delay(time, vin, vout, setup.vdd, input_rising, output_rising, setup.thresholds, after=start),
+            "transition": measure.slew(time, vout, setup.vdd, output_rising, setup.thresholds, after=start),
+            "charge": measure.charge(time, current, window),
+            "squared_charge": measure.squared_charge(time, current, window),
+            "peak": measure.peak(time, current, window),
+            "window": [window[0] - edge, window[1] - edge],
+            "energy": measure.energy(time, part["supply"], setup.vdd, window, leakage_current=leakage,
+                                     load_capacitance=load, charges_load=output_rising),
+            "input_capacitance": measure.pin_capacitance(time, -part["i(vin)"], setup.vdd, window),
+            "input_rising": input_rising,
+        }
+    return figures
+
+
+def _table_value(figures, name):
+    edge = "rise" if name in ("cell_rise", "rise_transition") else "fall"
+    kind = "delay" if name.startswith("cell_") else "transition"
+    return figures[edge][kind]
+
+
+# batched runs
+
+def _run_points(requests):
+    """requests: list of (arc, points). Runs every missing point in chunked decks, in parallel."""
+    jobs = []
+    for arc, points in requests:
+        todo = [point for point in dict.fromkeys(points) if point not in arc.results]
+        for start in range(0, len(todo), CHUNK):
+            chunk = todo[start:start + CHUNK]
+            jobs.append((arc, chunk, arc_deck(arc, chunk)))
+    outputs = spice.run_all([deck for _, _, deck in jobs])
+    for (arc, chunk, deck), output in zip(jobs, outputs):
+        for point, name in zip(chunk, deck.outputs):
+            try:
+                arc.results[point] = measure_point(arc, output[name], *point)
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{arc.label} at slew {point[0]:.4g} s, load {point[1]:.4g} F: {error}") from None
+    return len(jobs), sum(len(chunk) for _, chunk, _ in jobs)
+
+
+def _worst_slew(figures):
+    return max(figures["rise"]["transition"], figures["fall"]["transition"])
+
+
+def extend_loads(loads, worst_slew, limit, factor=EXTENSION_FACTOR, steps=EXTENSION_STEPS):
+    """Extend the load axis until the output slew at the largest input slew passes the limit.
+
+    worst_slew maps a list of loads to the worst output slew at each of them."""
+    loads = list(loads)
+    candidates = [loads[-1] * factor ** step for step in range(1, steps + 1)]
+    slews = worst_slew([loads[-1], *candidates])
+    if slews[0] >= limit:
+        return loads
+    for number, value in enumerate(slews[1:]):
+        if value >= limit:
+            return loads + candidates[:number + 1]
+    raise CharacteriseError(f"output slew reaches only {max(slews):.4g} s, below {limit:.4g} s, "
+                            f"after {steps} load steps of {factor:g} times")
+
+
+def _grid(arc):
+    return [(slew, load) for slew in arc.slews for load in arc.loads]
+
+
+def _checkpoints(arc):
+    slew_mid, load_mid = midpoints(arc.slews), midpoints(arc.loads)
+    along_slew = [(slew, load) for slew in slew_mid for load in arc.loads]
+    along_load = [(slew, load) for slew in arc.slews for load in load_mid]
+    centres = [(slew, load) for slew in slew_mid for load in load_mid]
+    return along_slew, along_load, centres
+
+
+def _point_error(arc, point):
+    table = {name: [[_table_value(arc.results[(slew, load)], name) for load in arc.loads] for slew in arc.slews]
+             for name in TIMING_TABLES}
+    worst = 0.0
+    for name in TIMING_TABLES:
+        predicted = interpolate(arc.slews, arc.loads, table[name], *point)
+        measured = _table_value(arc.results[point], name)
+        worst = max(worst, interpolation_error(predicted, measured, ARC_REL, ARC_ABS))
+    return worst
+
+
+def _refinement(arc):
+    """Points to add on each axis, from the midpoint runs; also records the misses."""
+    along_slew, along_load, centres = _checkpoints(arc)
+    error = {point: _point_error(arc, point) for point in along_slew + along_load + centres}
+    arc.misses = sorted(((value, point) for point, value in error.items() if value > 1.0), reverse=True)
+    add_slews, add_loads = set(), set()
+    for slew, load in along_slew:
+        if error[(slew, load)] > REFINE_SHARE:
+            add_slews.add(slew)
+    for slew, load in along_load:
+        if error[(slew, load)] > REFINE_SHARE:
+            add_loads.add(load)
+    for slew, load in centres:
+        if error[(slew, load)] <= REFINE_SHARE or slew in add_slews or load in add_loads:
+            continue
+        lower, upper = _neighbours(arc.slews, slew), _neighbours(arc.loads, load)
+        slew_side = max(error[(slew, upper[0])], error[(slew, upper[1])])
+        load_side = max(error[(lower[0], load)], error[(lower[1], load)])
+        (add_slews if slew_side >= load_side else add_loads).add(slew if slew_side >= load_side else load)
+    return sorted(add_slews), sorted(add_loads)
+
+
+def _neighbours(index, middle):
+    below = max(value for value in index if value < middle)
+    above = min(value for value in index if value > middle)
+    return below, above
+
+
+# cells
+
+def _shipped_timing(shipped, output, related):
+    for group in shipped["pins"][output].get("timing", []):
+        if group.get("related_pin") == related and "cell_rise" in group["tables"]:
+            return group
+    raise CharacteriseError(f"{shipped['name']}: the shipped library has no {related}->{output} arc to take the grid from")
+
+
+def _reference_tables(group):
+    tables = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = group["tables"].get(name)
+        if table is not None:
+            tables[name] = table
+    return tables
+
+
+def make_arcs(setup, shipped):
+    pins = shipped["pins"]
+    inputs = [name for name, pin in pins.items() if pin.get("direction") == "input"]
+    arcs = []
+    for output, pin in pins.items():
+        if pin.get("direction") != "output":
+            continue
+        function = pin.get("function")
+        if not function:
+            raise CharacteriseError(f"{setup.cell}: output {output} has no function")
+        for related in inputs:
+            states = logic.sensitising_states(function, inputs, related)
+            if not states:
+                continue
+            senses = {sense for _, sense in states}
+            if len(senses) != 1:
+                raise CharacteriseError(f"{setup.cell}: {related}->{output} is non-unate, which is not characterised yet")
+            group = _shipped_timing(shipped, output, related)
+            table = group["tables"]["cell_rise"]
+            arc = Arc(setup=setup, output=output, related=related, side=states[0][0], sense=senses.pop(),
+                      slews=[value * 1e-9 for value in table["index_1"]],
+                      loads=[value * 1e-12 for value in table["index_2"]],
+                      reference=_reference_tables(group))
+            arc.candidates = [state for state, _ in states]
+            arcs.append(arc)
+    return arcs
+
+
+def pick_side_states(arcs):
+    """Hold each arc's side inputs at the sensitising state that gives the slowest output."""
+    probes = []
+    for arc in arcs:
+        if len(arc.candidates) < 2:
+            continue
+        point = (arc.slews[len(arc.slews) // 2], arc.loads[len(arc.loads) // 2])
+        for state in arc.candidates:
+            probes.append((arc, state, arc_deck(arc, [point], side=state), point))
+    outputs = spice.run_all([deck for _, _, deck, _ in probes])
+    slowest = {}
+    for (arc, state, deck, point), output in zip(probes, outputs):
+        figures = measure_point(arc, output[deck.outputs[0]], *point)
+        worst = max(figures["rise"]["delay"], figures["fall"]["delay"])
+        if arc.label not in slowest or worst > slowest[arc.label][0]:
+            slowest[arc.label] = (worst, state)
+    for arc in arcs:
+        if arc.label in slowest:
+            arc.side = slowest[arc.label][1]
+
+
+def sweep(arcs, limit, log=print):
+    """Grid, load-axis extension and midpoint refinement of every arc, batched across arcs."""
+    stats = {"decks": 0, "points": 0}
+
+    def account(result):
+        stats["decks"] += result[0]
+        stats["points"] += result[1]
+
+    account(_run_points([(arc, _grid(arc)) for arc in arcs]))
+
+    # load-axis extension at the largest input slew
+    for arc in arcs:
+        def worst_slew(loads, arc=arc):
+            points = [(arc.slews[-1], load) for load in loads]
+            account(_run_points([(arc, points)]))
+            return [_worst_slew(arc.results[point]) for point in points]
+        arc.loads = extend_loads(arc.loads, worst_slew, limit)
+    account(_run_points([(arc, _grid(arc)) for arc in arcs]))
+
+    for attempt in range(REFINEMENTS + 1):
+        account(_run_points([(arc, sum(_checkpoints(arc), [])) for arc in arcs]))
+        growing = False
+        for arc in arcs:
+            add_slews, add_loads = _refinement(arc)
+            if attempt == REFINEMENTS or not (add_slews or add_loads):
+                continue
+            arc.slews = sorted(arc.slews + add_slews)
+            arc.loads = sorted(arc.loads + add_loads)
+            growing = True
+            log(f"  {arc.label}: pass {attempt + 1} adds {len(add_slews)} slews, {len(add_loads)} loads")
+        if not growing:
+            break
+        account(_run_points([(arc, _grid(arc)) for arc in arcs]))
+    return stats
+
+
+# input pins and leakage
+
+def steady_decks(setup, shipped, function_of, slews, load):
+    """Decks toggling each input with the output held, for the input pins' internal power."""
+    pins = shipped["pins"]
+    inputs = [name for name, pin in pins.items() if pin.get("direction") == "input"]
+    requests = []
+    for related in inputs:
+        states = None
+        for output in function_of:
+            found = logic.steady_states(function_of[output], inputs, related)
+            states = found if states is None else [state for state in states if state in found]
+        if not states:
+            continue
+        output = next(iter(function_of))
+        arc = Arc(setup=setup, output=output, related=related, side=states[0], sense="positive_unate",
+                  slews=list(slews), loads=[load], reference={})
+        requests.append(arc)
+    return requests
+
+
+def measure_steady(arc, data, slew):
+    setup = arc.setup
+    timing = point_timing(arc, slew, 0.0)
+    powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
+    supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
+    data = dict(data, supply=supply)
+    figures = {}
+    for input_rising, start, stop, edge in ((True, 0.0, timing["second"], timing["first"]),
+                                            (False, timing["second"], timing["stop"], timing["second"])):
+        part = _window_slice(data, start, stop)
+        tail = part["time"] >= stop - 0.05 * (stop - start)
+        leakage = float(np.mean(part["supply"][tail]))
+        window = measure.transition_window(part["time"], -part["i(vin)"], edge)
+        energy = measure.energy(part["time"], part["supply"], setup.vdd, window, leakage_current=leakage)
+        figures["rise" if input_rising else "fall"] = energy
+    return figures
+
+
+def leakage_deck(setup, inputs, output):
+    lines, outputs, states = [], [], []
+    for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
+        state = dict(zip(inputs, bits))
+        for pin, level in state.items():
+            lines.append(f"alter v_{_node(pin)} dc={setup.vdd * level:g}")
+        name = f"state{number:02d}.dat"
+        supplies = " ".join(f"i(v_{_node(pin)})" for pin in setup.supplies)
+        lines += ["op", f"wrdata {name} {supplies}", "destroy all"]
+        outputs.append(name)
+        states.append(state)
+    text = spice.render(
+        "leakage.sp", cell=setup.cell, flavour=setup.flavour, corner=setup.corner, models=setup.models,
+        scale=setup.scale, netlist=str(setup.netlist), temp=f"{setup.temp:g}", supplies=_supply_lines(setup),
+        inputs="\n".join(f"v_{_node(pin)} {_node(pin)} 0 0" for pin in inputs),
+        ports=" ".join(_node(port) for port in setup.ports), output_node=_node(output),
+        states="\n".join(lines))
+    return spice.Deck(text=text, outputs=tuple(outputs), name=f"{setup.cell}_leakage"), states
+
+
+def leakage_power(setup, data):
+    total = 0.0
+    for pin, volts in setup.supplies.items():
+        column = data[f"i(v_{_node(pin)})"]
+        if len(column) != 1 or not np.isfinite(column[0]):
+            raise CharacteriseError(f"{setup.cell}: leakage of {pin} unreadable")
+        total += -float(column[0]) * volts
+    return total
+
+
+# whole cells
+
+def cell_setup(kit, header, shipped, cell, flavour, corner, netlist_path, process, temp, vdd):
+    voltage_map = header["voltage_map"]
+    supplies = {}
+    for pg in shipped["pg_pins"]:
+        name = pg["voltage_name"]
+        if name not in voltage_map:
+            raise CharacteriseError(f"{cell}: pg_pin {pg['name']} names voltage {name}, which the header does not map")
+        supplies[pg["name"]] = voltage_map[name]
+    return Setup(cell=cell, flavour=flavour, corner=corner, netlist=Path(netlist_path).resolve(),
+                 ports=netlist.ports(netlist_path, cell), models=spice.model_block(kit.models, process),
+                 temp=temp, vdd=vdd, supplies=supplies, thresholds=measure.Thresholds.from_header(header))
+
+
+def characterise(setups, shipped_cells, header, log=print):
+    """Characterise every cell; returns per-cell models and the run statistics."""
+    started, cpu_started = clock.time(), clock.process_time()
+    arcs, by_cell = [], {}
+    for setup in setups:
+        cell_arcs = make_arcs(setup, shipped_cells[setup.cell])
+        by_cell[setup.cell] = cell_arcs
+        arcs += cell_arcs
+    pick_side_states(arcs)
+    stats = sweep(arcs, header["default_max_transition"] * header["time_unit"], log=log)
+
+    # input pins toggling with the output held
+    steady, leakage_jobs = [], []
+    for setup in setups:
+        shipped = shipped_cells[setup.cell]
+        functions = {name: pin["function"] for name, pin in shipped["pins"].items() if pin.get("direction") == "output"}
+        first = by_cell[setup.cell][0]
+        steady += steady_decks(setup, shipped, functions, first.slews, first.loads[0])
+        inputs = [name for name, pin in shipped["pins"].items() if pin.get("direction") == "input"]
+        leakage_jobs.append((setup, *leakage_deck(setup, inputs, next(iter(functions)))))
+    steady_jobs = [(arc, arc_deck(arc, [(slew, arc.loads[0]) for slew in arc.slews])) for arc in steady]
+    outputs = spice.run_all([deck for _, deck in steady_jobs] + [deck for _, deck, _ in leakage_jobs])
+    stats["decks"] += len(outputs)
+    stats["points"] += sum(len(deck.outputs) for _, deck in steady_jobs)
+    steady_power = {}
+    for (arc, deck), output in zip(steady_jobs, outputs):
+        steady_power[(arc.setup.cell, arc.related)] = (arc.side, [measure_steady(arc, output[name], slew)
+                                                                  for name, slew in zip(deck.outputs, arc.slews)])
+    leakage = {}
+    for (setup, deck, states), output in zip(leakage_jobs, outputs[len(steady_jobs):]):
+        leakage[setup.cell] = [(state, leakage_power(setup, output[name])) for state, name in zip(states, deck.outputs)]
+
+    models = {}
+    for setup in setups:
+        models[setup.cell] = assemble(setup, shipped_cells[setup.cell], by_cell[setup.cell],
+                                      steady_power, leakage[setup.cell], header)
+    stats["cpu_parent_s"] = clock.process_time() - cpu_started
+    stats["wall_s"] = clock.time() - started
+    return models, by_cell, stats
+
+
+# model assembly
+
+def _capacitance_point(arc):
+    """The grid point whose input charge gives the pin capacitance: about 0.1 ns slew at the least load."""
+    slew = min(arc.slews, key=lambda value: abs(np.log(value / 1e-10)))
+    return slew, arc.loads[0]
+
+
+def assemble(setup, shipped, arcs, steady_power, leakage, header):
+    time_unit, cap_unit = header["time_unit"], header["capacitive_load_unit"]
+    energy_unit = header["voltage_unit"] ** 2 * cap_unit
+    power_unit = header["leakage_power_unit"]
+    pins = {}
+    for name, pin in shipped["pins"].items():
+        entry = {key: pin[key] for key in ("direction", "function", "related_power_pin", "related_ground_pin") if key in pin}
+        pins[name] = entry
+    for arc in arcs:
+        output = pins[arc.output]
+        slews = [value / time_unit for value in arc.slews]
+        loads = [value / cap_unit for value in arc.loads]
+        grid = [[arc.results[(slew, load)] for load in arc.loads] for slew in arc.slews]
+        output.setdefault("timing", []).append({
+            "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": "combinational",
+            "index_1": slews, "index_2": loads,
+            "tables": {name: [[_table_value(point, name) / time_unit for point in row] for row in grid]
+                       for name in TIMING_TABLES},
+        })
+        output.setdefault("internal_power", []).append({
+            "related_pin": arc.related, "index_1": slews, "index_2": loads,
+            "tables": {"rise_power": [[point["rise"]["energy"] / energy_unit for point in row] for row in grid],
+                       "fall_power": [[point["fall"]["energy"] / energy_unit for point in row] for row in grid]},
+        })
+        figures = arc.results[_capacitance_point(arc)]
+        related = pins[arc.related]
+        for edge in ("rise", "fall"):
+            for key in (edge, "rise" if edge == "fall" else "fall"):
+                if figures[key]["input_rising"] == (edge == "rise"):
+                    related.setdefault(f"{edge}_capacitance_all", []).append(figures[key]["input_capacitance"] / cap_unit)
+    for name, entry in pins.items():
+        if entry.get("direction") != "input":
+            continue
+        for edge in ("rise", "fall"):
+            values = entry.pop(f"{edge}_capacitance_all", None)
+            if not values:
+                raise CharacteriseError(f"{setup.cell}: input {name} drives no characterised arc")
+            entry[f"{edge}_capacitance"] = max(values)
+        entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
+        if (setup.cell, name) in steady_power:
+            side, energies = steady_power[(setup.cell, name)]
+            entry["internal_power"] = [{
+                "when": logic.when(side),
+                "index_1": [value / time_unit for value in arcs[0].slews],
+                "tables": {"rise_power": [energy["rise"] / energy_unit for energy in energies],
+                           "fall_power": [energy["fall"] / energy_unit for energy in energies]},
+            }]
+    states = [{"when": logic.when(state), "value": power / power_unit} for state, power in leakage]
+    return {
+        "name": setup.cell,
+        "pg_pins": shipped["pg_pins"],
+        "pins": pins,
+        "leakage_power": states,
+        "cell_leakage_power": float(np.mean([state["value"] for state in states])),
+        "record": {arc.label: _record(arc) for arc in arcs},
+    }
+
+
+def _record(arc):
+    return {
+        "related_pin": arc.related, "output": arc.output, "side": arc.side, "sense": arc.sense,
+        "slews_s": arc.slews, "loads_f": arc.loads,
+        "points": [{"slew_s": slew, "load_f": load, **arc.results[(slew, load)]}
+                   for slew in arc.slews for load in arc.loads],
+        "misses": [{"ratio": value, "slew_s": point[0], "load_f": point[1]} for value, point in arc.misses],
+    }

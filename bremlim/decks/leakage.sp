@@ -1,0 +1,24 @@
+* bremlim leakage ${cell}, ${flavour}, ${corner}
+${models}
+.option scale=${scale}
+.include ${netlist}
+.temp ${temp}
+
+* supplies
+${supplies}
+
+* inputs
+${inputs}
+
+xdut ${ports} ${cell}
+cload ${output_node} 0 1f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+${states}
+quit
+.endc
+.end

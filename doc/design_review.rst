@@ -1,0 +1,93 @@
+Design review
+=============
+
+This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
+Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet.
+
+Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - DR1
+     - Starting ngspice once per grid point loads the device models every time. The whole ``tt`` library section costs about 9 s of CPU to load, and even at 0.7 s a run the 1,960 grid runs, 1,440 midpoint runs and 1,440 bisection steps overrun the 60-minute CI limit on 2 cores.
+     - blocks a requirement
+     - Decks include the per-file model set that signoff's own decks use (about 0.5 s to load). One deck covers an arc and pass and loops over its points in ``.control``, and constraint bisection runs inside the deck from the shipped value down to 1 ps. Seven ``clkinvkapwr_16`` transients took 1.15 s in one process. See bremlim architecture, sections Runner and Budget.
+     - The timed run of ``python -m bremlim characterise``, which prints decks, points and CPU seconds, recorded in the report "Characterisation budget".
+   * - DR2
+     - For ``inputiso1p_1`` at 0.165 pF the li1 average limit allows about 850 MHz, but its transition window of about 10 ns caps toggling above 50 MHz. With that cap written into ``em_max_toggle_rate`` every entry becomes a switching limit, and the ``strap`` bench run at it sees about 6% of the density limit, outside its 5% bound.
+     - blocks a requirement
+     - ``em_max_toggle_rate`` holds the EM rate only. The switching limit is reported separately in the per-layer record and on the datasheet. Where it is the lower of the two, the ``strap`` bench runs at the switching limit and scales the expected density.
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with a unit test at a point whose switching limit is below its EM rate and such a point in the ``strap`` bench.
+   * - DR3
+     - On ``clkinvkapwr_16`` near 0.14 pF the RMS limit binds on the 0.01 ns slew row at a load about three times smaller than on the 1.5 ns row. Reading ``max_capacitance`` from the largest slew alone writes a load about three times too high.
+     - wrong results
+     - ``max_capacitance`` is the smallest crossing over every slew row (bremlim architecture, section Toggle rate and load limit).
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with a test on unequal slew rows in both orders.
+   * - DR4
+     - The shipped load axis grows about four times a step (0.574 to 2.351 pF). The allowed rate falls as 1/C, so a linear read at the midpoint is 58% high, and a ``max_capacitance`` read from the table can be 58% above the safe load.
+     - wrong results
+     - EM tables use their own template with load steps of at most 1.5 times, and every midpoint is checked against a fresh strap run to 2%. ``max_capacitance`` is found by bisection on fresh runs, and the ``strap`` bench has points off the grid on both axes.
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with the midpoint check on every EM table and the off-grid ``strap`` bench points.
+   * - DR5
+     - In ``inputisolatch_1`` the SLEEP_B to Q arc with D at 1 starts from whatever Q the operating point settles on. If Q is already 1 there is no edge, and a start near mid-rail gives a false delay. Hold-state leakage and the setup and hold searches share the gap.
+     - blocks a requirement
+     - Each latch deck first writes the opposite value, then checks that Q sits at the expected rail before the measured edge and fails the run if it does not (bremlim architecture, section Measurements).
+     - Not built yet, since the latch is a later cell. Pending row ``bremlim:latch:write_phase``, with deck tests from both stored states and a test that a wrong stored state fails the run.
+   * - DR6
+     - KLayout's default decomposition of the ``clkinvkapwr_16`` Y net leaves a li1 sliver 6.43 um long and 0.04 um wide. Taken as a bar along its length it puts about 2.1 kohm across the fingers' current path, or a cross-section a fifth of the rail's, and makes a false worst bar with a rate 5 to 25 times too low.
+     - wrong results
+     - Polygons are cut into horizontal trapezoids along the current, pieces under 0.17 um wide are merged into a neighbour, and a run stops if a narrower bar is left. The DC resistance of every net must be within 10% of Magic's ``extresist`` (bremlim architecture, section Output strap).
+     - Not built yet. Issue 4 (strap), pending row ``bremlim:strap:geometry``, with a strap test on ``clkinvkapwr_16`` and the Magic resistance comparison on every cell.
+   * - DR7
+     - The 125 C corners of the next release would reuse limits that hold at Tj = 90 C. Black's equation puts the allowed average density at 125 C between 2.7 and 3.5 times lower.
+     - wrong results
+     - The EM evaluation stops at any corner hotter than the limit's ``tj_c`` unless the limit file supplies a temperature rule with its own source. Until then the 125 C EM tables stay pending.
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with tests at ``tj_c`` just under and just over the corner temperature.
+   * - DR8
+     - Transforming each point over its own window gives every point different harmonic frequencies. That is about 24,000 loop solves for ``isobufsrc_16``, and the budget had no line for them.
+     - degrades
+     - Each cell uses one record length and sample step, so the transfer is solved once per harmonic (about 500 for ``isobufsrc_16``) and reused at every point. The budget now has a line for the solves.
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with the solve time in the timed run and a test that one point's filament currents agree between its own transform and the shared one.
+   * - DR9
+     - The planted fault that halves the strap width changes the table and the ``strap`` bench together, since both read the same geometry. The bench still passes and the fault goes uncaught.
+     - blocks a requirement
+     - The fault entry names the DC resistance comparison against Magic, run in a light build (bremlim architecture, section Faults).
+     - Not built yet. Issue 4 (strap), pending row ``bremlim:faults:strap_width_halved``, caught by the signoff faults check on that entry.
+   * - DR10
+     - At the last shipped load of ``isobufsrc_4`` (0.2545 pF) with a 1.5 ns input, the A to X rise slew is 1.347 ns in our plain run and 1.477 ns in the kit. The 1.5 ns crossing that sets the slew term of ``max_capacitance`` then lies off the grid and is lost or clamped.
+     - wrong results
+     - The load axis is extended past the shipped ``max_capacitance`` until the output slew at the largest input slew passes ``default_max_transition``. A term that the grid does not bracket fails the run.
+     - ``tests/test_characterise.py`` on the load-axis extension, with the crossing inside the grid, just past its end and never reached (which must fail). The written plain library carries the extended load axis.
+   * - DR11
+     - Scaling met1's RMS figure (6.1 mA/um) to li1 by density gives 1.74 mA/um, at which li1 (12.8 ohm/sq) heats 8.4 times more per unit area than met1 does at its own limit. A 0.17 um li1 bar then gets an RMS bound of 393 MHz, where equal heating gives 47 MHz.
+     - wrong results
+     - The li1 RMS stand-in is 0.60 mA/um, chosen for equal heating per area, and the limit file states that reason (bremlim architecture, section Limit file).
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with a unit test of the conversion against the hand figure.
+   * - DR12
+     - ``check`` was to print each layer's worst segment, density, limit and source from the Liberty file, which keeps only the least layer figure. The verdict tests and the planted layer-pick fault need figures per layer.
+     - blocks a requirement
+     - A per-pin, per-layer record is written beside each Liberty file. ``check`` reads both and fails when a table entry is not the least layer figure of the record.
+     - Not built yet. Issue 5 (EM tables), pending row ``bremlim:em:tables``, with verdict tests on the record that include the planted layer-pick fault.
+   * - DR13
+     - The pin access search tries only the centres of the pin's LEF rectangles. On ``isobufsrc_16`` the drain ports spread along the 13.5 um li1 strap, and a via at the centre of a long rectangle splits the current in two, while a router can land near one end and put almost all of it in the adjoining bar. The RMS density then doubles and the allowed rate is about a quarter of the tabled one. The pick also ranks by current instead of density, so 1.0 mA in a 0.34 um bar (2.9 mA/um) wins over 0.8 mA in a 0.17 um bar (4.7 mA/um). Table, record and ``strap`` bench share the via position, so no check sees it.
+     - wrong results
+     - Every legal via position on the pin's li1 track grid is tried, including the end tracks of each rectangle, and the position with the lowest allowed toggle rate over all bars and cuts is kept.
+     - Not built yet (issue 4). Pending row ``bremlim:strap:pin_access``.
+   * - DR14
+     - ``check`` takes a toggle rate and a load for each pin but no input slew, while the EM rate is tabled against slew and load. At the budgeted load the fastest slew row may allow f0 and the slowest 3 f0. A budget of 2 f0 then passes when the check reads the slow or a nominal slew, yet a pin driven by a fast edge runs at twice its limit.
+     - blocks a requirement
+     - The budget gives each pin an input slew range, which is the whole slew index when none is given, and the verdict uses the lowest EM rate within that range.
+     - Not built yet (verdicts). Pending row ``bremlim:verdict:command``, with a test where the slowest row passes and the fastest fails.
+   * - DR15
+     - ``inputisolatch_1`` stores Q = 0 and D rises after SLEEP_B falls. When hold is met Q makes no edge, so a search on delay growth can only find where the new D is still captured, which is the setup limit. Written as hold it gives hold = -setup, and a D edge slightly later passes the written hold yet lets Q flip late or hang.
+     - wrong results
+     - Delay growth is used for setup only. Hold is searched as the earliest D change after which Q keeps its stored value to the end of the run, within a stated disturbance limit.
+     - Not built yet (latch). Pending row ``bremlim:latch:hold``.
