@@ -1,6 +1,5 @@
 * bremlim arc ${cell} ${related} to ${output}, ${flavour}, ${corner}
 ${models}
-.option scale=${scale}
 .include ${netlist}
 .temp ${temp}
 .option method=gear reltol=${reltol} abstol=1e-13 chgtol=1e-16 trtol=1

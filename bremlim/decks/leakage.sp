@@ -1,6 +1,5 @@
 * bremlim leakage ${cell}, ${flavour}, ${corner}
 ${models}
-.option scale=${scale}
 .include ${netlist}
 .temp ${temp}
 
