@@ -10,35 +10,81 @@ class LogicError(ValueError):
     pass
 
 
-def _python(function):
-    words = []
+def _tokens(function):
+    tokens = []
     for name, operator, stray in TOKEN.findall(function):
         if stray:
             raise LogicError(f"cannot read {stray!r} in function {function!r}")
-        if name:
-            words.append(f"_v[{name!r}]")
-        elif operator in ("!",):
-            words.append(" not ")
-        elif operator in ("&", "*"):
-            words.append(" and ")
-        elif operator in ("|", "+"):
-            words.append(" or ")
-        elif operator == "^":
-            words.append(" != ")
-        elif operator == "'":
-            raise LogicError(f"postfix negation is not supported in {function!r}")
+        tokens.append(name or operator)
+    return tokens
+
+
+class _Parser:
+    """Liberty precedence, tightest first: ! and postfix ', then ^, then & or *, then | or +."""
+
+    def __init__(self, function, values):
+        self.function, self.values = function, values
+        self.tokens, self.position = _tokens(function), 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            raise LogicError(f"function {self.function!r} ends too early")
+        self.position += 1
+        return token
+
+    def parse(self):
+        value = self.either()
+        if self.peek() is not None:
+            raise LogicError(f"cannot read {self.peek()!r} in function {self.function!r}")
+        return value
+
+    def either(self):
+        value = self.both()
+        while self.peek() in ("|", "+"):
+            self.take()
+            value = self.both() | value
+        return value
+
+    def both(self):
+        value = self.differ()
+        while self.peek() in ("&", "*"):
+            self.take()
+            value = self.differ() & value
+        return value
+
+    def differ(self):
+        value = self.unary()
+        while self.peek() == "^":
+            self.take()
+            value = self.unary() ^ value
+        return value
+
+    def unary(self):
+        token = self.take()
+        if token == "!":
+            value = 1 - self.unary()
+        elif token == "(":
+            value = self.either()
+            if self.take() != ")":
+                raise LogicError(f"unbalanced parentheses in function {self.function!r}")
+        elif token[0].isalpha() or token[0] == "_":
+            if token not in self.values:
+                raise LogicError(f"function {self.function!r} names {token!r}, which has no value")
+            value = int(bool(self.values[token]))
         else:
-            words.append(operator)
-    return "".join(words)
+            raise LogicError(f"cannot read {token!r} in function {self.function!r}")
+        while self.peek() == "'":
+            self.take()
+            value = 1 - value
+        return value
 
 
 def evaluate(function, values):
-    try:
-        return int(bool(eval(_python(function), {"__builtins__": {}}, {"_v": values})))
-    except KeyError as error:
-        raise LogicError(f"function {function!r} names {error}, which has no value") from None
-    except SyntaxError:
-        raise LogicError(f"cannot read function {function!r}") from None
+    return _Parser(function, values).parse()
 
 
 def names(function):

@@ -1,0 +1,74 @@
+Characterisation
+================
+
+This note describes how bremlim turns ngspice runs into Liberty tables, as built today for the plain
+netlists of ``lpflow_inputiso1p_1`` and ``lpflow_isobufsrc_4`` at ``tt_025C_1v80``. The parts that are
+not built yet are listed in ``signoff/pending``, and the rules they must follow are at the end.
+
+Decks
+-----
+
+Every deck starts with the per-file model include set of ``libs.tech/combined`` (``bremlim/decks/models.sp``),
+which loads in about half a second. A deck covers one arc and holds up to eight grid points, run one
+after another in a ``.control`` loop with ``alterparam`` and ``reset``, so the models load once per deck.
+Each point is one transient with two input edges. The related input ramps up at 50 ps and back down half
+a record later, so one run gives both output edges. Side inputs are held at the sensitising state. Where a
+function has more than one, a probe run at the middle of the grid picks the slowest.
+
+The input is a straight ramp from rail to rail whose time between the slew thresholds equals the index
+value times ``slew_derate_from_library``. The output drives its load through a 0 V source (``vsense``),
+so the output current is saved directly, and each supply pin has a source of its own.
+
+Each half of the record lasts the ramp plus twelve times the expected output transition plus 1 ns. The
+expected transition is read from the shipped tables and only sizes the run. The largest time step is a
+twentieth of that transition, between 1 ps and 50 ps. Against a step of a fortieth of the input ramp this
+moved delay, slew and charge by at most 0.15% at a fifth of the CPU time (five points of the
+``isobufsrc_4`` SLEEP to X arc, corners of the grid and one inside).
+
+A deck's text, with a hash of every file it includes, is the cache key. Decks run in a ``joblib`` pool,
+each in its own folder ``build/runs/KEY/``, with ``set num_threads=1``. A run that exits non-zero, prints
+an error or a time-step failure, or lacks an output raises with the deck path and gives no value.
+
+Measurements
+------------
+
+Thresholds, derate and units come from the shipped header on every run. Delay runs from the input's
+``input_threshold_pct`` crossing to the output's ``output_threshold_pct`` crossing. The output crossing is
+searched from the start of the input ramp, so a negative delay under a slow input is kept as measured
+(``isobufsrc_4`` SLEEP to X at 1.5 ns and the smallest load is one). Slew is the time between the slew
+thresholds divided by the derate.
+
+The transition window starts with the input ramp and ends where the output current stays below 0.1% of
+its peak for the rest of the half record. Over it we integrate the magnitude and the square of the output
+current (charge and squared charge per toggle) and take the peak. The average and RMS current at a toggle
+rate f are then f (q_rise + q_fall) / 2 and sqrt(f (s_rise + s_fall) / 2). Energy is the supply charge
+times vdd over the window, less the leakage measured at the end of the half record, and less C V^2 on
+the output rising edge. Pin capacitance is the input source's charge over the swing, at the grid point
+nearest 0.1 ns and the smallest load, the larger of the arcs the pin drives. Leakage is an operating
+point for every input state.
+
+Grid
+----
+
+The grid starts from the shipped index of each arc. At the largest input slew the load axis is extended
+by steps of 1.5 times, at most eight, until the worst output slew reaches ``default_max_transition``.
+A grid that never gets there stops the run. Every table is then checked by fresh runs at the midpoints
+along each axis and at the centre of every cell. Where linear interpolation misses a run by more than 60%
+of the 5% or 2 ps arc bound, a point is added on the axis that carries the miss, for at most three
+passes. We refine at 60% of the bound because signoff simulates its check points again with its own
+solver settings, and the two runs differ by up to about 1%. The midpoints left over after the last pass
+are printed with their miss.
+
+Parts not built yet
+-------------------
+
+These rules come from the design review (DR13 to DR15 in the design review) and bind the parts when
+they are built.
+
+* Pin access. Every legal via position on the pin's li1 track grid is tried, the end tracks of each
+  rectangle included, and the one with the lowest allowed toggle rate over all bars and cuts is kept.
+  The pick is by density and rate, not by current.
+* Verdicts. The budget gives an input slew range for each pin, and the whole slew index where it gives
+  none. The verdict takes the lowest EM rate in that range at the budgeted load.
+* Latch hold. Delay growth finds setup only. Hold is the earliest D change after which Q keeps its
+  stored value to the end of the run, within a stated disturbance limit.
