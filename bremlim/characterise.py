@@ -205,7 +205,6 @@ def _run_points(requests):
                 arc.results[point] = measure_point(arc, output[name], *point)
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{arc.label} at slew {point[0]:.4g} s, load {point[1]:.4g} F: {error}") from None
-    return len(jobs), sum(len(chunk) for _, chunk, _ in jobs)
 
 
 def _worst_slew(figures):
@@ -346,27 +345,43 @@ def pick_side_states(arcs):
             arc.side = slowest[arc.label][1]
 
 
-def sweep(arcs, limit, log=print):
+class Stages:
+    """Decks, grid points, ngspice CPU and wall time of each step, for the budget report."""
+
+    def __init__(self):
+        self.rows = []
+        self.name = None
+
+    def start(self, name):
+        self.stop()
+        self.name, self.wall, self.before = name, clock.time(), dict(spice.STATS)
+
+    def stop(self):
+        if self.name is None:
+            return
+        row = {key: spice.STATS[key] - self.before[key] for key in self.before}
+        row.update(step=self.name, wall_s=clock.time() - self.wall)
+        self.rows.append(row)
+        self.name = None
+
+
+def sweep(arcs, limit, stages, log=print):
     """Grid, load-axis extension and midpoint refinement of every arc, batched across arcs."""
-    stats = {"decks": 0, "points": 0}
+    stages.start("grid")
+    _run_points([(arc, _grid(arc)) for arc in arcs])
 
-    def account(result):
-        stats["decks"] += result[0]
-        stats["points"] += result[1]
-
-    account(_run_points([(arc, _grid(arc)) for arc in arcs]))
-
-    # load-axis extension at the largest input slew
+    stages.start("load-axis extension")
     for arc in arcs:
         def worst_slew(loads, arc=arc):
             points = [(arc.slews[-1], load) for load in loads]
-            account(_run_points([(arc, points)]))
+            _run_points([(arc, points)])
             return [_worst_slew(arc.results[point]) for point in points]
         arc.loads = extend_loads(arc.loads, worst_slew, limit)
-    account(_run_points([(arc, _grid(arc)) for arc in arcs]))
+    _run_points([(arc, _grid(arc)) for arc in arcs])
 
+    stages.start("midpoints and refinement")
     for attempt in range(REFINEMENTS + 1):
-        account(_run_points([(arc, sum(_checkpoints(arc), [])) for arc in arcs]))
+        _run_points([(arc, sum(_checkpoints(arc), [])) for arc in arcs])
         growing = False
         for arc in arcs:
             add_slews, add_loads = _refinement(arc)
@@ -378,8 +393,8 @@ def sweep(arcs, limit, log=print):
             log(f"  {arc.label}: pass {attempt + 1} adds {len(add_slews)} slews, {len(add_loads)} loads")
         if not growing:
             break
-        account(_run_points([(arc, _grid(arc)) for arc in arcs]))
-    return stats
+        _run_points([(arc, _grid(arc)) for arc in arcs])
+    stages.stop()
 
 
 # input pins and leakage
@@ -467,15 +482,17 @@ def cell_setup(kit, header, shipped, cell, flavour, corner, netlist_path, proces
 
 
 def characterise(setups, shipped_cells, header, log=print):
-    """Characterise every cell; returns per-cell models and the run statistics."""
-    started, cpu_started = clock.time(), clock.process_time()
+    """Characterise every cell; returns per-cell models, their arcs and the steps' run statistics."""
+    stages = Stages()
+    stages.start("side states")
     arcs, by_cell = [], {}
     for setup in setups:
         cell_arcs = make_arcs(setup, shipped_cells[setup.cell])
         by_cell[setup.cell] = cell_arcs
         arcs += cell_arcs
     pick_side_states(arcs)
-    stats = sweep(arcs, header["default_max_transition"] * header["time_unit"], log=log)
+    sweep(arcs, header["default_max_transition"] * header["time_unit"], stages, log=log)
+    stages.start("input power and leakage")
 
     # input pins toggling with the output held
     steady, leakage_jobs = [], []
@@ -488,8 +505,6 @@ def characterise(setups, shipped_cells, header, log=print):
         leakage_jobs.append((setup, *leakage_deck(setup, inputs, next(iter(functions)))))
     steady_jobs = [(arc, arc_deck(arc, [(slew, arc.loads[0]) for slew in arc.slews])) for arc in steady]
     outputs = spice.run_all([deck for _, deck in steady_jobs] + [deck for _, deck, _ in leakage_jobs])
-    stats["decks"] += len(outputs)
-    stats["points"] += sum(len(deck.outputs) for _, deck in steady_jobs)
     steady_power = {}
     for (arc, deck), output in zip(steady_jobs, outputs):
         steady_power[(arc.setup.cell, arc.related)] = (arc.side, [measure_steady(arc, output[name], slew)
@@ -502,9 +517,8 @@ def characterise(setups, shipped_cells, header, log=print):
     for setup in setups:
         models[setup.cell] = assemble(setup, shipped_cells[setup.cell], by_cell[setup.cell],
                                       steady_power, leakage[setup.cell], header)
-    stats["cpu_parent_s"] = clock.process_time() - cpu_started
-    stats["wall_s"] = clock.time() - started
-    return models, by_cell, stats
+    stages.stop()
+    return models, by_cell, stages.rows
 
 
 # model assembly

@@ -48,7 +48,7 @@ def command_characterise(arguments):
                                               path, process, conditions["temperature"], conditions["voltage"]))
     print(f"characterising {len(setups)} cells, {arguments.flavour}, {arguments.corner}, "
           f"{spice.workers()} workers")
-    models, arcs, _ = characterise.characterise(setups, shipped, header)
+    models, arcs, stages = characterise.characterise(setups, shipped, header)
     for cell, model in models.items():
         model["area"] = kit.cell_area_from_lef(found, cell)
         attributes = shipped[cell].get("attributes", {})
@@ -72,7 +72,7 @@ def command_characterise(arguments):
     for cell, model in models.items():
         (out / f"{cell}.current.json").write_text(json.dumps(_json_ready(model["record"]), indent=1))
     wall = time.time() - started
-    stats = dict(spice.STATS, wall_s=wall)
+    stats = dict(spice.STATS, wall_s=wall, workers=spice.workers(), steps=stages)
     (out / "characterise.stats.json").write_text(json.dumps(stats, indent=1))
     print(f"wrote {path}")
     for arc_list in arcs.values():
@@ -80,6 +80,9 @@ def command_characterise(arguments):
             grid = f"{len(arc.slews)}x{len(arc.loads)}"
             worst = f"worst midpoint miss {arc.misses[0][0]:.2f} of the bound" if arc.misses else "no midpoint miss"
             print(f"  {arc.label}: grid {grid}, {worst}")
+    for row in stages:
+        print(f"  step {row['step']}: decks {row['decks']} ({row['cached']} from the cache), grid points "
+              f"{row['points']}, ngspice CPU {row['cpu_s']:.1f} s, wall {row['wall_s']:.1f} s")
     print(f"decks {stats['decks']} ({stats['cached']} from the cache), grid points {stats['points']}, "
           f"ngspice CPU {stats['cpu_s']:.1f} s, wall {wall:.1f} s")
     return 0
