@@ -174,8 +174,10 @@ def measure_point(arc, data, slew, load):
             "squared_charge": measure.squared_charge(time, current, window),
             "peak": measure.peak(time, current, window),
             "window": [window[0] - edge, window[1] - edge],
+            # Half of C V^2 comes off each edge, the Liberty split that the kit's tables use too, so the
+            # switching power an STA tool adds per transition is not counted twice.
             "energy": measure.energy(time, part["supply"], setup.vdd, window, leakage_current=leakage,
-                                     load_capacitance=load, charges_load=output_rising),
+                                     load_capacitance=load / 2, charges_load=True),
             "input_capacitance": measure.pin_capacitance(time, -part["i(vin)"], setup.vdd, window),
             "input_rising": input_rising,
         }

@@ -42,8 +42,10 @@ The transition window starts with the input ramp and ends where the output curre
 its peak for the rest of the half record. Over it we integrate the magnitude and the square of the output
 current (charge and squared charge per toggle) and take the peak. The average and RMS current at a toggle
 rate f are then f (q_rise + q_fall) / 2 and sqrt(f (s_rise + s_fall) / 2). Energy is the supply charge
-times vdd over the window, less the leakage measured at the end of the half record, and less C V^2 on
-the output rising edge. Pin capacitance is the input source's charge over the swing, at the grid point
+times vdd over the window, less the leakage measured at the end of the half record, and less half of
+C V^2 on each output edge. That is the split of the kit's tables, and it leaves the switching energy that
+an STA tool adds for every transition out of the tables. The falling edge's energy is negative at large
+loads because of it. The sum of both edges, which signoff compares, is the same under either split. Pin capacitance is the input source's charge over the swing, at the grid point
 nearest 0.1 ns and the smallest load, the larger of the arcs the pin drives. Leakage is an operating
 point for every input state.
 
@@ -62,13 +64,19 @@ are printed with their miss.
 Parts not built yet
 -------------------
 
-These rules come from the design review (DR13 to DR15 in the design review) and bind the parts when
-they are built.
+These rules come from the design review (DR13 to DR17 and DR19) and bind the parts when they are
+built.
 
 * Pin access. Every legal via position on the pin's li1 track grid is tried, the end tracks of each
-  rectangle included, and the one with the lowest allowed toggle rate over all bars and cuts is kept.
-  The pick is by density and rate, not by current.
+  rectangle included, with the positions off the grid that a router can reach listed per pin. Each is
+  screened by a DC current-split solve, the full strap grid runs for the worst two, and the lower
+  allowed toggle rate over all bars and cuts is kept at every point. The pick is by density and rate,
+  not by current.
 * Verdicts. The budget gives an input slew range for each pin, and the whole slew index where it gives
   none. The verdict takes the lowest EM rate in that range at the budgeted load.
 * Latch hold. Delay growth finds setup only. Hold is the earliest D change after which Q keeps its
   stored value to the end of the run, within a stated disturbance limit.
+* Latch enable arcs. A run holds two rising SLEEP_B edges, with D changed while SLEEP_B is low and a
+  write phase before each, so that both Q edges are measured.
+* Latch leakage. Each stored state is written first and Q is checked at its rail before the supply
+  current is read.

@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -91,3 +91,28 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - wrong results
      - Delay growth is used for setup only. Hold is searched as the earliest D change after which Q keeps its stored value to the end of the run, within a stated disturbance limit.
      - Not built yet (latch). Pending row ``bremlim:latch:hold``.
+   * - DR16
+     - Each run of an arc holds one rising and one falling input edge. For ``inputisolatch_1`` SLEEP_B to Q (a ``rising_edge`` arc with both ``cell_rise`` and ``cell_fall``) the falling enable edge closes the latch and Q does not move, so the second half has no output crossing, the run fails and the arc drops out. A Q rise and a Q fall need opposite D values, and a 50 ps start leaves no room for the write phase of DR5.
+     - blocks a requirement
+     - Latch enable arcs get two rising SLEEP_B edges per run with D changed while SLEEP_B is low and a write phase before each, and only the rising edges are measured.
+     - Not built yet (latch). Pending row ``bremlim:latch:enable_arc``, with a test that both Q edges are found.
+   * - DR17
+     - Trying every legal via position (DR13) means 48 on-grid positions over the six pins, not six. Running the full strap grid at each one costs about 40,000 strap runs (96 CPU minutes) and takes CI past 60 minutes on 2 cores. On ``clkinvkapwr_16`` Y, 19 of the 21 rectangles that can hold a cut have no on-grid position, so the track grid alone misses most of the pin.
+     - blocks a requirement
+     - Every position is screened with a DC current-split solve of the strap, the full strap grid runs for the worst two positions, and the lower rate is kept at each point. Positions off the track grid that a router can reach are listed with the pin.
+     - Not built yet (issue 4). Pending row ``bremlim:strap:pin_access``.
+   * - DR18
+     - Internal energy took the load's C V^2 off the output rising edge only, while the kit's tables take half of it off each edge, as Liberty's switching power assumes. At ``isobufsrc_4`` SLEEP to X with 0.2545 pF the kit gives 0.433 and -0.395 pJ, and our split would give about 0.02 pJ on each edge by the review's estimate. The sum of both edges agreed.
+     - wrong results
+     - Half of C V^2 now comes off each edge. The sum that signoff compares is unchanged.
+     - ``tests/test_characterise.py`` (charge per toggle case) checks the falling edge at -C V^2 / 2 and the rising edge at +C V^2 / 2 within 15% at the largest load of ``isobufsrc_4`` A to X. The plain library of ``make sample`` is written with it.
+   * - DR19
+     - Leakage is an operating point per input state, but with SLEEP_B low the operating point does not decide the stored Q of ``inputisolatch_1``. The kit gives 0.00348 and 0.01017 nW for the two stored values at D low, so one state of each pair is wrong by about three times, or far more where Q settles between the rails.
+     - wrong results
+     - Each stored state is set up by a short write phase (or ``.ic`` on the storage nodes), Q is checked at its rail, and the supply current is read at the end.
+     - Not built yet (latch). Pending row ``bremlim:latch:leakage_states``.
+   * - DR20
+     - Sizing both halves of a record from the first edge's transition cuts the slower edge short. At ``isobufsrc_4`` SLEEP to X, 0.01 ns and 0.2545 pF the fall takes 0.304 ns and the rise 1.481 ns, so a half sized from the fall leaves about 1.8% of the rise's peak current flowing at its end, loses charge and takes a tail current for leakage.
+     - wrong results
+     - No change was needed. Both halves are sized from the larger of the rise and fall transitions of the arc, extrapolated past the shipped loads, and a window whose current never settles stops the run.
+     - ``tests/test_characterise.py`` (``estimate_transition`` takes the larger edge, in both orders), and the measurement tests of a window that never settles.

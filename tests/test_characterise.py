@@ -206,3 +206,10 @@ def test_charge_per_toggle(tmp_path, monkeypatch):
         assert figures[edge]["charge"] == pytest.approx(load * setup.vdd, rel=0.05), edge
     assert figures["rise"]["delay"] > 0.0
     assert 0.0 < figures["fall"]["transition"] < 10e-9
+
+    # Half of C V^2 comes off each edge: the falling edge returns about that much, the rising edge
+    # keeps the same plus the cell's own energy (about a tenth of it at this load).
+    half = load * setup.vdd ** 2 / 2
+    assert figures["fall"]["energy"] == pytest.approx(-half, rel=0.15)
+    assert figures["rise"]["energy"] == pytest.approx(half, rel=0.15)
+    assert 0.0 < figures["rise"]["energy"] + figures["fall"]["energy"] < 0.25 * half

@@ -2,6 +2,7 @@
 ${models}
 .include ${netlist}
 .temp ${temp}
+.option seed=1
 .option method=gear reltol=${reltol} abstol=1e-13 chgtol=1e-16 trtol=1
 .param ramp=10p load=1f tfirst=100p tsecond=2n
 

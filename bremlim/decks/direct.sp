@@ -1,7 +1,7 @@
 * bremlim direct bench ${cell} ${related} to ${output}, slew ${slew} s, load ${load} F, ${rate} toggles/s
 .include ${header}
 .include ${netlist}
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.option seed=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 
 * supplies
 ${supplies}

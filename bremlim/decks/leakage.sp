@@ -2,6 +2,7 @@
 ${models}
 .include ${netlist}
 .temp ${temp}
+.option seed=1
 
 * supplies
 ${supplies}
