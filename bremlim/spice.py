@@ -156,7 +156,7 @@ def run(deck):
 def workers():
     value = os.environ.get("BREMLIM_JOBS")
     if value is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0)) or 1
     if not value.isdigit() or int(value) < 1:
         raise SpiceError(f"BREMLIM_JOBS must be a whole number of at least 1, not {value!r}")
     return int(value)
