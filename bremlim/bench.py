@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import netlist, spice
+from . import characterise, netlist, spice
 
 PERIODS = 10
 RELATIVE = 0.05
@@ -58,28 +58,27 @@ def run_point(cell, arc, point, header, netlist_path, folder, vdd, supplies):
     window = max(point["rise"]["window"][1], point["fall"]["window"][1])
     half = 1.5 * window + ramp
     rate = 1.0 / half
-    delay = half
-    start = delay
+    start = half
     stop = start + PERIODS * 2 * half
-    ports = netlist.ports(netlist_path, cell)
+    # The run goes on past the measured periods: a transient that ends on the next input edge's
+    # breakpoint can abort on its last step.
     output = arc["output"]
-    side = "\n".join(f"v_{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in arc["side"].items())
     text = spice.render(
         "direct.sp", cell=cell, related=arc["related_pin"], output=output, slew=f"{point['slew_s']:.6g}",
         load=f"{point['load_f']:.12e}", rate=f"{rate:.6g}", header=header, netlist=netlist_path,
-        supplies="\n".join(f"v_{pin.lower()} {pin.lower()} 0 {volts:g}" for pin, volts in supplies.items()),
-        half=f"{half:.6g}", related_node=arc["related_pin"].lower(), vdd=f"{vdd:g}", delay=f"{delay:.12e}",
-        ramp=f"{ramp:.12e}", width=f"{half - ramp:.12e}", period=f"{2 * half:.12e}", side=side,
-        ports=" ".join(f"{port.lower()}_cell" if port == output else port.lower() for port in ports),
+        supplies=characterise.source_lines(supplies), half=f"{half:.6g}", related_node=arc["related_pin"].lower(),
+        vdd=f"{vdd:g}", delay=f"{start:.12e}", ramp=f"{ramp:.12e}", width=f"{half - ramp:.12e}",
+        period=f"{2 * half:.12e}", side=characterise.side_lines(arc["side"], vdd),
+        ports=characterise.port_nodes(netlist.ports(netlist_path, cell), output),
         output_node=output.lower(), step=f"{step(point):.12e}",
-        start=f"{start:.12e}", stop=f"{stop:.12e}")
+        start=f"{start:.12e}", stop=f"{stop:.12e}", end=f"{stop + half / 2:.12e}")
     name = f"{arc['related_pin']}_{point['slew_s']:.3e}_{point['load_f']:.3e}"
     deck = folder / f"direct_{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"direct_{name}.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {result.returncode}")
+    log = result.stdout + result.stderr
+    (folder / f"direct_{name}.txt").write_text(log)
+    spice.check_run(deck, result.returncode, log)
     values = dict((key, float(value)) for key, value in MEASURE.findall(result.stdout))
     missing = {"charge_abs", "charge_squared", "current_peak"} - set(values)
     if missing:

@@ -66,16 +66,18 @@ def _node(pin):
     return pin.lower()
 
 
-def _supply_lines(setup):
-    return "\n".join(f"v_{_node(pin)} {_node(pin)} 0 {volts:g}" for pin, volts in setup.supplies.items())
+def source_lines(levels):
+    """A DC source per pin, named v_PIN, from pin names to volts."""
+    return "\n".join(f"v_{_node(pin)} {_node(pin)} 0 {volts:g}" for pin, volts in levels.items())
 
 
-def _port_nodes(setup, output):
-    return " ".join(f"{_node(port)}_cell" if port == output else _node(port) for port in setup.ports)
+def side_lines(side, vdd):
+    return source_lines({pin: vdd * level for pin, level in side.items()})
 
 
-def _side_lines(setup, side):
-    return "\n".join(f"v_{_node(pin)} {_node(pin)} 0 {setup.vdd * level:g}" for pin, level in side.items())
+def port_nodes(ports, output):
+    """Subcircuit nodes, with the output on its own node ahead of the sense source."""
+    return " ".join(f"{_node(port)}_cell" if port == output else _node(port) for port in ports)
 
 
 def estimate_transition(arc, slew, load):
@@ -133,9 +135,9 @@ def arc_deck(arc, points, side=None):
     text = spice.render(
         "arc.sp", cell=setup.cell, related=arc.related, output=arc.output, flavour=setup.flavour,
         corner=setup.corner, models=setup.models, netlist=str(setup.netlist),
-        temp=f"{setup.temp:g}", reltol=setup.reltol, supplies=_supply_lines(setup),
+        temp=f"{setup.temp:g}", reltol=setup.reltol, supplies=source_lines(setup.supplies),
         related_node=_node(arc.related), v_start="0", v_end=f"{setup.vdd:g}",
-        side=_side_lines(setup, side), ports=_port_nodes(setup, arc.output),
+        side=side_lines(side, setup.vdd), ports=port_nodes(setup.ports, arc.output),
         output_node=_node(arc.output), points="\n".join(lines))
     return spice.Deck(text=text, outputs=tuple(outputs), name=f"{setup.cell}_{arc.related}")
 
@@ -150,24 +152,28 @@ def _window_slice(data, start, stop):
     return {name: values[first:last] for name, values in data.items()}
 
 
-def measure_point(arc, data, slew, load):
+def _halves(arc, data, slew, load):
+    """Each half record with its input edge, the ramp start, and the supply current and leakage."""
     setup = arc.setup
     timing = point_timing(arc, slew, load)
     powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
-    supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
-    data = dict(data, supply=supply)
-    halves = ((True, 0.0, timing["second"], timing["first"]), (False, timing["second"], timing["stop"], timing["second"]))
-    figures = {}
-    for input_rising, start, stop, edge in halves:
+    data = dict(data, supply=sum(-data[f"i(v_{_node(pin)})"] for pin in powered))
+    for input_rising, start, stop, edge in ((True, 0.0, timing["second"], timing["first"]),
+                                            (False, timing["second"], timing["stop"], timing["second"])):
         part = _window_slice(data, start, stop)
+        tail = part["time"] >= stop - 0.05 * (stop - start)
+        yield input_rising, start, edge, part, float(np.mean(part["supply"][tail]))
+
+
+def measure_point(arc, data, slew, load):
+    setup = arc.setup
+    figures = {}
+    for input_rising, start, edge, part, leakage in _halves(arc, data, slew, load):
         time = part["time"]
         output_rising = input_rising == (arc.sense == "positive_unate")
-        edge_name = "rise" if output_rising else "fall"
         vin, vout, current = part[f"v({_node(arc.related)})"], part[f"v({_node(arc.output)})"], part["i(vsense)"]
         window = measure.transition_window(time, current, edge)
-        tail = time >= stop - 0.05 * (stop - start)
-        leakage = float(np.mean(part["supply"][tail]))
-        figures[edge_name] = {
+        figures["rise" if output_rising else "fall"] = {
             "delay": measure.delay(time, vin, vout, setup.vdd, input_rising, output_rising, setup.thresholds, after=start),
             "transition": measure.slew(time, vout, setup.vdd, output_rising, setup.thresholds, after=start),
             "charge": measure.charge(time, current, window),
@@ -421,20 +427,12 @@ def steady_decks(setup, shipped, function_of, slews, load):
 
 
 def measure_steady(arc, data, slew):
-    setup = arc.setup
-    timing = point_timing(arc, slew, 0.0)
-    powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
-    supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
-    data = dict(data, supply=supply)
+    """Supply energy of each input edge while the output holds, over the input current's window."""
     figures = {}
-    for input_rising, start, stop, edge in ((True, 0.0, timing["second"], timing["first"]),
-                                            (False, timing["second"], timing["stop"], timing["second"])):
-        part = _window_slice(data, start, stop)
-        tail = part["time"] >= stop - 0.05 * (stop - start)
-        leakage = float(np.mean(part["supply"][tail]))
+    for input_rising, _, edge, part, leakage in _halves(arc, data, slew, arc.loads[0]):
         window = measure.transition_window(part["time"], -part["i(vin)"], edge)
-        energy = measure.energy(part["time"], part["supply"], setup.vdd, window, leakage_current=leakage)
-        figures["rise" if input_rising else "fall"] = energy
+        figures["rise" if input_rising else "fall"] = measure.energy(
+            part["time"], part["supply"], arc.setup.vdd, window, leakage_current=leakage)
     return figures
 
 
@@ -451,7 +449,7 @@ def leakage_deck(setup, inputs, output):
         states.append(state)
     text = spice.render(
         "leakage.sp", cell=setup.cell, flavour=setup.flavour, corner=setup.corner, models=setup.models,
-        netlist=str(setup.netlist), temp=f"{setup.temp:g}", supplies=_supply_lines(setup),
+        netlist=str(setup.netlist), temp=f"{setup.temp:g}", supplies=source_lines(setup.supplies),
         inputs="\n".join(f"v_{_node(pin)} {_node(pin)} 0 0" for pin in inputs),
         ports=" ".join(_node(port) for port in setup.ports), output_node=_node(output),
         states="\n".join(lines))

@@ -110,7 +110,17 @@ def read_wrdata(path):
 
 # runs
 
+def check_run(deck_path, returncode, log):
+    """Raise for a non-zero exit or an error or time-step failure printed in the log."""
+    if returncode != 0:
+        raise SpiceError(f"{deck_path}: ngspice exited with {returncode}")
+    failure = FAILURE.search(log)
+    if failure:
+        raise SpiceError(f"{deck_path}: {failure.group(0).strip()}")
+
+
 def _execute(key, deck):
+    """Run a deck in build/runs/KEY and read its outputs."""
     folder = BUILD / "runs" / key[:16]
     if folder.exists():
         shutil.rmtree(folder)
@@ -124,11 +134,7 @@ def _execute(key, deck):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "ngspice.txt").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"{deck_path}: ngspice exited with {result.returncode}")
-    failure = FAILURE.search(log)
-    if failure:
-        raise SpiceError(f"{deck_path}: {failure.group(0).strip()}")
+    check_run(deck_path, result.returncode, log)
     results = {"_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)}
     for name in deck.outputs:
         path = folder / name
@@ -170,7 +176,10 @@ def run_all(decks, jobs=None):
     if jobs == 1 or len(decks) <= 1:
         outputs = [run(deck) for deck in decks]
     else:
-        outputs = Parallel(n_jobs=jobs, backend="loky")(delayed(run)(deck) for deck in decks)
+        # Run the first deck here: joblib clears a cache whose function code has changed on its first call,
+        # and workers that all do that at once race on the same files.
+        outputs = [run(decks[0])]
+        outputs += Parallel(n_jobs=jobs, backend="loky")(delayed(run)(deck) for deck in decks[1:])
     for deck, output in zip(decks, outputs):
         STATS["decks"] += 1
         STATS["points"] += len(deck.outputs)

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from bremlim import bench
+from bremlim import bench, spice
 
 RATE = 1e8
 
@@ -113,3 +113,20 @@ def test_direct_garbled_vdd(tmp_path, monkeypatch):
 def test_usage():
     with pytest.raises(SystemExit, match="usage"):
         bench.main(["direct", "record.json"])
+
+
+# A run that reports a time-step failure but still prints its measurements gives no figure
+def test_run_point_time_step_failure(tmp_path, monkeypatch):
+    netlist = tmp_path / "case_buf.spice"
+    netlist.write_text(".subckt case_buf A VGND VPWR X\n.ends\n")
+    printout = ("charge_abs = 2.0e-12\ncharge_squared = 4.0e-20\ncurrent_peak = 1.5e-3\n"
+                "doAnalyses: TRAN:  Timestep too small; time = 1e-07\ntran simulation(s) aborted\n")
+
+    def fake_run(command, cwd, **options):
+        return subprocess.CompletedProcess(command, 0, stdout=printout, stderr="")
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    arc = {"related_pin": "A", "output": "X", "side": {}}
+    case = point(1e-3, 2e-3, rise={"window": [0.0, 1e-9]}, fall={"window": [0.0, 1e-9]})
+    with pytest.raises(spice.SpiceError):
+        bench.run_point("case_buf", arc, case, "header.spice", str(netlist), tmp_path, 1.8, {"VPWR": 1.8, "VGND": 0.0})

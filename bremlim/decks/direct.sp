@@ -1,7 +1,7 @@
 * bremlim direct bench ${cell} ${related} to ${output}, slew ${slew} s, load ${load} F, ${rate} toggles/s
 .include ${header}
 .include ${netlist}
-.option seed=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 
 * supplies
 ${supplies}
@@ -18,7 +18,7 @@ cload ${output_node} 0 ${load}
 
 .control
 set num_threads=1
-tran ${step} ${stop} 0 ${step}
+tran ${step} ${end} 0 ${step}
 let current_abs = abs(i(vsense))
 let current_squared = i(vsense) * i(vsense)
 meas tran charge_abs integ current_abs from=${start} to=${stop}
