@@ -1,0 +1,187 @@
+"""Our filament solve against the fasterhenry peer, case by case."""
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .geometry import GeometryError, load
+from .solve import LoopSystem
+from .stack import StackError, load_stack
+
+PEER = Path("build/peer/release/bremlim-peer")
+TOLERANCE = 0.02
+PEER_KEYS = ("case", "ports", "frequencies_hz", "filaments", "resistance_ohm", "inductance_h", "solve_seconds")
+
+
+class PeerError(RuntimeError):
+    pass
+
+
+def relative_error(value, reference):
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
+        raise PeerError(f"cannot compare {value!r} with {reference!r}")
+    return abs(value - reference) / abs(reference)
+
+
+def within(value, reference, tolerance):
+    return relative_error(value, reference) <= tolerance
+
+
+def run_peer(geometry, frequencies, peer=PEER):
+    peer = Path(peer)
+    if not peer.is_file():
+        raise PeerError(f"{peer} is not built; run make peer")
+    environment = dict(os.environ, RAYON_NUM_THREADS="1")
+    command = [str(peer), str(geometry), *(repr(float(f)) for f in frequencies)]
+    started = time.perf_counter()
+    done = subprocess.run(command, capture_output=True, text=True, env=environment, check=False)
+    wall = time.perf_counter() - started
+    if done.returncode != 0:
+        raise PeerError(f"{' '.join(command)} exited {done.returncode}: {done.stderr.strip()}")
+    try:
+        result = json.loads(done.stdout)
+    except json.JSONDecodeError as error:
+        raise PeerError(f"{peer} printed no JSON for {geometry}: {error}") from None
+    return check_peer(result, frequencies) | {"wall_seconds": wall}
+
+
+def check_peer(result, frequencies):
+    if not isinstance(result, dict):
+        raise PeerError("peer output is not a JSON object")
+    for key in PEER_KEYS:
+        if key not in result:
+            raise PeerError(f"peer output has no '{key}'")
+    ports = len(result["ports"])
+    if not np.allclose(result["frequencies_hz"], frequencies, rtol=1e-12):
+        raise PeerError(f"peer solved {result['frequencies_hz']}, not {list(frequencies)}")
+    for key in ("resistance_ohm", "inductance_h"):
+        values = np.array(result[key], dtype=float)
+        if values.shape != (len(frequencies), ports, ports) or not np.all(np.isfinite(values)):
+            raise PeerError(f"peer {key} is not one finite {ports} by {ports} matrix per frequency")
+        result[key] = values
+    return result
+
+
+def solve_ours(strap):
+    started = time.perf_counter()
+    system = LoopSystem(strap)
+    resistance, inductance = system.sweep(strap.frequencies)
+    return {"resistance_ohm": resistance, "inductance_h": inductance, "filaments": len(system.filaments),
+            "solve_seconds": time.perf_counter() - started}
+
+
+def agreement(name, frequencies, ours, peer):
+    """Rows per frequency: port 1 figures and the worst entry over the matrices."""
+    rows = []
+    for k, frequency in enumerate(frequencies):
+        row = {"case": name, "frequency_hz": frequency}
+        for key, label in (("resistance_ohm", "r"), ("inductance_h", "l")):
+            mine, theirs = np.asarray(ours[key][k]), np.asarray(peer[key][k])
+            if mine.shape != theirs.shape:
+                raise PeerError(f"{name}: {mine.shape} ports here, {theirs.shape} in the peer")
+            errors = [relative_error(a, b) for a, b in zip(mine.ravel(), theirs.ravel())]
+            worst = int(np.argmax(errors))
+            row[f"{label}_ours"], row[f"{label}_peer"] = float(mine.flat[0]), float(theirs.flat[0])
+            row[f"{label}_error"] = errors[worst]
+            row[f"{label}_worst_entry"] = tuple(int(i) for i in np.unravel_index(worst, mine.shape))
+        rows.append(row)
+    return rows
+
+
+def worst(rows):
+    """The row and quantity with the largest error."""
+    best = None
+    for row in rows:
+        for label in ("r", "l"):
+            if best is None or row[f"{label}_error"] > best[2]:
+                best = (row, label, row[f"{label}_error"])
+    return best
+
+
+def compare(paths, peer=PEER):
+    stack = load_stack()
+    rows, times = [], []
+    for path in paths:
+        strap = load(path, stack)
+        ours = solve_ours(strap)
+        theirs = run_peer(path, strap.frequencies, peer)
+        if theirs["filaments"] != ours["filaments"]:
+            raise PeerError(f"{strap.name}: {ours['filaments']} filaments here, {theirs['filaments']} in the peer")
+        rows += agreement(strap.name, strap.frequencies, ours, theirs)
+        times.append({"case": strap.name, "filaments": ours["filaments"], "ours_s": ours["solve_seconds"],
+                      "peer_s": theirs["solve_seconds"], "peer_wall_s": theirs["wall_seconds"]})
+    return rows, times
+
+
+def report(rows, times, command):
+    lines = [
+        "# Filament solver against fasterhenry",
+        "",
+        "Generated by `python -m bremlim.peec.compare`; do not edit.",
+        "",
+        f"Command: `{command}`",
+        "",
+        "R and L are the first port's diagonal entry. The error columns give the largest relative "
+        f"error over every entry of the port matrices, and the bar is {TOLERANCE:.0%}.",
+        "",
+        "| Case | f (Hz) | R ours (ohm) | R peer (ohm) | R error | L ours (pH) | L peer (pH) | L error |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for row in rows:
+        lines.append(f"| {row['case']} | {row['frequency_hz']:.0e} | {row['r_ours']:.6g} | {row['r_peer']:.6g} | "
+                     f"{row['r_error']:.2e} | {row['l_ours'] * 1e12:.6g} | {row['l_peer'] * 1e12:.6g} | "
+                     f"{row['l_error']:.2e} |")
+    lines += [
+        "",
+        "Solve times were taken side by side in the same run, one thread each "
+        "(`OPENBLAS_NUM_THREADS=1` here, `RAYON_NUM_THREADS=1` for the peer). A solve is the set-up "
+        "of the filaments, the partial elements and the loop system plus the sweep. The peer's wall "
+        "time includes starting its process and reading the file.",
+        "",
+        "| Case | Filaments | Ours (ms) | Peer (ms) | Peer wall (ms) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for row in times:
+        lines.append(f"| {row['case']} | {row['filaments']} | {row['ours_s'] * 1e3:.2f} | "
+                     f"{row['peer_s'] * 1e3:.2f} | {row['peer_wall_s'] * 1e3:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bremlim.peec.compare", description=__doc__)
+    parser.add_argument("geometry", nargs="+", help="strap geometry JSON files")
+    parser.add_argument("--peer", default=str(PEER), help=f"the peer binary (default: {PEER})")
+    parser.add_argument("--report", help="write the comparison as Markdown to this file (default: none)")
+    parser.add_argument("--run", default="", help="a line naming the run, put into the report (default: none)")
+    arguments = parser.parse_args(argv)
+    try:
+        rows, times = compare(arguments.geometry, arguments.peer)
+    except (PeerError, GeometryError, StackError) as error:
+        print(f"bremlim.peec.compare: {error}", file=sys.stderr)
+        return 2
+
+    for row in rows:
+        print(f"{row['case']:14s} {row['frequency_hz']:8.0e}  R {row['r_ours']:12.6g} {row['r_peer']:12.6g} "
+              f"{row['r_error']:9.2e}  L {row['l_ours']:12.6g} {row['l_peer']:12.6g} {row['l_error']:9.2e}")
+    row, label, error = worst(rows)
+    verdict = "within" if error <= TOLERANCE else "outside"
+    print(f"worst: {row['case']} {label.upper()} at {row['frequency_hz']:.0e} Hz, {error:.3%}, "
+          f"{verdict} {TOLERANCE:.0%}")
+    if arguments.report:
+        command = "python -m bremlim.peec.compare " + " ".join(arguments.geometry)
+        text = report(rows, times, command)
+        if arguments.run:
+            text = text.replace("\nCommand:", f"\nRun: {arguments.run}\n\nCommand:", 1)
+        Path(arguments.report).write_text(text)
+    return 0 if error <= TOLERANCE else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
