@@ -30,7 +30,8 @@ $(PEER): peer/Cargo.toml peer/Cargo.lock $(wildcard peer/src/*.rs)
 		$(CARGO) build --quiet --release --locked --manifest-path peer/Cargo.toml
 
 peer-report: venv peer
-	OPENBLAS_NUM_THREADS=1 python -m bremlim.peec.compare --report reports/peec_peer.md $(CASES)
+	OPENBLAS_NUM_THREADS=1 python -m bremlim.peec.compare --report reports/peec_peer.md \
+		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores" $(CASES)
 
 signoff: sample
 	signoff run signoff/lpflow_plain.toml

@@ -131,6 +131,11 @@ def report(rows, times, command):
         "R and L are the first port's diagonal entry. The error columns give the largest relative "
         f"error over every entry of the port matrices, and the bar is {TOLERANCE:.0%}.",
         "",
+        "Up to 10 GHz the skin depth is larger than every section of the five strap cases, so they "
+        "test the partial inductances and the loop solve rather than crowding. The wide met1 bar "
+        "(10 by 0.35 by 100 um) is solved up to 50 GHz on a graded grid finer than the minimum, "
+        "where crowding raises its resistance, as the table shows.",
+        "",
         "| Case | f (Hz) | R ours (ohm) | R peer (ohm) | R error | L ours (pH) | L peer (pH) | L error |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
@@ -140,10 +145,11 @@ def report(rows, times, command):
                      f"{row['l_error']:.2e} |")
     lines += [
         "",
-        "Solve times were taken side by side in the same run, one thread each "
-        "(`OPENBLAS_NUM_THREADS=1` here, `RAYON_NUM_THREADS=1` for the peer). A solve is the set-up "
-        "of the filaments, the partial elements and the loop system plus the sweep. The peer's wall "
-        "time includes starting its process and reading the file.",
+        "Solve times were taken side by side in the same run, with "
+        f"`OPENBLAS_NUM_THREADS={os.environ.get('OPENBLAS_NUM_THREADS', 'unset')}` here and "
+        "`RAYON_NUM_THREADS=1` for the peer. A solve is the set-up of the filaments, the partial "
+        "elements and the loop system plus the sweep. The peer's wall time includes starting its "
+        "process and reading the file.",
         "",
         "| Case | Filaments | Ours (ms) | Peer (ms) | Peer wall (ms) |",
         "| --- | --- | --- | --- | --- |",
