@@ -54,6 +54,7 @@ class Arc:
     results: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     candidates: list = field(default_factory=list)
+    steady: bool = False
 
     @property
     def label(self):
@@ -96,12 +97,18 @@ def point_timing(arc, slew, load):
     ramp = measure.ramp_duration(slew, arc.setup.thresholds, True)
     transition = estimate_transition(arc, slew, load)
     half = ramp + 12 * transition + 1e-9
+    if arc.steady:
+        half = max(half, STEADY_SPAN + STEADY_LEAKAGE_SPAN)
     first = 5e-11
     second = first + half
     stop = second + half
     # A twentieth of the output transition keeps delay, slew and charge within 0.2% of a run
     # at a fortieth of the input ramp, at a fifth of its CPU time.
     maximum_step = min(max(transition / 20, 1e-12), 5e-11)
+    if arc.steady:
+        # The long steady records would take thirteen times the CPU at the output's step, and
+        # their energies move by under 0.4% between the two steps.
+        maximum_step = 5e-11
     timing = {"ramp": ramp, "first": first, "second": second, "stop": stop, "step": maximum_step}
     # Round to the digits the deck is written with, so that the edges in the record and here agree.
     return {name: float(f"{value:.12e}") for name, value in timing.items()}
@@ -407,6 +414,13 @@ def sweep(arcs, limit, stages, log=print):
 
 # input pins and leakage
 
+# An input edge that leaves the output still is counted over a fixed span from the start of its
+# ramp, less the supply current of the 2 ns before the edge. The input current dies out within tens
+# of picoseconds, but the supply current runs on while internal nodes settle, and some settle by
+# subthreshold conduction for microseconds (isobufsrc_4 after A rises), so no span takes in all of it.
+STEADY_SPAN = 10e-9
+STEADY_LEAKAGE_SPAN = 2e-9
+
 def steady_decks(setup, shipped, function_of, slews, load):
     """Decks toggling each input with the output held, for the input pins' internal power."""
     pins = shipped["pins"]
@@ -421,18 +435,23 @@ def steady_decks(setup, shipped, function_of, slews, load):
             continue
         output = next(iter(function_of))
         arc = Arc(setup=setup, output=output, related=related, side=states[0], sense="positive_unate",
-                  slews=list(slews), loads=[load], reference={})
+                  slews=list(slews), loads=[load], reference={}, steady=True)
         requests.append(arc)
     return requests
 
 
 def measure_steady(arc, data, slew):
-    """Supply energy of each input edge while the output holds, over the input current's window."""
+    """Supply energy of each input edge while the output holds, over STEADY_SPAN from its ramp start."""
+    setup = arc.setup
+    timing = point_timing(arc, slew, arc.loads[0])
+    powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
+    supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
     figures = {}
-    for input_rising, _, edge, part, leakage in _halves(arc, data, slew, arc.loads[0]):
-        window = measure.transition_window(part["time"], -part["i(vin)"], edge)
+    for input_rising, edge in ((True, timing["first"]), (False, timing["second"])):
+        before = (max(data["time"][0], edge - STEADY_LEAKAGE_SPAN), edge)
+        leakage = measure.signed_charge(data["time"], supply, before) / (before[1] - before[0])
         figures["rise" if input_rising else "fall"] = measure.energy(
-            part["time"], part["supply"], arc.setup.vdd, window, leakage_current=leakage)
+            data["time"], supply, setup.vdd, (edge, edge + STEADY_SPAN), leakage_current=leakage)
     return figures
 
 

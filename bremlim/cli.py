@@ -6,10 +6,19 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, liberty, netlist, spice
+from . import characterise, kit, liberty, logic, measure, netlist, spice
 
 SAMPLE = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4")
 CORNER = "tt_025C_1v80"
+KIT = "sky130A"
+
+# Failures of the inputs, the decks or the runs, reported in one line. Anything else keeps its traceback.
+KNOWN_ERRORS = (kit.KitError, netlist.NetlistError, spice.SpiceError, measure.MeasureError,
+                characterise.CharacteriseError, logic.LogicError, liberty.LibertyError)
+
+
+class CommandError(RuntimeError):
+    pass
 
 
 def library_name(flavour, corner):
@@ -32,18 +41,20 @@ def _json_ready(value):
 
 def command_characterise(arguments):
     started = time.time()
+    if arguments.flavour != "plain":
+        raise CommandError(f"flavour {arguments.flavour} is not built yet")
     found = kit.find_kit(arguments.kit)
-    shipped_path = found.liberty(arguments.corner)
+    try:
+        shipped_path = found.liberty(arguments.corner)
+    except kit.KitError as error:
+        raise kit.KitError(f"kit {arguments.kit} has no Liberty for corner {arguments.corner}: {error}") from None
     header = kit.read_header(shipped_path)
     conditions = header["operating_conditions"]
     process = arguments.corner.split("_")[0]
     shipped, setups = {}, []
     for cell in arguments.cells:
         shipped[cell] = kit.read_cell(shipped_path, cell)
-        if arguments.flavour == "plain":
-            path = netlist.plain(found, cell, Path("build/netlists/plain"))
-        else:
-            raise SystemExit(f"flavour {arguments.flavour} is not built yet")
+        path = netlist.plain(found, cell, Path("build/netlists/plain"))
         setups.append(characterise.cell_setup(found, header, shipped[cell], cell, arguments.flavour, arguments.corner,
                                               path, process, conditions["temperature"], conditions["voltage"]))
     print(f"characterising {len(setups)} cells, {arguments.flavour}, {arguments.corner}, "
@@ -65,6 +76,8 @@ def command_characterise(arguments):
         f"--cells {' '.join(arguments.cells)}",
         f"Every table comes from ngspice runs of the {arguments.flavour} netlists ({spice.ngspice_version()}).",
         f"Units, thresholds, derate and operating conditions are read from the header of {shipped_path.name}.",
+        f"Input pin power is the supply energy over {characterise.STEADY_SPAN * 1e9:g} ns from the start of "
+        f"each input ramp, less the supply current of the {characterise.STEADY_LEAKAGE_SPAN * 1e9:g} ns before it.",
         "max_capacitance and the electromigration groups are not written yet.",
     ]
     path = liberty.write(library_path(out, arguments.flavour, arguments.corner), name, header,
@@ -92,15 +105,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bremlim")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("characterise", help="characterise cells and write their Liberty")
-    run.add_argument("--kit", default="sky130A")
-    run.add_argument("--flavour", default="plain", choices=("plain", "extracted"))
-    run.add_argument("--corner", default=CORNER)
-    run.add_argument("--cells", nargs="+", default=list(SAMPLE))
-    run.add_argument("--out", default=None)
+    run.add_argument("--kit", default=KIT,
+                     help=f"kit folder under $PDK_ROOT, or under {kit.DEFAULT_PDK_ROOT} when it is unset (default: {KIT})")
+    run.add_argument("--flavour", default="plain", choices=("plain", "extracted"),
+                     help="netlist flavour, of which only plain is built so far (default: plain)")
+    run.add_argument("--corner", default=CORNER,
+                     help=f"corner of the kit's shipped Liberty, which gives the header (default: {CORNER})")
+    run.add_argument("--cells", nargs="+", default=list(SAMPLE), metavar="CELL",
+                     help=f"cells to characterise (default: {' '.join(SAMPLE)})")
+    run.add_argument("--out", default=None, metavar="DIR",
+                     help="folder for the Liberty and the current records (default: build/lib/FLAVOUR)")
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         arguments.out = arguments.out or f"build/lib/{arguments.flavour}"
-        return command_characterise(arguments)
+        try:
+            return command_characterise(arguments)
+        except (CommandError, *KNOWN_ERRORS) as error:
+            print(f"{run.prog}: {' '.join(str(error).split())}", file=sys.stderr)
+            return 1
     return 1
 
 

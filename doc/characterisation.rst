@@ -45,7 +45,24 @@ rate f are then f (q_rise + q_fall) / 2 and sqrt(f (s_rise + s_fall) / 2). Energ
 times vdd over the window, less the leakage measured at the end of the half record, and less half of
 C V^2 on each output edge. That is the split of the kit's tables, and it leaves the switching energy that
 an STA tool adds for every transition out of the tables. The falling edge's energy is negative at large
-loads because of it. The sum of both edges, which signoff compares, is the same under either split. Pin capacitance is the input source's charge over the swing, at the grid point
+loads because of it. The sum of both edges, which signoff compares, is the same under either split.
+
+An input edge that leaves the output still (the input pin's ``internal_power``) has no output current
+to end its window. Its energy is the supply charge times vdd over 10 ns from the start of the input
+ramp, less the mean supply current of the 2 ns before the edge, and the library header says so. The
+input current dies out within tens of picoseconds, but the supply current runs on while internal nodes
+settle, which cut the first version of this figure short by up to 16%. The figure is held per edge
+against one long run of a different form (``tests/test_input_energy.py``). After A rises in
+``isobufsrc_4`` a node settles by subthreshold conduction for microseconds, so that edge's energy still
+grows past 10 ns (6.12 fJ over 10 ns in that test's run, and 6.49 fJ when the same deck was run with
+a 1 us window), and this stands on the pending list. Signoff's rough energy item sums separate runs of
+each edge from the operating point. In ``inputiso1p_1`` a node between the two series PMOS floats
+while A and SLEEP are high and recharges only over about a millisecond, so an edge started from the
+operating point charges it in full. Signoff reported 0.22 fJ for the sum of the A edges where ours,
+with the edges a few nanoseconds apart, is near zero, and separate runs of each edge from the operating
+point gave 0.24 fJ. The difference is one of definition, and signoff's item passes.
+
+Pin capacitance is the input source's charge over the swing, at the grid point
 nearest 0.1 ns and the smallest load, the larger of the arcs the pin drives. Leakage is an operating
 point for every input state.
 

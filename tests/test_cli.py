@@ -1,0 +1,89 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bremlim import characterise, cli, kit, liberty, measure, netlist, spice
+
+ROOT = Path(__file__).parents[1]
+PROG = "python -m bremlim characterise"
+
+
+def run_command(*arguments, out):
+    out.mkdir()
+    return subprocess.run([sys.executable, "-m", "bremlim", "characterise", *arguments, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def one_line(text):
+    lines = text.strip().splitlines()
+    assert len(lines) == 1, text
+    return lines[0]
+
+
+# Failing inputs, through the command as a user runs it
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cells", "nokit_cell"], "has no cell nokit_cell"),
+    (["--kit", "nokit"], "kit nokit not found"),
+    (["--corner", "ss_125C_1v80"], "kit sky130A has no Liberty for corner ss_125C_1v80"),
+], ids=["missing-cell", "missing-kit", "missing-corner"])
+def test_known_error_is_one_line(tmp_path, arguments, message):
+    out = tmp_path / "out"
+    result = run_command(*arguments, out=out)
+    assert result.returncode != 0
+    line = one_line(result.stderr)
+    assert line.startswith(f"{PROG}: ")
+    assert message in line
+    assert "Traceback" not in result.stderr + result.stdout
+    assert list(out.iterdir()) == []
+
+
+# Every kind of known error, raised where the command starts
+
+@pytest.mark.parametrize("error", [kit.KitError, netlist.NetlistError, spice.SpiceError, measure.MeasureError,
+                                   characterise.CharacteriseError, liberty.LibertyError])
+def test_each_known_error(monkeypatch, capsys, tmp_path, error):
+    def fail(name):
+        raise error("first part\n  second part")
+    monkeypatch.setattr(cli.kit, "find_kit", fail)
+    assert cli.main(["characterise", "--out", str(tmp_path / "out")]) == 1
+    captured = capsys.readouterr()
+    assert one_line(captured.err) == f"{PROG}: first part second part"
+    assert not (tmp_path / "out").exists()
+
+
+def test_flavour_not_built(capsys, tmp_path):
+    assert cli.main(["characterise", "--flavour", "extracted", "--out", str(tmp_path / "out")]) == 1
+    assert one_line(capsys.readouterr().err) == f"{PROG}: flavour extracted is not built yet"
+
+
+def test_unexpected_error_keeps_traceback(monkeypatch, tmp_path):
+    def fail(name):
+        raise ZeroDivisionError("not a known error")
+    monkeypatch.setattr(cli.kit, "find_kit", fail)
+    with pytest.raises(ZeroDivisionError):
+        cli.main(["characterise", "--out", str(tmp_path / "out")])
+
+
+# Help
+
+def test_every_option_gives_its_default(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterise", "--help"])
+    assert stop.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    expected = {
+        "--kit KIT": "sky130A",
+        "--flavour {plain,extracted}": "plain",
+        "--corner CORNER": "tt_025C_1v80",
+        "--cells CELL [CELL ...]": " ".join(cli.SAMPLE),
+        "--out DIR": "build/lib/FLAVOUR",
+    }
+    usage, options = text.split(" options: ")
+    assert set(re.findall(r"\[(--\w+)", usage)) == {option.split()[0] for option in expected}
+    help_text = r"(?:(?!--)[^()])+"
+    for option, default in expected.items():
+        assert re.search(rf"{re.escape(option)} {help_text}\(default: {re.escape(default)}\)", options), option
