@@ -76,11 +76,6 @@ class Strap:
     def _nodes(self):
         return {node.name: node for node in self.nodes}
 
-    def bar_length_um(self, bar):
-        nodes = self._nodes()
-        start, end = nodes[bar.start], nodes[bar.end]
-        return math.dist((start.x, start.y, start.z), (end.x, end.y, end.z))
-
     def to_json(self, generated):
         data = {
             "generated": generated,
@@ -158,6 +153,20 @@ def _text(where, table, key):
     return value
 
 
+def _named(kind, index, entry):
+    """An entry's name and the label that messages give it."""
+    name = _text(f"{kind} {index}", entry, "name")
+    return name, f"{kind} {name}"
+
+
+def _node_names(where, entry, keys, known):
+    names = tuple(_text(where, entry, key) for key in keys)
+    for name in names:
+        if name not in known:
+            raise GeometryError(f"{where} names node '{name}', which is not defined")
+    return names
+
+
 def _list(where, table, key):
     if key not in table:
         raise GeometryError(f"{where} has no '{key}'")
@@ -219,9 +228,7 @@ def parse(data, stack, label="geometry"):
 
     nodes = []
     for index, entry in enumerate(_list(label, data, "nodes")):
-        where = f"node {index}"
-        node_name = _text(where, entry, "name")
-        where = f"node {node_name}"
+        node_name, where = _named("node", index, entry)
         nodes.append(Node(node_name, *(_number(where, entry, axis) for axis in "xyz")))
     names = [node.name for node in nodes]
     if len(set(names)) != len(names):
@@ -230,13 +237,8 @@ def parse(data, stack, label="geometry"):
 
     bars = []
     for index, entry in enumerate(_list(label, data, "bars")):
-        where = f"bar {index}"
-        bar_name = _text(where, entry, "name")
-        where = f"bar {bar_name}"
-        start, end = _text(where, entry, "from"), _text(where, entry, "to")
-        for node_name in (start, end):
-            if node_name not in known:
-                raise GeometryError(f"{where} names node '{node_name}', which is not defined")
+        bar_name, where = _named("bar", index, entry)
+        start, end = _node_names(where, entry, ("from", "to"), known)
         width_dir = entry.get("width_dir")
         if width_dir is not None:
             if (not isinstance(width_dir, list) or len(width_dir) != 3
@@ -258,13 +260,8 @@ def parse(data, stack, label="geometry"):
 
     ports = []
     for index, entry in enumerate(_list(label, data, "ports")):
-        where = f"port {index}"
-        port_name = _text(where, entry, "name")
-        where = f"port {port_name}"
-        plus, minus = _text(where, entry, "plus"), _text(where, entry, "minus")
-        for node_name in (plus, minus):
-            if node_name not in known:
-                raise GeometryError(f"{where} names node '{node_name}', which is not defined")
+        port_name, where = _named("port", index, entry)
+        plus, minus = _node_names(where, entry, ("plus", "minus"), known)
         if plus == minus:
             raise GeometryError(f"{where} has both terminals on node {plus}")
         ports.append(Port(port_name, plus, minus))
