@@ -133,10 +133,14 @@ def subdivision_for(bars, max_frequency, ratio=GRADING):
 
 # reading and checking
 
-def _number(where, table, key, positive=False):
-    if key not in table:
+def _field(where, table, key):
+    if not isinstance(table, dict) or key not in table:
         raise GeometryError(f"{where} has no '{key}'")
-    value = table[key]
+    return table[key]
+
+
+def _number(where, table, key, positive=False):
+    value = _field(where, table, key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise GeometryError(f"{where} '{key}' is {value!r}, not a finite number")
     if positive and value <= 0:
@@ -145,9 +149,7 @@ def _number(where, table, key, positive=False):
 
 
 def _text(where, table, key):
-    if key not in table:
-        raise GeometryError(f"{where} has no '{key}'")
-    value = table[key]
+    value = _field(where, table, key)
     if not isinstance(value, str) or not value:
         raise GeometryError(f"{where} '{key}' is {value!r}, not a name")
     return value
@@ -168,9 +170,7 @@ def _node_names(where, entry, keys, known):
 
 
 def _list(where, table, key):
-    if key not in table:
-        raise GeometryError(f"{where} has no '{key}'")
-    value = table[key]
+    value = _field(where, table, key)
     if not isinstance(value, list) or not value:
         raise GeometryError(f"{where} '{key}' must be a non-empty list")
     return value
