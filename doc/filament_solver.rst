@@ -14,7 +14,9 @@ A strap is a set of nodes and straight bars between them. Each bar has a layer,
 a width, a thickness, a conductivity and, where it matters, the direction of its
 width. A node sits on the centre line of the bars it joins, at the mid-height of
 their layer, so bars overlap at a junction as usual in PEEC. Ports are node
-pairs driven by current sources.
+pairs driven by current sources. An ``equiv`` group joins nodes that are one
+electrical node with no conductor drawn between them, such as the diffusion
+ends of the contacts on one drain.
 
 Layer data come from ``bremlim/data/sky130_stack.toml``. Thickness, sheet
 resistance and the mcon cut resistance are the nominal figures of the kit's

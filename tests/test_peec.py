@@ -248,6 +248,25 @@ def test_unconnected_port_fails(stack):
         LoopSystem(strap)
 
 
+def test_equiv_nodes_join_two_bars_in_parallel(stack):
+    spec = stack["li1"]
+    z = spec.centre_um
+    nodes = [Node("a", 0, 0, z), Node("b1", 5, 0, z), Node("b2", 5, 1, z), Node("c", 0, 1, z)]
+    bars = [Bar("lower", "a", "b1", "li1", 0.17, 0.1, spec.conductivity(), (0, 1, 0)),
+            Bar("upper", "c", "b2", "li1", 0.34, 0.1, spec.conductivity(), (0, 1, 0))]
+    strap = Strap("pair", nodes, bars, [Port("out", "a", "b1")], Subdivision(3, 2, 2.0), [1e3],
+                  equiv=[["a", "c"], ["b1", "b2"]])
+    resistance, _ = LoopSystem(strap).sweep([1e3])
+    lower, upper = 12.8 * 5 / 0.17, 12.8 * 5 / 0.34
+    assert resistance[0, 0, 0] == pytest.approx(lower * upper / (lower + upper), rel=1e-9)
+    strap.ports = [Port("short", "a", "c")]
+    with pytest.raises(GeometryError, match="one node"):
+        LoopSystem(strap)
+    strap.equiv = [["a", "nowhere"]]
+    with pytest.raises(GeometryError, match="equiv names node 'nowhere'"):
+        LoopSystem(strap)
+
+
 def test_zero_frequency_has_no_inductance(stack):
     with pytest.raises(GeometryError, match="positive frequency"):
         LoopSystem(load(CASES / "strap_li1_bar.json", stack)).sweep([0.0])

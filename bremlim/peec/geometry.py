@@ -69,9 +69,32 @@ class Strap:
     ports: list
     subdivision: Subdivision
     frequencies: list = field(default_factory=list)
+    # Groups of nodes joined with no conductor drawn between them, such as the
+    # diffusion ends of the contacts on one drain.
+    equiv: list = field(default_factory=list)
 
     def node(self, name):
         return self._nodes()[name]
+
+    def electrical_nodes(self):
+        """Index of each node name, equal for the nodes of one equiv group."""
+        names = [node.name for node in self.nodes]
+        parent = {name: name for name in names}
+
+        def root(name):
+            while parent[name] != name:
+                parent[name] = parent[parent[name]]
+                name = parent[name]
+            return name
+
+        for group in self.equiv:
+            for name in group:
+                if name not in parent:
+                    raise GeometryError(f"equiv names node '{name}', which is not defined")
+            for name in group[1:]:
+                parent[root(name)] = root(group[0])
+        roots = {}
+        return {name: roots.setdefault(root(name), len(roots)) for name in names}
 
     def _nodes(self):
         return {node.name: node for node in self.nodes}
@@ -94,6 +117,8 @@ class Strap:
             if bar.width_dir is not None:
                 entry["width_dir"] = list(bar.width_dir)
             data["bars"].append(entry)
+        if self.equiv:
+            data["equiv"] = [list(group) for group in self.equiv]
         return json.dumps(data, indent=1) + "\n"
 
 
@@ -266,4 +291,10 @@ def parse(data, stack, label="geometry"):
             raise GeometryError(f"{where} has both terminals on node {plus}")
         ports.append(Port(port_name, plus, minus))
 
-    return Strap(name, nodes, bars, ports, subdivision, frequencies)
+    equiv = data.get("equiv", [])
+    if not isinstance(equiv, list) or not all(
+            isinstance(group, list) and len(group) > 1 and all(isinstance(n, str) for n in group) for group in equiv):
+        raise GeometryError(f"{label} 'equiv' must be a list of node name lists")
+    strap = Strap(name, nodes, bars, ports, subdivision, frequencies, equiv)
+    strap.electrical_nodes()
+    return strap

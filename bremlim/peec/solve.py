@@ -30,20 +30,21 @@ class LoopSystem:
 
     def _loop_matrix(self):
         strap, fil = self.strap, self.filaments
-        index = {node.name: k for k, node in enumerate(strap.nodes)}
+        index = strap.electrical_nodes()
         ends = [(index[bar.start], index[bar.end]) for bar in strap.bars]
         first = {}
         for k, bar in enumerate(fil.bar):
             first.setdefault(int(bar), k)
 
-        adjacent = [[] for _ in strap.nodes]
+        count = max(index.values()) + 1
+        adjacent = [[] for _ in range(count)]
         for bar, (a, b) in enumerate(ends):
             adjacent[a].append((bar, b, 1.0))
             adjacent[b].append((bar, a, -1.0))
 
         # spanning forest over bars; parent holds (node, filament, sign towards child)
         parent, depth, tree = {}, {}, set()
-        for root in range(len(strap.nodes)):
+        for root in range(count):
             if root in depth:
                 continue
             depth[root], parent[root] = 0, None
@@ -86,6 +87,8 @@ class LoopSystem:
             row[k] += 1.0
             rows.append(row)
         for port in strap.ports:
+            if index[port.plus] == index[port.minus]:
+                raise GeometryError(f"port {port.name}: {port.plus} and {port.minus} are one node")
             row = path(index[port.plus], index[port.minus])
             if row is None:
                 raise GeometryError(f"port {port.name}: {port.plus} and {port.minus} are not connected")
