@@ -18,7 +18,7 @@ NEAR = 10.0
 
 # quadrature limits
 GAUSS_ORDER = 8
-MAX_DOUBLINGS = 8
+MAX_REFINEMENTS = 12
 QUADRATURE_TOLERANCE = 1e-7
 
 
@@ -97,17 +97,25 @@ def _gauss(order):
     return (points + 1) / 2, weights / 2
 
 
+def _graded_panels(levels):
+    """Panel edges on [0, 1], halving towards both ends, where touching segments meet."""
+    half = [0.0] + [2.0 ** -k for k in range(levels, 0, -1)]
+    return np.array(half + [1.0 - edge for edge in reversed(half[:-1])])
+
+
 def neumann(start1, end1, start2, end2):
-    """Mutual inductance (H) of two straight line segments of any orientation,
-    by composite Gauss-Legendre quadrature, panels doubled until settled."""
+    """Mutual inductance (H) of two straight line segments of any orientation, by Gauss-Legendre
+    quadrature on panels graded towards the segment ends, refined until settled."""
     start1, end1, start2, end2 = (np.atleast_2d(np.asarray(v, dtype=float)) for v in (start1, end1, start2, end2))
     span1, span2 = end1 - start1, end2 - start2
     dot = np.einsum("ij,ij->i", span1, span2)
     points, weights = _gauss(GAUSS_ORDER)
 
-    def integral(panels):
-        offsets = (np.arange(panels)[:, None] + points[None, :]).ravel() / panels
-        w = np.tile(weights, panels) / panels
+    def integral(levels):
+        edges = _graded_panels(levels)
+        widths = np.diff(edges)
+        offsets = (edges[:-1, None] + widths[:, None] * points[None, :]).ravel()
+        w = (widths[:, None] * weights[None, :]).ravel()
         p1 = start1[:, None, :] + offsets[None, :, None] * span1[:, None, :]
         p2 = start2[:, None, :] + offsets[None, :, None] * span2[:, None, :]
         distance = np.linalg.norm(p1[:, :, None, :] - p2[:, None, :, :], axis=3)
@@ -115,16 +123,15 @@ def neumann(start1, end1, start2, end2):
             raise InductanceError("segments cross at a quadrature point")
         return np.einsum("i,j,kij->k", w, w, 1.0 / distance)
 
-    panels = 1
-    previous = integral(panels)
-    for _ in range(MAX_DOUBLINGS):
-        panels *= 2
-        current = integral(panels)
-        settled = np.abs(current - previous) <= QUADRATURE_TOLERANCE * np.abs(current)
-        if np.all(settled):
+    levels = 2
+    previous = integral(levels)
+    for _ in range(MAX_REFINEMENTS):
+        levels += 2
+        current = integral(levels)
+        if np.all(np.abs(current - previous) <= QUADRATURE_TOLERANCE * np.abs(current)):
             return SCALE * dot * current
         previous = current
-    raise InductanceError(f"Neumann quadrature did not settle in {panels} panels")
+    raise InductanceError(f"Neumann quadrature did not settle with {2 * levels} panels")
 
 
 # matrix
