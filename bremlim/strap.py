@@ -1,7 +1,6 @@
 """Strap netlists: the cell with its output drains landed on the strap, and the pin access pick."""
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,41 +17,6 @@ SCREEN_FREQUENCY = 1e3
 
 class StrapError(RuntimeError):
     pass
-
-
-@dataclass
-class Device:
-    name: str
-    terminals: list
-    model: str
-    parameters: str
-
-    @property
-    def kind(self):
-        return "pfet" if "pfet" in self.model else "nfet"
-
-
-# subcircuit text
-
-def _lines(block):
-    """Logical lines of a subcircuit, continuations joined."""
-    lines = []
-    for raw in block.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip():
-            lines.append(raw.strip())
-    return lines
-
-
-def devices(block):
-    """MOS instances (X lines with four terminals and a model) of a subcircuit."""
-    found = []
-    for line in _lines(block):
-        fields = line.split()
-        if fields[0][0] in "Xx" and len(fields) >= 6 and "fet" in fields[5]:
-            found.append(Device(fields[0], fields[1:5], fields[5], " ".join(fields[6:])))
-    return found
 
 
 def spice_name(name):
@@ -126,11 +90,8 @@ def strap_subcircuit(name, strap, system, ports, pin, capacitors):
 
 # pin access
 
-def width_of(device):
-    match = re.search(r"\bw=([0-9.eE+-]+)", device.parameters)
-    if not match:
-        raise StrapError(f"device {device.name} has no width")
-    return float(match.group(1))
+def kind(device):
+    return "pfet" if "pfet" in device.model else "nfet"
 
 
 def port_currents(groups, event):
@@ -139,10 +100,10 @@ def port_currents(groups, event):
     groups holds, per port, the netlist devices whose drain it is. A falling output is pulled by the
     nfets, a rising one by the pfets; the total is 1 A.
     """
-    kind = "nfet" if event == "fall" else "pfet"
-    widths = np.array([sum(width_of(device) for device in group if device.kind == kind) for group in groups])
+    wanted = "nfet" if event == "fall" else "pfet"
+    widths = np.array([sum(device.width for device in group if kind(device) == wanted) for group in groups])
     if widths.sum() <= 0:
-        raise StrapError(f"no {kind} drives the output")
+        raise StrapError(f"no {wanted} drives the output")
     return widths / widths.sum()
 
 

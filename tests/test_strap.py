@@ -5,8 +5,8 @@ import pytest
 
 from bremlim.peec import LoopSystem, load_stack
 from bremlim.peec.geometry import Bar, Node, Port, Strap, Subdivision
-from bremlim.strap import (StrapError, devices, node_area_shares, node_names, port_currents, strap_subcircuit,
-                           worst)
+from bremlim.netlist import transistors
+from bremlim.strap import StrapError, kind, node_area_shares, node_names, port_currents, strap_subcircuit, worst
 
 BLOCK = """.subckt cell A VGND VNB VPB VPWR X
 X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
@@ -34,15 +34,12 @@ def tee():
     return strap, LoopSystem(strap)
 
 
-def test_devices_of_a_subcircuit():
-    found = devices(BLOCK)
-    assert [(d.name, d.kind, d.terminals) for d in found] == [
-        ("X0", "nfet", ["X", "A", "VGND", "VNB"]), ("X1", "pfet", ["VPWR", "A", "X", "VPB"])]
-    assert "l=150000u" in found[1].parameters
+def test_device_kinds():
+    assert [kind(device) for device in transistors(BLOCK)] == ["nfet", "pfet"]
 
 
 def test_port_currents_follow_drive_width():
-    found = devices(BLOCK)
+    found = transistors(BLOCK)
     assert port_currents([[found[0]], [found[1]]], "fall") == pytest.approx([1.0, 0.0])
     assert port_currents([[found[0]], [found[1]]], "rise") == pytest.approx([0.0, 1.0])
     with pytest.raises(StrapError, match="no pfet"):
