@@ -6,14 +6,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, liberty, logic, measure, netlist, spice
+from . import characterise, kit, liberty, logic, magic, measure, netlist, spice
 
 SAMPLE = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4")
 CORNER = "tt_025C_1v80"
 KIT = "sky130A"
 
 # Failures of the inputs, the decks or the runs, reported in one line. Anything else keeps its traceback.
-KNOWN_ERRORS = (kit.KitError, netlist.NetlistError, spice.SpiceError, measure.MeasureError,
+KNOWN_ERRORS = (kit.KitError, netlist.NetlistError, magic.MagicError, spice.SpiceError, measure.MeasureError,
                 characterise.CharacteriseError, logic.LogicError, liberty.LibertyError)
 
 
@@ -41,8 +41,6 @@ def _json_ready(value):
 
 def command_characterise(arguments):
     started = time.time()
-    if arguments.flavour != "plain":
-        raise CommandError(f"flavour {arguments.flavour} is not built yet")
     found = kit.find_kit(arguments.kit)
     try:
         shipped_path = found.liberty(arguments.corner)
@@ -54,7 +52,10 @@ def command_characterise(arguments):
     shipped, setups = {}, []
     for cell in arguments.cells:
         shipped[cell] = kit.read_cell(shipped_path, cell)
-        path = netlist.plain(found, cell, Path("build/netlists/plain"))
+        if arguments.flavour == "plain":
+            path = netlist.plain(found, cell, Path("build/netlists/plain"))
+        else:
+            path = netlist.extracted(found, cell, Path(arguments.netlists), arguments.extraction)
         setups.append(characterise.cell_setup(found, header, shipped[cell], cell, arguments.flavour, arguments.corner,
                                               path, process, conditions["temperature"], conditions["voltage"]))
     print(f"characterising {len(setups)} cells, {arguments.flavour}, {arguments.corner}, "
@@ -75,6 +76,9 @@ def command_characterise(arguments):
         f"Command: python -m bremlim characterise --flavour {arguments.flavour} --corner {arguments.corner} "
         f"--cells {' '.join(arguments.cells)}",
         f"Every table comes from ngspice runs of the {arguments.flavour} netlists ({spice.ngspice_version()}).",
+        *([f"The netlists are our Magic {magic.version()} extraction of the kit layout, mode "
+           f"{arguments.extraction} ({netlist.EXTRACTION_MODES[arguments.extraction]})."]
+          if arguments.flavour == "extracted" else []),
         f"Units, thresholds, derate and operating conditions are read from the header of {shipped_path.name}.",
         f"Input pin power is the supply energy over {characterise.STEADY_SPAN * 1e9:g} ns from the start of "
         f"each input ramp, less the supply current of the {characterise.STEADY_LEAKAGE_SPAN * 1e9:g} ns before it.",
@@ -108,7 +112,11 @@ def main(argv=None):
     run.add_argument("--kit", default=KIT,
                      help=f"kit folder under $PDK_ROOT, or under {kit.DEFAULT_PDK_ROOT} when it is unset (default: {KIT})")
     run.add_argument("--flavour", default="plain", choices=("plain", "extracted"),
-                     help="netlist flavour, of which only plain is built so far (default: plain)")
+                     help="the kit SPICE as shipped, or our Magic extraction of the kit layout (default: plain)")
+    run.add_argument("--extraction", default=netlist.EXTRACTION, choices=tuple(netlist.EXTRACTION_MODES),
+                     help=f"Magic extraction mode of the extracted flavour (default: {netlist.EXTRACTION})")
+    run.add_argument("--netlists", default="build/extracted", metavar="DIR",
+                     help="folder for the extracted netlists (default: build/extracted)")
     run.add_argument("--corner", default=CORNER,
                      help=f"corner of the kit's shipped Liberty, which gives the header (default: {CORNER})")
     run.add_argument("--cells", nargs="+", default=list(SAMPLE), metavar="CELL",

@@ -133,6 +133,13 @@ def _describe(key):
 
 # extracted netlists
 
+EXTRACTION_MODES = {
+    "c": "devices and parasitic capacitance",
+    "rc": "resistance by extresist on every net, and capacitance",
+    "rc_output": "resistance by extresist on the output net only, and capacitance",
+}
+EXTRACTION = "c"
+
 def output_pin(kit, cell):
     try:
         outputs = [pin.name for pin in magic.pins(kit.mag(cell)) if pin.direction == "output"]

@@ -55,9 +55,14 @@ def test_each_known_error(monkeypatch, capsys, tmp_path, error):
     assert not (tmp_path / "out").exists()
 
 
-def test_flavour_not_built(capsys, tmp_path):
-    assert cli.main(["characterise", "--flavour", "extracted", "--out", str(tmp_path / "out")]) == 1
-    assert one_line(capsys.readouterr().err) == f"{PROG}: flavour extracted is not built yet"
+def test_extraction_that_fails_gives_one_line(monkeypatch, capsys, tmp_path):
+    def fail(*arguments, **options):
+        raise cli.magic.MagicError("Magic wrote no netlist")
+    monkeypatch.setattr(cli.netlist.magic, "run", fail)
+    assert cli.main(["characterise", "--flavour", "extracted", "--netlists", str(tmp_path / "netlists"),
+                     "--out", str(tmp_path / "out")]) == 1
+    assert one_line(capsys.readouterr().err).startswith(f"{PROG}: ")
+    assert not (tmp_path / "out").exists()
 
 
 def test_unexpected_error_keeps_traceback(monkeypatch, tmp_path):
@@ -78,6 +83,8 @@ def test_every_option_gives_its_default(capsys):
     expected = {
         "--kit KIT": "sky130A",
         "--flavour {plain,extracted}": "plain",
+        "--extraction {c,rc,rc_output}": cli.netlist.EXTRACTION,
+        "--netlists DIR": "build/extracted",
         "--corner CORNER": "tt_025C_1v80",
         "--cells CELL [CELL ...]": " ".join(cli.SAMPLE),
         "--out DIR": "build/lib/FLAVOUR",
