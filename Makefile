@@ -11,7 +11,7 @@ CARGO ?= cargo
 PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
-.PHONY: venv sample test signoff peer peer-report
+.PHONY: venv sample test signoff peer peer-report extraction-choice
 
 venv: $(VENV)/installed
 
@@ -22,6 +22,7 @@ $(VENV)/installed: pyproject.toml
 
 sample: venv
 	python -m bremlim characterise --flavour plain --corner tt_025C_1v80
+	python -m bremlim characterise --flavour extracted --corner tt_025C_1v80
 
 peer: $(PEER)
 
@@ -33,8 +34,30 @@ peer-report: venv peer
 	OPENBLAS_NUM_THREADS=1 python -m bremlim.peec.compare --report reports/peec_peer.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores" $(CASES)
 
+# The three Magic modes of the extracted flavour, each characterised and run
+# through signoff, for the report "Choice of the extraction mode".
+MODES := c rc rc_output
+extraction-choice: venv
+	mkdir -p build/choice
+	for mode in $(MODES); do \
+		python -m bremlim characterise --flavour extracted --extraction $$mode \
+			--netlists build/extracted/$$mode --out build/lib/extracted_$$mode || exit 1; \
+		printf '%s\n' 'include = "signoff/lpflow_extracted.limits.toml"' '[library]' \
+			"netlist = \"build/extracted/$$mode/{cell}.spice\"" '[[corner]]' 'name = "tt_025C_1v80"' \
+			"lib = [\"build/lib/extracted_$$mode/bremlim_lpflow_extracted__tt_025C_1v80.lib\"]" \
+			> build/choice/lpflow_extracted_$$mode.toml; \
+		signoff run build/choice/lpflow_extracted_$$mode.toml; \
+		python -m bremlim.datasheet build/signoff/lpflow_extracted_$$mode/models/reference.tt_025C_1v80.csv \
+			--out build/histograms/extracted_$$mode --label "extracted, $$mode" || exit 1; \
+	done
+
 signoff: sample
 	signoff run signoff/lpflow_plain.toml
+	signoff run signoff/lpflow_extracted.toml
+	for flavour in plain extracted; do \
+		python -m bremlim.datasheet build/signoff/lpflow_$$flavour/models/reference.tt_025C_1v80.csv \
+			--out build/histograms/$$flavour --label $$flavour || exit 1; \
+	done
 
 test: venv peer
 	OPENBLAS_NUM_THREADS=1 python -m bremlim.peec.compare $(CASES)

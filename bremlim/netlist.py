@@ -28,8 +28,26 @@ def subcircuit(text, cell):
     return match.group(0) + "\n", ports
 
 
+def text_with_includes(path, depth=4):
+    """A SPICE file with its .include lines replaced by the files they name."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    if depth == 0:
+        raise NetlistError(f"{path}: includes nest deeper than allowed")
+
+    def inline(match):
+        name = match.group(1).strip("\"'")
+        target = Path(name) if Path(name).is_absolute() else path.parent / name
+        return text_with_includes(target, depth - 1)
+
+    return re.sub(r"^\.include\s+(\S+)\s*$", inline, text, flags=re.IGNORECASE | re.MULTILINE)
+
+
 def ports(path, cell):
-    return subcircuit(Path(path).read_text(), cell)[1]
+    return subcircuit(text_with_includes(path), cell)[1]
 
 
 def plain(kit, cell, folder):
@@ -138,7 +156,8 @@ EXTRACTION_MODES = {
     "rc": "resistance by extresist on every net, and capacitance",
     "rc_output": "resistance by extresist on the output net only, and capacitance",
 }
-EXTRACTION = "c"
+# The mode with the lowest kit median on the first two cells (report "Choice of the extraction mode")
+EXTRACTION = "rc_output"
 
 def output_pin(kit, cell):
     try:

@@ -359,3 +359,16 @@ def test_network_of_missing_net(build, real_kit):
     with pytest.raises(NetlistError) as error:
         netlist.resistance_network(real_kit, BUFFER, "Z")
     assert "no port label Z" in one_line(error)
+
+
+def test_ports_are_found_through_an_include(tmp_path):
+    inner = tmp_path / "inner.spice"
+    inner.write_text(".subckt nokit_cell A Y VGND\n.ends\n")
+    outer = tmp_path / "outer.spice"
+    outer.write_text(f'* the cells\n.include "{inner}"\n')
+    assert netlist.ports(outer, "nokit_cell") == ["A", "Y", "VGND"]
+    (tmp_path / "loop.spice").write_text('.include "loop.spice"\n')
+    with pytest.raises(netlist.NetlistError, match="nest deeper"):
+        netlist.ports(tmp_path / "loop.spice", "nokit_cell")
+    with pytest.raises(netlist.NetlistError):
+        netlist.ports(tmp_path / "absent.spice", "nokit_cell")
