@@ -11,7 +11,7 @@ CARGO ?= cargo
 PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
-.PHONY: venv sample test signoff peer peer-report extraction-choice
+.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report
 
 venv: $(VENV)/installed
 
@@ -51,7 +51,15 @@ extraction-choice: venv
 			--out build/histograms/extracted_$$mode --label "extracted, $$mode" || exit 1; \
 	done
 
-signoff: sample
+strap: venv
+	python -m bremlim strap
+
+strap-report: venv
+	python -m bremlim strap --compare --record build/strap/figures.json
+	python -m bremlim.strap build/strap/figures.json --out reports/strap_resistance.md \
+		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
+
+signoff: sample strap
 	signoff run signoff/lpflow_plain.toml
 	signoff run signoff/lpflow_extracted.toml
 	for flavour in plain extracted; do \

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, liberty, logic, magic, measure, netlist, spice
+from . import characterise, kit, layout, liberty, logic, magic, measure, netlist, spice, strap
 
 SAMPLE = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4")
 CORNER = "tt_025C_1v80"
@@ -105,9 +105,57 @@ def command_characterise(arguments):
     return 0
 
 
+def command_strap(arguments):
+    """Strap netlists of the cells, with the strap's DC resistance against a 2-D solve and Magic."""
+    found = kit.find_kit(arguments.kit)
+    rows = {}
+    for cell in arguments.cells:
+        started = time.time()
+        pin = layout.OUTPUTS.get(cell)
+        if pin is None:
+            raise CommandError(f"no output strap is known for {cell}")
+        path = netlist.extracted(found, cell, Path(arguments.netlists), netlist.EXTRACTION)
+        built = strap.build(found, cell, pin, path, Path(arguments.out))
+        x, y = (value / 1000 for value in built["position"])
+        print(f"{cell}: {len(built['strap'].bars)} bars, {len(built['strap'].ports)} drain clusters, via at "
+              f"({x:.3f}, {y:.3f}) um of {len(built['screen'])}, wrote {built['path']}")
+        entry = {"bars": len(built["strap"].bars), "position_um": [x, y], "candidates": len(built["screen"])}
+        if arguments.compare:
+            sheet = strap.sheet_comparison(built["strap"], built["net_layout"], built["position"])
+            try:
+                magic_rows = strap.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
+            except strap.StrapError as error:
+                magic_rows, entry["magic"] = [], str(error)
+            magic_by = {row["cluster"]: row for row in magic_rows}
+            entry["clusters"] = []
+            for row in sheet:
+                magic_row = magic_by.get(row["cluster"], {})
+                entry["clusters"].append({"cluster": row["cluster"], "ours_ohm": row["ours_ohm"],
+                                          "sheet_ohm": row["sheet_ohm"], "magic_ohm": magic_row.get("magic_ohm")})
+                magic_text = f"{magic_row['magic_ohm']:7.1f}" if magic_row else "      -"
+                print(f"  {row['cluster']:8s} ours {row['ours_ohm']:7.1f}  2-D {row['sheet_ohm']:7.1f}  "
+                      f"Magic {magic_text} ohm")
+        entry["seconds"] = time.time() - started
+        rows[cell] = entry
+    if arguments.record:
+        Path(arguments.record).write_text(json.dumps(rows, indent=1))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bremlim")
     commands = parser.add_subparsers(dest="command", required=True)
+    straps = commands.add_parser("strap", help="write the strap netlists of the cells' outputs")
+    straps.add_argument("--kit", default=KIT, help=f"kit folder under $PDK_ROOT (default: {KIT})")
+    straps.add_argument("--cells", nargs="+", default=list(layout.OUTPUTS), metavar="CELL",
+                        help="cells whose output strap is built (default: all six)")
+    straps.add_argument("--netlists", default="build/extracted", metavar="DIR",
+                        help="folder for the extracted netlists that are rewritten (default: build/extracted)")
+    straps.add_argument("--out", default="build/strap", metavar="DIR",
+                        help="folder for the strap netlists (default: build/strap)")
+    straps.add_argument("--compare", action="store_true",
+                        help="also print each drain's DC resistance against a 2-D solve and Magic (default: off)")
+    straps.add_argument("--record", metavar="FILE", help="write the figures as JSON to FILE (default: none)")
     run = commands.add_parser("characterise", help="characterise cells and write their Liberty")
     run.add_argument("--kit", default=KIT,
                      help=f"kit folder under $PDK_ROOT, or under {kit.DEFAULT_PDK_ROOT} when it is unset (default: {KIT})")
@@ -124,6 +172,12 @@ def main(argv=None):
     run.add_argument("--out", default=None, metavar="DIR",
                      help="folder for the Liberty and the current records (default: build/lib/FLAVOUR)")
     arguments = parser.parse_args(argv)
+    if arguments.command == "strap":
+        try:
+            return command_strap(arguments)
+        except (CommandError, strap.StrapError, layout.LayoutError, *KNOWN_ERRORS) as error:
+            print(f"{straps.prog}: {' '.join(str(error).split())}", file=sys.stderr)
+            return 1
     if arguments.command == "characterise":
         arguments.out = arguments.out or f"build/lib/{arguments.flavour}"
         try:

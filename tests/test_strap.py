@@ -6,7 +6,8 @@ import pytest
 from bremlim.peec import LoopSystem, load_stack
 from bremlim.peec.geometry import Bar, Node, Port, Strap, Subdivision
 from bremlim.netlist import transistors
-from bremlim.strap import StrapError, kind, node_area_shares, node_names, port_currents, strap_subcircuit, worst
+from bremlim.strap import (StrapError, kind, node_area_shares, node_names, port_currents, screen_access,
+                           strap_subcircuit, worst)
 
 BLOCK = """.subckt cell A VGND VNB VPB VPWR X
 X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
@@ -19,18 +20,18 @@ C0 X VGND 0.5f
 
 @pytest.fixture(scope="module")
 def tee():
-    """A li1 bar from two drains to a pin, with one side branch."""
+    """A li1 bar from two drains to a pin, with one side branch and a second path joined by equiv."""
     stack = load_stack()
     li1 = stack["li1"]
     z = li1.centre_um
     nodes = [Node("d0", 0, 0, z), Node("mid", 2, 0, z), Node("d1", 2, 1.5, z), Node("pin", 4, 0, z),
-             Node("d0b", 0, 0.5, z)]
+             Node("d0b", 0, 0.5, z), Node("midb", 2, 0.5, z)]
     bars = [Bar("a", "d0", "mid", "li1", 0.17, 0.1, li1.conductivity(), (0, 1, 0)),
             Bar("b", "mid", "pin", "li1", 0.34, 0.1, li1.conductivity(), (0, 1, 0)),
             Bar("c", "d1", "mid", "li1", 0.17, 0.1, li1.conductivity(), (-1, 0, 0)),
-            Bar("e", "d0b", "mid", "li1", 0.17, 0.1, li1.conductivity(), (0, 1, 0))]
+            Bar("e", "d0b", "midb", "li1", 0.17, 0.1, li1.conductivity(), (0, 1, 0))]
     strap = Strap("tee", nodes, bars, [Port("p0", "d0", "pin"), Port("p1", "d1", "pin")], Subdivision(3, 2, 2.0),
-                  [1e6], equiv=[["d0", "d0b"]])
+                  [1e6], equiv=[["d0", "d0b"], ["mid", "midb"]])
     return strap, LoopSystem(strap)
 
 
@@ -82,8 +83,34 @@ def test_strap_subcircuit_elements(tee):
 def test_capacitance_shared_by_area(tee):
     strap, _ = tee
     shares = node_area_shares(strap, node_names(strap, "pin"))
-    area = {"a": 0.17 * 2, "b": 0.34 * 2, "c": 0.17 * 1.5, "e": 0.17 * float(np.hypot(2, 0.5))}
+    area = {"a": 0.17 * 2, "b": 0.34 * 2, "c": 0.17 * 1.5, "e": 0.17 * 2}
     total = sum(area.values())
     assert shares["pin"] == pytest.approx(area["b"] / 2 / total)
     assert shares["s_d0"] == pytest.approx((area["a"] + area["e"]) / 2 / total)
     assert sum(shares.values()) == pytest.approx(1.0)
+
+
+class _Point:
+    def __init__(self, x, y):
+        self.x, self.y = x, y
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_screen_keeps_the_densest_position_in_either_order(tee, order):
+    """Bar b to the pin carries both ports, narrow at one position and wide at the other."""
+    strap, _ = tee
+    positions = [_Point(0, 0), _Point(1, 1)]
+    if order:
+        positions.reverse()
+
+    def build(position):
+        width = 0.085 if position.x == 0 else 0.34
+        bars = [Bar(bar.name, bar.start, bar.end, bar.layer, width if bar.name == "b" else bar.width,
+                    bar.thickness, bar.conductivity, bar.width_dir) for bar in strap.bars]
+        return Strap(strap.name, strap.nodes, bars, strap.ports, strap.subdivision, strap.frequencies, strap.equiv)
+
+    groups = [transistors(BLOCK)[:1], transistors(BLOCK)[1:]]
+    rows, chosen = screen_access(positions, build, groups)
+    assert chosen["position"] == (0, 0)
+    assert chosen["density_a_per_um"] == pytest.approx(1 / 0.085, rel=1e-3)
+    assert sorted(row["density_a_per_um"] for row in rows)[0] < chosen["density_a_per_um"]
