@@ -1,8 +1,8 @@
 # bremlim
 
-bremlim derives timing, power and output-current models for the sky130 low-power cells from our own ngspice runs, and is growing towards electromigration (EM) and load limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. The output strap will be solved by our own PEEC filament solver (`bremlim/peec/`, described in the note "Filament solver" under `doc/`), which is held against the fasterhenry crate.
+bremlim derives timing, power and output-current models for the sky130 low-power cells from our own ngspice runs, and is growing towards electromigration (EM) and load limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. Two netlist flavours are characterised: the kit's SPICE as shipped (plain) and our own Magic extraction of the kit layout (extracted). The output strap of each cell is read from the kit GDS, solved by our own PEEC filament solver, which is held against the fasterhenry crate, and written as a SPICE subcircuit for the EM runs (notes "Filament solver" and "Output strap" under `doc/`).
 
-Today the plain-netlist library holds `sky130_fd_sc_hd__lpflow_inputiso1p_1` and `sky130_fd_sc_hd__lpflow_isobufsrc_4` at `tt_025C_1v80`, and it is not signed off yet. For both cells `signoff run signoff/lpflow_plain.toml` passes the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and the direct output-current benches (`spec`), and its `lock` and `rebuilt` checks pass as well. The run ends `SIGNOFF OPEN`, because the `liberty` check fails on the cells of the set that are not characterised yet. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver is built and agrees with fasterhenry within 2% on every case, as the report "Filament solver against fasterhenry" gives case by case. It is not used by a library yet.
+Today both libraries hold `sky130_fd_sc_hd__lpflow_inputiso1p_1` and `sky130_fd_sc_hd__lpflow_isobufsrc_4` at `tt_025C_1v80`, and neither is signed off yet. For both cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and the direct output-current benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run also passes its `faults` check, in which a planted patch that halves the strap's width must be caught. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the cells of the set that are not characterised yet. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry"). The strap netlists of all six cells are written, and no library uses them yet.
 
 ## Set-up
 
@@ -10,8 +10,8 @@ On a fresh machine of the project's kind, from the repository root:
 
 | Command | What it does |
 | --- | --- |
-| `make sample` | creates `build/venv`, characterises the default sample and writes its Liberty to `build/lib/plain/` |
-| `make test` | creates `build/venv`, builds the peer harness, compares the filament solver with it, runs pytest, characterises the sample, runs `signoff run signoff/lpflow_plain.toml` and prints `signoff/pending` |
+| `make sample` | creates `build/venv`, characterises the default sample in both flavours and writes their Liberty to `build/lib/plain/` and `build/lib/extracted/` |
+| `make test` | creates `build/venv`, builds the peer harness, compares the filament solver with it, runs pytest, characterises the sample, writes the strap netlists, runs `signoff run` on both configurations, draws the error histograms under `build/histograms/` and prints `signoff/pending` |
 
 `.ci/run` installs missing Debian packages, finds Python 3.11 and calls `make test`.
 
@@ -21,6 +21,8 @@ On a fresh machine of the project's kind, from the repository root:
 | --- | --- |
 | Python 3.11 with numpy, scipy, joblib, liberty-parser, matplotlib, klayout (pinned in `pyproject.toml`, all from PyPI) | the `bremlim` package |
 | ngspice 45 | every simulation |
+| Magic 8.3 with the kit's magicrc | the extracted netlists and the resistance network of an output net |
+| KLayout 0.30 (the `klayout` Python module) | the output strap from the kit GDS |
 | `signoff` (installed on the machine) | the project's sign-off |
 | Rust (the machine's rustup toolchain, `RUSTUP_HOME=/root/.rustup`) with the crates `fasterhenry` 0.1.1, `serde` and `serde_json` from crates.io, locked in `peer/Cargo.lock` | the peer harness `bremlim-peer`, built with `CARGO_HOME` under `build/` |
 | OpenSTA (`sta`) and Yosys | read the written Liberty, inside `signoff` and in our tests |
@@ -31,12 +33,16 @@ On a fresh machine of the project's kind, from the repository root:
 ## Commands
 
 ```
-python -m bremlim characterise --flavour plain --corner tt_025C_1v80 [--cells CELL ...] [--out DIR]
+python -m bremlim characterise [--flavour plain|extracted] [--extraction c|rc|rc_output] [--corner CORNER] [--cells CELL ...] [--out DIR]
+python -m bremlim strap [--cells CELL ...] [--out DIR] [--compare] [--record FILE]
+python -m bremlim.datasheet REFERENCE.csv --out DIR [--label TEXT]
 python -m bremlim.pending signoff/pending
 python -m bremlim.peec.compare [--peer PATH] [--report FILE] GEOMETRY.json ...
 ```
 
-`characterise` prints, for each arc, the final grid and the worst midpoint miss, and then the number of decks (and how many came from the cache), the grid points, the ngspice CPU seconds and the wall seconds. `BREMLIM_JOBS` sets the number of ngspice workers (default: one per core).
+Every option's help gives its default. `characterise` prints, for each arc, the final grid and the worst midpoint miss, and then the number of decks (and how many came from the cache), the grid points, the ngspice CPU seconds and the wall seconds. `BREMLIM_JOBS` sets the number of ngspice workers (default: one per core). The extracted flavour runs Magic on a copy of each kit layout under `build/magic/`, in the mode that the report "Choice of the extraction mode" chose (`rc_output`), and `make extraction-choice` repeats that measurement.
+
+`strap` writes `build/strap/CELL.spice` for each cell, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
 
 `bremlim.peec.compare` solves each strap geometry with our solver and with `build/peer/release/bremlim-peer`, prints R and L side by side and exits non-zero if any entry differs by more than 2%. `make peer` builds the harness and `make peer-report` rewrites `reports/peec_peer.md`. The geometries are written by `python tests/cases/make_straps.py`.
 
@@ -44,15 +50,15 @@ python -m bremlim.peec.compare [--peer PATH] [--report FILE] GEOMETRY.json ...
 
 | Path | Contents |
 | --- | --- |
-| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py`, `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `pending.py`, `cli.py` |
+| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `datasheet.py` (histograms), `pending.py`, `cli.py` |
 | `bremlim/decks/` | SPICE deck templates |
 | `bremlim/peec/` | the filament solver: stack, geometry files, filaments, partial inductance, loop solve, peer comparison |
 | `bremlim/data/` | `sky130_stack.toml`, the strap layers from the kit's technology LEF |
 | `peer/` | the Rust harness that solves a strap geometry with fasterhenry |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `liberty/` | the committed sample of the written library |
+| `liberty/` | the committed samples of the written libraries |
 | `reports/` | short reports of measured figures, each naming its run |
 | `doc/` | design notes and the design review |
-| `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files taken from elsewhere, `tests/faults/` the planted patches |
 
 Generated files go under `build/`, which git ignores.
