@@ -12,7 +12,7 @@ import klayout.db as db
 
 from . import netlist
 from .kit import KitError, find_kit
-from .peec.geometry import Bar, Node, Port, Strap, subdivision_for
+from .peec.geometry import Node, Port, Strap, bar_on, subdivision_for
 from .peec.solve import LoopSystem
 from .peec.stack import load_stack
 
@@ -688,16 +688,7 @@ class _Builder:
         return name
 
     def bar(self, name, start, end, layer, width_dir, width=None):
-        spec = self.stack[layer]
-        a, b = self.nodes[start], self.nodes[end]
-        length = math.dist((a.x, a.y, a.z), (b.x, b.y, b.z))
-        if spec.kind == "cut":
-            width = thickness = spec.cut_um
-            conductivity = spec.conductivity(length)
-        else:
-            thickness = spec.thickness_um
-            conductivity = spec.conductivity()
-        self.bars.append(Bar(name, start, end, layer, width, thickness, conductivity, width_dir))
+        self.bars.append(bar_on(self.stack, name, self.nodes[start], self.nodes[end], layer, width, width_dir))
 
 
 def with_pin_access(net_layout, position, stack=None):

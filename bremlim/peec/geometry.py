@@ -122,6 +122,23 @@ class Strap:
         return json.dumps(data, indent=1) + "\n"
 
 
+def bar_on(stack, name, start, end, layer, width=None, width_dir=None):
+    """A bar between two nodes, with the thickness and conductivity its layer has in the stack.
+
+    A cut takes its own square section, so width is given for routing layers only.
+    """
+    spec = stack[layer]
+    length = math.dist((start.x, start.y, start.z), (end.x, end.y, end.z))
+    if spec.kind == "cut":
+        width = thickness = spec.cut_um
+        conductivity = spec.conductivity(length)
+    else:
+        thickness = spec.thickness_um
+        conductivity = spec.conductivity()
+    return Bar(name, start.name, end.name, layer, width, thickness, conductivity,
+               tuple(width_dir) if width_dir else None)
+
+
 # filament grid
 
 def graded_extents(total, count, ratio):

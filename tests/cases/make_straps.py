@@ -9,7 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from bremlim.peec.geometry import Bar, Node, Port, Strap, subdivision_for  # noqa: E402
+from bremlim.peec.geometry import Node, Port, Strap, bar_on, subdivision_for  # noqa: E402
 from bremlim.peec.stack import load_stack  # noqa: E402
 
 FREQUENCIES = [1e6, 1e9, 1e10]
@@ -27,18 +27,8 @@ class Builder:
         return name
 
     def bar(self, start, end, layer, width=None, width_dir=None):
-        spec = self.stack[layer]
-        a, b = self.nodes[start], self.nodes[end]
-        length = ((a.x - b.x) ** 2 + (a.y - b.y) ** 2 + (a.z - b.z) ** 2) ** 0.5
-        if spec.kind == "cut":
-            width = thickness = spec.cut_um
-            conductivity = spec.conductivity(length)
-        else:
-            thickness = spec.thickness_um
-            conductivity = spec.conductivity()
-        name = f"{layer}_{len(self.bars)}"
-        self.bars.append(Bar(name, start, end, layer, width, thickness, conductivity,
-                             tuple(width_dir) if width_dir else None))
+        self.bars.append(bar_on(self.stack, f"{layer}_{len(self.bars)}", self.nodes[start], self.nodes[end],
+                                layer, width, width_dir))
 
     def port(self, name, plus, minus):
         self.ports.append(Port(name, plus, minus))
