@@ -131,7 +131,7 @@ def worst(values):
 
 
 def screen_access(candidates, build, groups):
-    """Every candidate via position by its densest routing bar over both output edges.
+    """Every candidate via position by its densest routing bar, the two output edges summed.
 
     build(position) gives the strap with its pin access there; returns the rows and the worst one.
     """
@@ -139,12 +139,14 @@ def screen_access(candidates, build, groups):
     for position in candidates:
         strap = build(position)
         system = LoopSystem(strap)
-        density = 0.0
+        # Both edges of a toggle pass through a bar, and its average limit takes their sum.
+        total = {}
         for event in ("rise", "fall"):
             routing, _ = bar_densities(strap, system, port_currents(groups, event))
-            density = max(density, max(routing.values()))
+            for name, value in routing.items():
+                total[name] = total.get(name, 0.0) + value
         point = (position.x, position.y) if hasattr(position, "x") else tuple(position)
-        rows.append({"position": point, "density_a_per_um": density})
+        rows.append({"position": point, "density_a_per_um": max(total.values())})
     index, _ = worst([row["density_a_per_um"] for row in rows])
     return rows, rows[index]
 
@@ -269,14 +271,17 @@ def magic_comparison(kit, strap, net_layout, position):
         taken.add(node)
         magic_ohms = netlist.effective_resistance(network, node, network.net)
         ours = float(impedance[k, k].real)
+        hanging = {b if a == node else a for a, b, _ in network.resistors if node in (a, b)}
+        gates = sorted(terminal.gate for terminal in network.terminals
+                       if terminal.role == "diffusion" and terminal.node in hanging)
         rows.append({"cluster": cluster.name, "magic_node": node, "ours_ohm": ours, "magic_ohm": magic_ohms,
-                     "error": ours / magic_ohms - 1})
+                     "error": ours / magic_ohms - 1, "magic_gates": gates})
     return rows
 
 
 # a 2-D solve of the same li1
 
-SHEET_STEP_UM = 0.01
+SHEET_STEP_UM = 0.005
 
 
 def sheet_comparison(strap, net_layout, position, stack=None):

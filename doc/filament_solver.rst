@@ -20,7 +20,10 @@ ends of the contacts on one drain.
 
 Layer data come from ``bremlim/data/sky130_stack.toml``. Thickness, sheet
 resistance and the mcon cut resistance are the nominal figures of the kit's
-technology LEF. Heights come from the Magic technology file, because the LEF
+technology LEF. The LEF gives licon no resistance, so two cut layers,
+``licon_ndiff`` and ``licon_pdiff``, take the contact figures of the Magic
+technology file's extraction rules (185 and 585 ohm a cut) and say so in
+their source. Heights come from the Magic technology file, because the LEF
 gives none. A conductivity is the reciprocal of sheet resistance times
 thickness. A contact is drawn as one bar of the cut's square section between
 the centres of the two layers it joins, with its conductivity set so that the

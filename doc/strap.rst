@@ -48,10 +48,14 @@ landing clear of the cell's own met1. The positions off the grid where a
 router could land are listed with the pin but not solved. Every candidate is
 screened by a DC split of the strap, with the port currents shared by the
 drive width of the pull-down devices for a falling output and of the pull-up
-devices for a rising one. The via is placed where the densest routing bar
-carries the most current per micron of width, and the first candidate wins a
-tie. The EM runs at the worst two positions and the pick by allowed toggle
-rate (design review DR13 and DR17) come with the EM tables.
+devices for a rising one. Both edges pass through a bar in one toggle, so a
+bar scores the sum of its two currents per micron of width, and the via is
+placed where the densest bar scores most. The first candidate wins a tie.
+This screen cannot rank most positions, since one bar near the pin carries a
+whole edge wherever the via is, and its shares are wrong where each arc drives
+only part of the fingers (design review DR25). The EM runs at the worst two
+positions and the pick by allowed toggle rate (DR13 and DR17) come with the
+EM tables, which read the drain currents of real runs.
 
 Strap netlist
 -------------
@@ -77,8 +81,8 @@ netlist lies within 5% of the extracted library
 
 The design bounds the strap's DC resistance from every cluster to the via at
 10% of Magic's ``extresist`` of the same net. We also solve the same li1 by
-finite differences on a 0.01 um grid, with each contact spreading its current
-over its cut, as a second reference. The report "Strap resistance against
+finite differences on the 5 nm grid the layout is drawn on, with each contact
+spreading its current over its cut, as a second reference. The report "Strap resistance against
 Magic and a 2-D solve" gives the figures of each cell. Our bars read up to
 13% above the 2-D solve, because they leave out the current that spreads into
 the finger tops along a spine. Magic reads below it, by 27% on the long spine
@@ -88,3 +92,8 @@ holds on ``clkinvkapwr_16`` alone, and the other cells stand on the pending
 list. The planted patch that halves the li1 width raises the strap's
 resistance there by 86%, which the same test catches through signoff's
 ``faults`` check.
+
+The devices that KLayout assigns to each drain are compared with Magic's own
+extraction of the same layout, by the gate nets of the devices that hang from
+Magic's node under that drain. This holds on the four cells where Magic's
+network has such nodes.

@@ -112,5 +112,5 @@ def test_screen_keeps_the_densest_position_in_either_order(tee, order):
     groups = [transistors(BLOCK)[:1], transistors(BLOCK)[1:]]
     rows, chosen = screen_access(positions, build, groups)
     assert chosen["position"] == (0, 0)
-    assert chosen["density_a_per_um"] == pytest.approx(1 / 0.085, rel=1e-3)
+    assert chosen["density_a_per_um"] == pytest.approx(2 / 0.085, rel=1e-3)
     assert sorted(row["density_a_per_um"] for row in rows)[0] < chosen["density_a_per_um"]
