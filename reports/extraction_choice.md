@@ -14,7 +14,7 @@ which characterises each mode into `build/lib/extracted_MODE`, runs `signoff run
 | `rc` | `extresist` on every net | 9.19% | 11.11% | 9.52% | 11.33% | 7.98% | 49 of 49 |
 | `rc_output` | `extresist` on the output net only | 5.75% | 8.99% | 7.01% | 6.71% | 3.58% | 49 of 49 |
 
-The per-arc medians come from `python -m bremlim.datasheet` on signoff's `models/reference.tt_025C_1v80.csv` of each run. The plain library of the same two cells has a kit median of 11.55% (report "Plain library against the kit's tables").
+The per-arc medians come from `python -m bremlim.datasheet` on signoff's `models/reference.tt_025C_1v80.csv` of each run. The plain library of the same two cells has a kit median of 11.55% (report "Libraries against the kit's tables").
 
 We keep `rc_output`, which has the lowest median. It is the default of `--extraction` and the mode of `build/extracted/CELL.spice`, which `signoff/lpflow_extracted.toml` names. Resistance on every net slows the small cells more than the kit's tables do, as the architecture's own measurement found.
 
