@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -116,3 +116,48 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - wrong results
      - No change was needed. Both halves are sized from the larger of the rise and fall transitions of the arc, extrapolated past the shipped loads, and a window whose current never settles stops the run.
      - ``tests/test_characterise.py`` (``estimate_transition`` takes the larger edge, in both orders), and the measurement tests of a window that never settles.
+   * - DR21
+     - CI builds a sample library of two cells and compares it with a committed library of six. signoff's ``rebuilt`` compares the library's groups first, finds six cells against two and fails without comparing a figure.
+     - blocks a requirement
+     - CI builds every library whole on every landing, on committed grids, so ``rebuilt`` compares whole with whole.
+     - ``signoff run`` on both configurations in ``.ci/run``, with ``rebuilt`` passing. The committed grid files are not built yet (pending row ``bremlim:grids:committed``); today the libraries hold two cells and are built whole.
+   * - DR22
+     - The ``direct`` bench row of a cell outside a sample reads that cell's record, which a sample run never writes, so the bench exits non-zero. The ``strap`` bench, ``check`` and the mapped design lose their inputs the same way.
+     - blocks a requirement
+     - Every cell's records are written on every CI run, because every cell is built.
+     - The benches of every built cell in ``.ci/run``.
+   * - DR23
+     - A change to the ``max_capacitance`` search passes CI when only sampled cells are rebuilt, since signoff does not simulate ``max_capacitance``, and a committed library keeps a value about three times too high until the next whole build.
+     - wrong results
+     - No committed library is judged without being rebuilt in the same CI run. Only the midpoint checks are sampled.
+     - ``rebuilt`` on whole libraries in every CI run.
+   * - DR24
+     - The plan's total passed the 30-minute switch at the first release, and the strap row was priced at half the measured cost of a point without DR17's two via positions.
+     - degrades
+     - The budget is rebuilt from the measured 0.27 s a point and a speed-up of 1.7 on two workers. Each issue that adds cells times ``.ci/run`` held to two cores.
+     - ``.ci/run`` held to two cores: 13 min 30 s on commit 4c8b984 (report "Libraries against the kit's tables"). Pending row ``bremlim:grids:committed`` for the committed grids and sampled midpoint checks.
+   * - DR25
+     - The DC screen of the pin access gives each edge the same total current and scores a position by one bar. On ``inputiso1p_1`` the 0.315 um middle piece carries a whole edge at every one of the six positions, so all tie, and the first (y 0.51) leaves the larger fall current out of it. With the review's run at 165 fF the middle piece then allows 1.66 GHz, where a via at y 1.19 or above puts the fall in it and allows 1.09 GHz. The drive-width shares are also wrong where each arc drives part of the fingers (``isobufsrc_16`` A to X falls through the left eight only).
+     - wrong results
+     - A bar now scores the sum of its rise and fall currents, which changes the pick on ``isobufsrc_16`` and ``clkbufkapwr_8``. Ties and shares stay as they are: the pick by allowed toggle rate on real drain currents, at the worst two positions (DR13, DR17), comes with the EM tables.
+     - ``tests/test_strap.py`` (screen in both orders). Pending row ``bremlim:strap:pin_access``.
+   * - DR26
+     - The technology LEF gives licon no resistance, and the solver took cut resistance from the LEF with one conductivity a layer, so a licon bar could not be loaded, or one figure would be 3.2 times off on one diffusion type.
+     - blocks a requirement
+     - Already built: two cut layers ``licon_ndiff`` and ``licon_pdiff`` carry Magic's contact figures (185 and 585 ohm a cut) with that source, and the note on the filament solver says so.
+     - ``tests/test_layout.py`` (all six straps load and solve), ``tests/test_peec.py`` (stack fields).
+   * - DR27
+     - One strap netlist path a cell, ``build/strap/CELL.spice``, but DR17 runs EM at two via positions. A deck rendered for the first position and run after the second is written would simulate the second under the first's cache key.
+     - wrong results
+     - Not built yet: when the second position is run, the position goes into the file name and the deck. Today one position is written.
+     - Pending row ``bremlim:strap:pin_access``.
+   * - DR28
+     - The 10% bound against Magic holds on ``clkinvkapwr_16`` only. Our bars read up to 24% above a 2-D solve of the same li1 and Magic up to 29% below it (report "Strap resistance against Magic and a 2-D solve"), so the halved-width fault is caught on one cell of six. The 2-D solve first ran on a 0.01 um grid, which moves a 0.17 um finger edge by 5 nm.
+     - degrades
+     - The 2-D solve now runs on the 5 nm drawn grid and stands as the second reference in the report. The bound against Magic is kept as designed, and the cells that miss it are listed. The bar model's missing spread into the finger tops is not fixed.
+     - ``tests/test_strap_resistance.py``, ``tests/test_sheet.py``. Pending row ``bremlim:strap:magic_resistance``.
+   * - DR29
+     - No check compared a bar current with an independent figure. The via check holds by Kirchhoff's law whatever the assignment, and the delay check sees only series resistance, so a swap of the A and SLEEP devices between the halves of ``isobufsrc_16`` would pass both.
+     - degrades
+     - The devices KLayout assigns to each drain are compared with Magic's own extraction, by the gate nets that hang from Magic's node under the drain.
+     - ``tests/test_strap_resistance.py`` (drain assignment on the four cells where Magic has such nodes). ``inputiso1p_1`` and ``inputisolatch_1`` are not compared.
