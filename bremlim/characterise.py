@@ -120,9 +120,11 @@ def _signals(arc):
     return f"v({_node(arc.related)}) v({_node(arc.output)}) i(vsense) i(vin) {supplies}"
 
 
-def arc_deck(arc, points, side=None):
+def arc_deck(arc, points, side=None, extra=()):
+    """One deck for the points of an arc; extra names further vectors to write with each point."""
     setup = arc.setup
     side = arc.side if side is None else side
+    signals = " ".join([_signals(arc), *extra])
     lines, outputs = [], []
     for number, (slew, load) in enumerate(points):
         timing = point_timing(arc, slew, load)
@@ -135,7 +137,7 @@ def arc_deck(arc, points, side=None):
             f"alterparam tsecond={timing['second']:.12e}",
             "reset",
             f"tran {timing['step']:.12e} {timing['stop']:.12e} 0 {timing['step']:.12e}",
-            f"wrdata {name} {_signals(arc)}",
+            f"wrdata {name} {signals}",
             "destroy all",
         ]
         outputs.append(name)

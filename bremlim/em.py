@@ -441,3 +441,52 @@ def peak_verdict(conductor, limit):
         return False, None, None
     allowed = limit.peak if conductor.filament else limit.allowed(conductor.width_um).peak
     return True, conductor.peak <= allowed, allowed
+
+
+# strap runs
+
+def strap_conductors(arc, strap, vectors, data, slew, load, figures):
+    """Per-toggle figures of every bar and cut of a strap run at one point.
+
+    vectors maps each bar to its current's vector in data; figures are measure_point's for the same run,
+    whose windows (from each edge's ramp start) bound the integrals.
+    """
+    from . import characterise, measure
+
+    timing = characterise.point_timing(arc, slew, load)
+    edges = {}
+    for edge in ("rise", "fall"):
+        start = timing["first"] if figures[edge]["input_rising"] else timing["second"]
+        window = figures[edge]["window"]
+        edges[edge] = (start + window[0], start + window[1])
+    if edges["rise"][0] == edges["fall"][0]:
+        raise EmError(f"{arc.label}: both output edges start at one input edge")
+
+    time = data["time"]
+    conductors = []
+    for bar in strap.bars:
+        if vectors[bar.name] not in data:
+            raise EmError(f"{arc.label}: the run has no current of bar {bar.name}")
+        current = data[vectors[bar.name]]
+        q = {edge: measure.charge(time, current, span) for edge, span in edges.items()}
+        s = {edge: measure.squared_charge(time, current, span) for edge, span in edges.items()}
+        peak = max(measure.peak(time, current, span) for span in edges.values())
+        cut = bar.layer.startswith(("licon", "mcon"))
+        conductors.append(Conductor(bar.layer, bar.name, q["rise"], q["fall"], s["rise"], s["fall"], peak,
+                                    None if cut else bar.width))
+    return conductors
+
+
+def point_record(pin, figures):
+    """The per-layer record of one point: each layer's worst conductor and what binds it."""
+    layers = {}
+    for layer, entry in pin.layers.items():
+        layers[layer] = {"conductor": entry.conductor, "rate": entry.rate.rate, "binding": entry.rate.binding,
+                         "average_rate": entry.rate.average, "rms_rate": entry.rate.rms,
+                         "not_judged": list(entry.not_judged), "source": entry.source,
+                         "stand_in": entry.stand_in}
+    return {"em_rate": pin.rate, "layer": pin.layer, "conductor": pin.conductor, "binding": pin.binding,
+            "switching_limit": pin.switching_limit,
+            "windows": [figures["rise"]["window"][1] - figures["rise"]["window"][0],
+                        figures["fall"]["window"][1] - figures["fall"]["window"][0]],
+            "layers": layers}

@@ -25,6 +25,11 @@ def spice_name(name):
 
 # strap subcircuit
 
+def bar_vectors(strap, instance="xdut"):
+    """The ngspice vector of each bar's current, from its start node to its end node."""
+    return {bar.name: f"i(v.{instance}.xstrap.v{spice_name(bar.name)})" for bar in strap.bars}
+
+
 def node_names(strap, pin):
     """SPICE node of every strap node; an equiv group takes one name, the pin node the pin's."""
     index = strap.electrical_nodes()

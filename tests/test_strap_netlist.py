@@ -49,15 +49,9 @@ def run(tmp_path_factory):
     slew, load, largest = slews[2] * 1e-9, loads[2] * 1e-12, loads[-1] * 1e-12
 
     # every bar's current besides the usual vectors, at the third point and at the largest load
-    deck = characterise.arc_deck(arc, [(slew, load), (slew, largest)])
-    bars = [bar for bar in built["strap"].bars]
-    vectors = " ".join(f"i(v.xdut.xstrap.v{strap.spice_name(bar.name)})" for bar in bars)
-    signals = characterise._signals(arc)
-    text = deck.text
-    for name in deck.outputs:
-        text = text.replace(f"wrdata {name} {signals}", f"wrdata {name} {signals} {vectors}")
-    assert text.count(vectors) == 2
-    output = spice.run(spice.Deck(text=text, outputs=deck.outputs, name=f"{CELL}_strap"))
+    vectors = strap.bar_vectors(built["strap"])
+    deck = characterise.arc_deck(arc, [(slew, load), (slew, largest)], extra=vectors.values())
+    output = spice.run(deck)
     data = output[deck.outputs[1]]
     return {"built": built, "data": data, "figures": characterise.measure_point(arc, data, slew, largest),
             "delays": characterise.measure_point(arc, output[deck.outputs[0]], slew, load),
@@ -72,7 +66,7 @@ def test_bar_currents_at_the_pin_access_sum_to_the_pin_current(run):
     for bar in built["strap"].bars:
         if bar.layer != "li1" or via not in (bar.start, bar.end):
             continue
-        current = data[f"i(v.xdut.xstrap.v{strap.spice_name(bar.name)})"]
+        current = data[strap.bar_vectors(built["strap"])[bar.name]]
         into_via += current if bar.end == via else -current
     pin = data["i(vsense)"]
     for edge in ("rise", "fall"):

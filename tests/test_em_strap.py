@@ -1,0 +1,72 @@
+"""EM figures of the isobufsrc_4 strap netlist at one grid point, against hand figures."""
+
+import math
+import tomllib
+
+import pytest
+
+from bremlim import characterise, em, kit, netlist, spice, strap
+
+CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def point(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("em")
+    found = kit.find_kit()
+    shipped_path = found.liberty(CORNER)
+    header = kit.read_header(shipped_path)
+    shipped = kit.read_cell(shipped_path, CELL)
+    conditions = header["operating_conditions"]
+    extracted = netlist.extracted(found, CELL, folder / "extracted", netlist.EXTRACTION)
+    built = strap.build(found, CELL, "X", extracted, folder / "strap")
+    setup = characterise.cell_setup(found, header, shipped, CELL, "strap", CORNER, built["path"], "tt",
+                                    conditions["temperature"], conditions["voltage"])
+    arc = next(arc for arc in characterise.make_arcs(setup, shipped) if arc.related == "A" and arc.output == "X")
+    slew, load = arc.slews[1], arc.loads[-1]
+    vectors = strap.bar_vectors(built["strap"])
+    deck = characterise.arc_deck(arc, [(slew, load)], extra=vectors.values())
+    data = spice.run(deck)[deck.outputs[0]]
+    figures = characterise.measure_point(arc, data, slew, load)
+    conductors = em.strap_conductors(arc, built["strap"], vectors, data, slew, load, figures)
+    limits = em.load_limits()
+    windows = (figures["rise"]["window"][1] - figures["rise"]["window"][0],
+               figures["fall"]["window"][1] - figures["fall"]["window"][0])
+    pin = em.pin_rate(conductors, limits, conditions["temperature"], windows)
+    return {"built": built, "figures": figures, "conductors": conductors, "pin": pin, "load": load,
+            "vdd": setup.vdd, "limits": limits, "capacitance": built["capacitance"]}
+
+
+def test_charge_through_the_via_is_c_v(point):
+    via = next(conductor for conductor in point["conductors"] if conductor.layer == "mcon")
+    # The load and the strap's own capacitance above the drains are charged through the via.
+    expected = point["load"] * point["vdd"]
+    for charge in (via.q_rise, via.q_fall):
+        assert charge == pytest.approx(expected, rel=0.05)
+
+
+def test_rate_of_the_worst_bar_by_hand(point):
+    pin = point["pin"]
+    worst = next(conductor for conductor in point["conductors"] if conductor.name == pin.conductor)
+    # the file's own figures, in mA, converted here by hand
+    figures = tomllib.loads(em.LIMITS.read_text())["layer"][worst.layer]
+    if worst.width_um is None:
+        average, rms = figures["avg_ma_per_cut"] * 1e-3, None
+    else:
+        average = figures["avg_ma_per_um"] * 1e-3 * worst.width_um
+        rms = figures["rms_ma_per_um"] * 1e-3 * worst.width_um
+    by_hand = 2 * average / (worst.q_rise + worst.q_fall)
+    if rms is not None:
+        by_hand = min(by_hand, 2 * rms ** 2 / (worst.s_rise + worst.s_fall))
+    assert pin.rate == pytest.approx(by_hand, rel=1e-9)
+    assert all(em.conductor_rate(conductor, point["limits"].layer(conductor.layer)).rate >= pin.rate
+               for conductor in point["conductors"])
+
+
+def test_every_layer_of_the_strap_is_judged(point):
+    assert set(point["pin"].layers) == {"li1", "licon_ndiff", "licon_pdiff", "mcon", "met1"}
+    record = em.point_record(point["pin"], point["figures"])
+    assert record["layer"] == point["pin"].layer and math.isfinite(record["em_rate"])
+    assert record["switching_limit"] == pytest.approx(1 / max(record["windows"]))
+    assert set(record["layers"]) == set(point["pin"].layers)
