@@ -95,9 +95,10 @@ so the port-to-filament transfer is solved once per harmonic and reused at
 every point (design review DR8). The step starts at the finest median ngspice
 step among the cell's points and halves until every point's resampled
 currents stay within 1% of its peak port current, and the length covers the
-longest window, rounded up to a fast FFT size. On the ``isobufsrc_4`` strap
-that gives a 2.4 ps step and 3,750 samples, or 1,876 harmonics, four times
-the architecture's estimate. Per filament the module gives the integrals of
+longest window, rounded up to a fast FFT size. On the two points of the
+``isobufsrc_4`` strap netlist test (ngspice run ``8ce70a9d4f7d8023``) that
+gives a 2.4 ps step and 3,750 samples, or 1,876 harmonics, four times the
+architecture's estimate. Per filament the module gives the integrals of
 |J| and J^2 over the toggle and the peak |J|, and per bar the crowding
 factor, the peak filament density over the mean. A cut is judged by its
 current, so its filaments are summed by the caller.
