@@ -5,25 +5,14 @@ import tomllib
 
 import pytest
 
-from bremlim import characterise, em, kit, netlist, spice, strap
+from bremlim import characterise, em, spice, strap
+from strap_setup import strap_arc
 
-CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
-CORNER = "tt_025C_1v80"
 
 
 @pytest.fixture(scope="module")
 def point(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("em")
-    found = kit.find_kit()
-    shipped_path = found.liberty(CORNER)
-    header = kit.read_header(shipped_path)
-    shipped = kit.read_cell(shipped_path, CELL)
-    conditions = header["operating_conditions"]
-    extracted = netlist.extracted(found, CELL, folder / "extracted", netlist.EXTRACTION)
-    built = strap.build(found, CELL, "X", extracted, folder / "strap")
-    setup = characterise.cell_setup(found, header, shipped, CELL, "strap", CORNER, built["path"], "tt",
-                                    conditions["temperature"], conditions["voltage"])
-    arc = next(arc for arc in characterise.make_arcs(setup, shipped) if arc.related == "A" and arc.output == "X")
+    built, setup, arc, conditions = strap_arc(tmp_path_factory.mktemp("em"))
     slew, load = arc.slews[1], arc.loads[-1]
     vectors = strap.bar_vectors(built["strap"])
     deck = characterise.arc_deck(arc, [(slew, load)], extra=vectors.values())

@@ -6,13 +6,12 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import characterise, kit, netlist, spice, strap
+from bremlim import characterise, spice, strap
 from bremlim.measure import charge
+from strap_setup import CELL, strap_arc
 
 ROOT = Path(__file__).parents[1]
 LIBRARY = ROOT / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.lib"
-CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
-CORNER = "tt_025C_1v80"
 
 # 5% is the bound the specification sets for a figure against a direct run
 DELAY_BOUND = 0.05
@@ -24,17 +23,7 @@ def _group(parent, kind, name):
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("strap")
-    found = kit.find_kit()
-    shipped_path = found.liberty(CORNER)
-    header = kit.read_header(shipped_path)
-    shipped = kit.read_cell(shipped_path, CELL)
-    conditions = header["operating_conditions"]
-    extracted = netlist.extracted(found, CELL, folder / "extracted", netlist.EXTRACTION)
-    built = strap.build(found, CELL, "X", extracted, folder / "strap")
-    setup = characterise.cell_setup(found, header, shipped, CELL, "strap", CORNER, built["path"], "tt",
-                                    conditions["temperature"], conditions["voltage"])
-    arc = next(arc for arc in characterise.make_arcs(setup, shipped) if arc.related == "A" and arc.output == "X")
+    built, setup, arc, _ = strap_arc(tmp_path_factory.mktemp("strap"))
 
     # the third slew and load of the written table
     library = parse_liberty(LIBRARY.read_text())
