@@ -2,7 +2,7 @@
 
 bremlim derives timing, power and output-current models for the sky130 low-power cells from our own ngspice runs, and is growing towards electromigration (EM) and load limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. Two netlist flavours are characterised: the kit's SPICE as shipped (plain) and our own Magic extraction of the kit layout (extracted). The output strap of each cell is read from the kit GDS, solved by our own PEEC filament solver, which is held against the fasterhenry crate, and written as a SPICE subcircuit for the EM runs (notes "Filament solver" and "Output strap" under `doc/`).
 
-Today both libraries hold `sky130_fd_sc_hd__lpflow_inputiso1p_1` and `sky130_fd_sc_hd__lpflow_isobufsrc_4` at `tt_025C_1v80`, and neither is signed off yet. For both cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and the direct output-current benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run also passes its `faults` check, in which a planted patch that halves the strap's width must be caught. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the cells of the set that are not characterised yet. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry"). The strap netlists of all six cells are written, and no library uses them yet.
+Today both libraries hold `sky130_fd_sc_hd__lpflow_inputiso1p_1` and `sky130_fd_sc_hd__lpflow_isobufsrc_4` at `tt_025C_1v80`, and neither is signed off yet. For both cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and the direct output-current benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run also passes its `faults` check, in which three planted patches must be caught: the strap's width halved, EM limits in mA read as A, and the greatest rate taken as a pin's worst layer. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the cells of the set that are not characterised yet. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry"). The strap netlists of all six cells are written, and `em.py` judges a strap run at a point against the layer limits of `bremlim/data/sky130_em_limits.toml` (note "EM limits" under `doc/`), but no EM table is written into a library yet.
 
 ## Set-up
 
@@ -50,10 +50,10 @@ Every option's help gives its default. `characterise` prints, for each arc, the 
 
 | Path | Contents |
 | --- | --- |
-| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `datasheet.py` (histograms), `pending.py`, `cli.py` |
+| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `em.py` and `emtable.py` (EM limits, toggle rates, verdicts, strap runs), `datasheet.py` (histograms), `pending.py`, `cli.py` |
 | `bremlim/decks/` | SPICE deck templates |
 | `bremlim/peec/` | the filament solver: stack, geometry files, filaments, partial inductance, loop solve, peer comparison |
-| `bremlim/data/` | `sky130_stack.toml`, the strap layers from the kit's technology LEF |
+| `bremlim/data/` | `sky130_stack.toml`, the strap layers from the kit's technology LEF, and `sky130_em_limits.toml`, their EM limits with sources and stand-ins |
 | `peer/` | the Rust harness that solves a strap geometry with fasterhenry |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `liberty/` | the committed samples of the written libraries |
