@@ -54,7 +54,7 @@ _SEQUENTIAL_GROUPS = ("latch", "ff", "latch_bank", "ff_bank")
 
 _TOKEN = re.compile(r'"[^"\\]*(?:\\.[^"\\]*)*"|/\*.*?\*/|//[^\n]*|[{}]|"|/\*', re.S)
 _GROUP_HEAD = re.compile(r"(\w+)\s*\(([^(){};]*)\)\s*\Z")
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class KitError(Exception):
@@ -117,14 +117,19 @@ def find_kit(name: str = "sky130A", pdk_root: str | os.PathLike | None = None) -
     return Kit(root)
 
 
+def lef_block(text: str, start: str, end: str) -> str | None:
+    """Body of a LEF block between a line matching start and one matching end, or None."""
+    match = re.search(rf"^\s*{start}\s*$(.*?)^\s*{end}\s*$", text, re.M | re.S)
+    return None if match is None else match.group(1)
+
+
 def cell_area_from_lef(kit: Kit, cell: str) -> float:
-    text = kit.lef.read_text()
     name = re.escape(cell)
-    macro = re.search(rf"^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", text, re.M | re.S)
+    macro = lef_block(kit.lef.read_text(), rf"MACRO\s+{name}", rf"END\s+{name}")
     if macro is None:
         raise KitError(f"{kit.lef} has no MACRO {cell}")
 
-    size = re.search(rf"^\s*SIZE\s+({_NUMBER})\s+BY\s+({_NUMBER})\s*;", macro.group(1), re.M)
+    size = re.search(rf"^\s*SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", macro, re.M)
     if size is None:
         raise KitError(f"MACRO {cell} in {kit.lef} has no SIZE")
     return float(size.group(1)) * float(size.group(2))
@@ -326,7 +331,7 @@ def _unit_scale(key: str, value, path: Path) -> float:
     else:
         if isinstance(value, WithUnit):
             value = f"{value.value}{value.unit}"
-        quantity = re.fullmatch(rf"\s*({_NUMBER})\s*([A-Za-z]+)\s*", _text_value(value, key, path))
+        quantity = re.fullmatch(rf"\s*({NUMBER})\s*([A-Za-z]+)\s*", _text_value(value, key, path))
         if quantity is None:
             raise KitError(f"{path}: {key} {value!r} is not a number and a unit")
         size, symbol = float(quantity.group(1)), quantity.group(2)

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import netlist
-from .kit import KitError, find_kit
+from .kit import NUMBER, KitError, find_kit, lef_block
 from .peec.geometry import Node, Port, Strap, bar_on, subdivision_for
 from .peec.solve import LoopSystem
 from .peec.stack import load_stack
@@ -51,8 +51,6 @@ SUBDIVISION_FREQUENCY = 5e10
 DC_FREQUENCY = 1e3
 ACROSS = {0: (0.0, 1.0, 0.0), 1: (-1.0, 0.0, 0.0)}
 UPRIGHT = (1.0, 0.0, 0.0)
-
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class LayoutError(ValueError):
@@ -128,10 +126,10 @@ def _nm(text):
 
 
 def _block(text, start, end, what, path):
-    match = re.search(rf"^\s*{start}\s*$(.*?)^\s*{end}\s*$", text, re.M | re.S)
-    if match is None:
+    body = lef_block(text, start, end)
+    if body is None:
         raise LayoutError(f"{path} has no {what}")
-    return match.group(1)
+    return body
 
 
 def _values(text, pattern, what, path):
@@ -149,11 +147,11 @@ def read_tech(path):
     li1 = _block(text, r"LAYER li1", r"END li1", "LAYER li1", path)
     met1 = _block(text, r"LAYER met1", r"END met1", "LAYER met1", path)
     via = _block(text, r"VIA L1M1_PR DEFAULT", r"END L1M1_PR", "VIA L1M1_PR", path)
-    grid, = _values(text, rf"^\s*MANUFACTURINGGRID\s+({_NUMBER})\s*;", "MANUFACTURINGGRID", path)
-    width, = _values(li1, rf"^\s*WIDTH\s+({_NUMBER})\s*;", "li1 WIDTH", path)
-    pitch = _values(li1, rf"^\s*PITCH\s+({_NUMBER})\s+({_NUMBER})\s*;", "li1 PITCH", path)
-    offset = _values(li1, rf"^\s*OFFSET\s+({_NUMBER})\s+({_NUMBER})\s*;", "li1 OFFSET", path)
-    spacing, = _values(met1, rf"^\s*SPACINGTABLE\s+PARALLELRUNLENGTH\s+0\s+WIDTH\s+0\s+({_NUMBER})",
+    grid, = _values(text, rf"^\s*MANUFACTURINGGRID\s+({NUMBER})\s*;", "MANUFACTURINGGRID", path)
+    width, = _values(li1, rf"^\s*WIDTH\s+({NUMBER})\s*;", "li1 WIDTH", path)
+    pitch = _values(li1, rf"^\s*PITCH\s+({NUMBER})\s+({NUMBER})\s*;", "li1 PITCH", path)
+    offset = _values(li1, rf"^\s*OFFSET\s+({NUMBER})\s+({NUMBER})\s*;", "li1 OFFSET", path)
+    spacing, = _values(met1, rf"^\s*SPACINGTABLE\s+PARALLELRUNLENGTH\s+0\s+WIDTH\s+0\s+({NUMBER})",
                        "met1 SPACINGTABLE", path)
     rects = {}
     for layer, body in re.findall(r"LAYER\s+(\w+)\s*;\s*((?:RECT[^;]*;\s*)+)", via):

@@ -242,6 +242,16 @@ def build(kit, cell, pin, netlist_path, folder, stack=None):
 
 # Magic's resistance of the same net
 
+def to_via_resistance(strap):
+    """DC resistance from each port's terminal to the li1 under the via, the other ports open."""
+    via = via_node(strap)
+    to_via = type(strap)(strap.name, strap.nodes, strap.bars,
+                         [type(port)(port.name, port.plus, via) for port in strap.ports],
+                         strap.subdivision, strap.frequencies, strap.equiv)
+    impedance = LoopSystem(to_via).port_impedance(SCREEN_FREQUENCY)
+    return [float(impedance[k, k].real) for k in range(len(strap.ports))]
+
+
 def magic_clusters(network):
     """Magic's node under each drain contact cluster: the node its device terminals hang from."""
     terminals = {terminal.node for terminal in network.terminals if terminal.role == "diffusion"}
@@ -255,11 +265,7 @@ def magic_clusters(network):
 
 def magic_comparison(kit, strap, net_layout, position):
     """DC resistance from each drain cluster to the li1 under the via, ours against Magic's extresist."""
-    via = via_node(strap)
-    ours_strap = type(strap)(strap.name, strap.nodes, strap.bars,
-                             [type(port)(port.name, port.plus, via) for port in strap.ports],
-                             strap.subdivision, strap.frequencies, strap.equiv)
-    impedance = LoopSystem(ours_strap).port_impedance(SCREEN_FREQUENCY)
+    ours = to_via_resistance(strap)
     network = netlist.resistance_network(kit, net_layout.cell, net_layout.pin,
                                          access=tuple(value / 1000 for value in position))
     candidates = magic_clusters(network)
@@ -275,12 +281,11 @@ def magic_comparison(kit, strap, net_layout, position):
         node = found[0]
         taken.add(node)
         magic_ohms = netlist.effective_resistance(network, node, network.net)
-        ours = float(impedance[k, k].real)
         hanging = {b if a == node else a for a, b, _ in network.resistors if node in (a, b)}
         gates = sorted(terminal.gate for terminal in network.terminals
                        if terminal.role == "diffusion" and terminal.node in hanging)
-        rows.append({"cluster": cluster.name, "magic_node": node, "ours_ohm": ours, "magic_ohm": magic_ohms,
-                     "error": ours / magic_ohms - 1, "magic_gates": gates})
+        rows.append({"cluster": cluster.name, "magic_node": node, "ours_ohm": ours[k], "magic_ohm": magic_ohms,
+                     "error": ours[k] / magic_ohms - 1, "magic_gates": gates})
     return rows
 
 
@@ -295,11 +300,7 @@ def sheet_comparison(strap, net_layout, position, stack=None):
     from .sheet import resistances
 
     stack = stack or load_stack()
-    via = via_node(strap)
-    to_via = type(strap)(strap.name, strap.nodes, strap.bars,
-                         [type(port)(port.name, port.plus, via) for port in strap.ports],
-                         strap.subdivision, strap.frequencies, strap.equiv)
-    impedance = LoopSystem(to_via).port_impedance(SCREEN_FREQUENCY)
+    ours = to_via_resistance(strap)
 
     def box(shape):
         bounds = shape.bbox()
@@ -312,8 +313,8 @@ def sheet_comparison(strap, net_layout, position, stack=None):
     x, y = (value / 1000 for value in position)
     sheet = resistances(rects, stack["li1"].sheet_ohm_per_sq, groups, (x - half, y - half, x + half, y + half),
                         SHEET_STEP_UM)
-    return [{"cluster": cluster.name, "ours_ohm": float(impedance[k, k].real), "sheet_ohm": sheet[k],
-             "error": float(impedance[k, k].real) / sheet[k] - 1} for k, cluster in enumerate(net_layout.clusters)]
+    return [{"cluster": cluster.name, "ours_ohm": ours[k], "sheet_ohm": sheet[k], "error": ours[k] / sheet[k] - 1}
+            for k, cluster in enumerate(net_layout.clusters)]
 
 
 def report(record, command, run):

@@ -352,3 +352,7 @@ def test_summary_prints_clusters_and_resistance(capsys):
 def test_summary_of_an_unknown_cell_fails(capsys):
     assert layout.main(["nokit_cell:X"]) == 1
     assert "nokit_cell is not in" in capsys.readouterr().err
+
+
+def test_output_pins_agree_with_the_layout_labels(kit):
+    assert {cell: netlist.output_pin(kit, cell) for cell in layout.OUTPUTS} == layout.OUTPUTS
