@@ -11,7 +11,7 @@ CARGO ?= cargo
 PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
-.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine-em em-report
+.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report
 
 venv: $(VENV)/installed
 
@@ -40,7 +40,8 @@ MODES := c rc rc_output
 extraction-choice: venv
 	mkdir -p build/choice
 	for mode in $(MODES); do \
-		python -m bremlim characterise --flavour extracted --extraction $$mode \
+		python -m bremlim characterise --flavour extracted --extraction $$mode --refine \
+			--grid build/choice/grid_$$mode.json --straps build/strap/$$mode \
 			--netlists build/extracted/$$mode --out build/lib/extracted_$$mode || exit 1; \
 		printf '%s\n' 'include = "signoff/lpflow_extracted.limits.toml"' '[library]' \
 			"netlist = \"build/extracted/$$mode/{cell}.spice\"" '[[corner]]' 'name = "tt_025C_1v80"' \
@@ -55,20 +56,21 @@ strap: venv
 	python -m bremlim strap
 
 strap-report: venv
-	python -m bremlim strap --compare --record build/strap/figures.json
-	python -m bremlim.strap build/strap/figures.json --out reports/strap_resistance.md \
+	python -m bremlim strap --compare --record build/screen/figures.json
+	python -m bremlim.strap build/screen/figures.json --out reports/strap_resistance.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
-# Every EM midpoint against a fresh strap run, refined to 2%; writes the
-# committed EM grid that every other build runs exactly.
-refine-em: venv
-	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner tt_025C_1v80 --refine-em
+# Every NLDM and EM midpoint against a fresh run, refined to the bounds; writes the
+# committed grid files in grids/ that every other build runs exactly.
+refine: venv
+	python -m bremlim characterise --flavour plain --corner tt_025C_1v80 --refine
+	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner tt_025C_1v80 --refine
 
 em-report: venv
 	python -m bremlim.emtable build/lib/extracted/*.em.json --out reports/em_tables.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
-signoff: sample strap
+signoff: sample
 	signoff run signoff/lpflow_plain.toml
 	signoff run signoff/lpflow_extracted.toml
 	for flavour in plain extracted; do \

@@ -120,8 +120,10 @@ def strap_netlist(record, cell, folder):
     made = Path(record["strap"]["netlist"])
     if not made.is_file():
         raise BenchError(f"strap netlist {made} of the record is missing")
+    position = tuple(round(value * 1000) for value in record["strap"]["position_um"])
     try:
-        built = strap_module.build(kit.find_kit(), cell, outputs.pop(), netlist_path, folder / "strap")
+        built = strap_module.build(kit.find_kit(), cell, outputs.pop(), netlist_path, folder / "strap",
+                                   position=position, reason="as in the record")
     except (kit.KitError, layout.LayoutError, strap_module.StrapError) as error:
         raise BenchError(f"the strap of {cell} cannot be built from {netlist_path}: {error}") from None
     if netlist.body(built["path"]) != netlist.body(made):

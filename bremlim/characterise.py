@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logic, measure, netlist, spice
+from . import grids, logic, measure, netlist, spice
 from .table import interpolate, interpolation_error, midpoints
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -20,6 +20,7 @@ REFINEMENTS = 3
 REFINE_SHARE = 0.6
 ARC_REL = 0.05
 ARC_ABS = 2e-12
+POWER_TYPES = ("primary_power", "backup_power")
 
 
 class CharacteriseError(RuntimeError):
@@ -38,6 +39,7 @@ class Setup:
     vdd: float
     supplies: dict
     thresholds: measure.Thresholds
+    rails: tuple = ()
     reltol: str = "1e-4"
 
 
@@ -55,6 +57,7 @@ class Arc:
     misses: list = field(default_factory=list)
     candidates: list = field(default_factory=list)
     steady: bool = False
+    power_pin: str = None
 
     @property
     def label(self):
@@ -182,6 +185,9 @@ def measure_point(arc, data, slew, load):
         output_rising = input_rising == (arc.sense == "positive_unate")
         vin, vout, current = part[f"v({_node(arc.related)})"], part[f"v({_node(arc.output)})"], part["i(vsense)"]
         window = measure.transition_window(time, current, edge)
+        if output_rising and arc.power_pin is not None:
+            drawn = {pin: -part[f"i(v_{_node(pin)})"] for pin in setup.rails}
+            measure.check_rails(time, drawn, arc.power_pin, measure.signed_charge(time, current, window), window)
         figures["rise" if output_rising else "fall"] = {
             "delay": measure.delay(time, vin, vout, setup.vdd, input_rising, output_rising, setup.thresholds, after=start),
             "transition": measure.slew(time, vout, setup.vdd, output_rising, setup.thresholds, after=start),
@@ -337,10 +343,14 @@ def make_arcs(setup, shipped):
                 raise CharacteriseError(f"{setup.cell}: {related}->{output} is non-unate, which is not characterised yet")
             group = _shipped_timing(shipped, output, related)
             table = group["tables"]["cell_rise"]
+            power_pin = pin.get("related_power_pin")
+            if power_pin not in setup.rails:
+                raise CharacteriseError(f"{setup.cell}: output {output} names related_power_pin {power_pin}, "
+                                        f"which is not a power pg_pin of the cell")
             arc = Arc(setup=setup, output=output, related=related, side=states[0][0], sense=senses.pop(),
                       slews=[value * 1e-9 for value in table["index_1"]],
                       loads=[value * 1e-12 for value in table["index_2"]],
-                      reference=_reference_tables(group))
+                      reference=_reference_tables(group), power_pin=power_pin)
             arc.candidates = [state for state, _ in states]
             arcs.append(arc)
     return arcs
@@ -404,6 +414,41 @@ def sweep(arcs, limit, stages, log=print):
     stages.start("midpoints and refinement")
     refine_axes(arcs, _run_points, checkpoints, _refinement, _grid, REFINEMENTS, log)
     stages.stop()
+
+
+def committed(arcs, grid, path, limit, sample, stages, log=print):
+    """Exactly the committed grid of every arc, and the midpoints of the sampled cells.
+
+    A cell or arc with no entry, inputs that changed, a load axis that no longer reaches the slew limit
+    or a sampled midpoint that misses the bound stops the build and names make refine.
+    """
+    stages.start("grid")
+    for arc in arcs:
+        slews, loads = grids.axes(grid, arc.label, arc.setup.cell, grids.netlist_key(arc.setup.netlist), path)
+        if not (grids.contains(slews, arc.slews) and grids.contains(loads, arc.loads)):
+            raise CharacteriseError(f"{arc.label}: {path} lacks points of the shipped index; run {grids.REFINE}")
+        arc.slews, arc.loads = slews, loads
+    _run_points([(arc, _grid(arc)) for arc in arcs])
+    for arc in arcs:
+        reached = _worst_slew(arc.results[(arc.slews[-1], arc.loads[-1])])
+        if reached < limit:
+            raise CharacteriseError(f"{arc.label}: the output slew at the last committed load is {reached:.4g} s, "
+                                    f"short of {limit:.4g} s; run {grids.REFINE}")
+
+    stages.start("midpoint sample")
+    sampled = [arc for arc in arcs if arc.setup.cell in sample]
+    _run_points([(arc, sum(checkpoints(arc), [])) for arc in sampled])
+    for arc in sampled:
+        _refinement(arc)
+        log(f"  {arc.label}: {len(sum(checkpoints(arc), []))} midpoints checked, "
+            f"{len(arc.misses)} past the bound")
+    stages.stop()
+    missed = [arc for arc in sampled if arc.misses]
+    if missed:
+        raise CharacteriseError(
+            "sampled midpoints miss the 5% or 2 ps bound of linear interpolation (run make refine): " +
+            ", ".join(f"{arc.label} {arc.misses[0][0]:.2f} of the bound at slew {arc.misses[0][1][0]:.4g} s, "
+                      f"load {arc.misses[0][1][1]:.4g} F" for arc in missed))
 
 
 def refine_axes(arcs, run, checkpoints, refinement, grid, passes, log, tag=""):
@@ -507,13 +552,18 @@ def cell_setup(kit, header, shipped, cell, flavour, corner, netlist_path, proces
         if name not in voltage_map:
             raise CharacteriseError(f"{cell}: pg_pin {pg['name']} names voltage {name}, which the header does not map")
         supplies[pg["name"]] = voltage_map[name]
+    rails = tuple(pg["name"] for pg in shipped["pg_pins"] if pg.get("pg_type") in POWER_TYPES)
     return Setup(cell=cell, flavour=flavour, corner=corner, netlist=Path(netlist_path).resolve(),
                  ports=netlist.ports(netlist_path, cell), models=spice.model_block(kit.models, process),
-                 temp=temp, vdd=vdd, supplies=supplies, thresholds=measure.Thresholds.from_header(header))
+                 temp=temp, vdd=vdd, supplies=supplies, thresholds=measure.Thresholds.from_header(header),
+                 rails=rails)
 
 
-def characterise(setups, shipped_cells, header, log=print):
-    """Characterise every cell; returns per-cell models, their arcs and the steps' run statistics."""
+def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print):
+    """Characterise every cell; returns per-cell models, their arcs and the steps' run statistics.
+
+    grid is (section, path) of a committed grid file; without one every axis is extended and refined.
+    """
     stages = Stages()
     stages.start("side states")
     arcs, by_cell = [], {}
@@ -522,7 +572,11 @@ def characterise(setups, shipped_cells, header, log=print):
         by_cell[setup.cell] = cell_arcs
         arcs += cell_arcs
     pick_side_states(arcs)
-    sweep(arcs, header["default_max_transition"] * header["time_unit"], stages, log=log)
+    limit = header["default_max_transition"] * header["time_unit"]
+    if grid is None:
+        sweep(arcs, limit, stages, log=log)
+    else:
+        committed(arcs, *grid, limit, sample, stages, log=log)
     stages.start("input power and leakage")
 
     # input pins toggling with the output held

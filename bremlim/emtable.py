@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import characterise, em, measure, netlist, spice, strap
+from . import characterise, em, grids, measure, spice, strap
 from .peec import LoopSystem
 from .peec.crowding import (CrowdingError, SplineTransfer, bar_crowding, edge_record, split_filament_currents,
                             toggle_figures_at)
@@ -499,21 +499,57 @@ def liberty_group(em_arc, time_unit, capacitance_unit):
 # cells
 
 def build_cells(kit, header, shipped_cells, setups, arcs_by_cell, limits, corner_c, folder):
-    """Strap each cell's output and move its arcs onto the strap netlist, on the EM grid."""
+    """Strap each cell's output at its pin access and move its arcs onto the strap netlist, on the EM grid."""
     cells, em_arcs = {}, []
     for setup in setups:
         pin = next(name for name, entry in shipped_cells[setup.cell]["pins"].items()
                    if entry.get("direction") == "output")
-        built = strap.build(kit, setup.cell, pin, setup.netlist, folder)
+        arcs = [arc for arc in arcs_by_cell[setup.cell] if arc.output == pin]
+        first = strap.build(kit, setup.cell, pin, setup.netlist, folder)
+        built = pick_access(kit, setup, pin, first, arcs, limits, corner_c, folder)
         cell = StrapCell(setup.cell, built, limits, corner_c)
         cells[setup.cell] = cell
         strap_setup = replace(setup, flavour="strap", netlist=Path(built["path"]).resolve())
-        for arc in arcs_by_cell[setup.cell]:
-            if arc.output != pin:
-                continue
+        for arc in arcs:
             em_arcs.append(EmArc(strap_arc(arc, strap_setup), cell, list(arc.slews),
                                  em_loads(arc.loads[0], arc.loads[-1])))
     return cells, em_arcs
+
+
+def pick_access(kit, setup, pin, built, arcs, limits, corner_c, folder):
+    """The strap rebuilt at the legal via position with the lowest allowed toggle rate.
+
+    The drain currents come from strap runs at the first position, at the middle point of each arc's
+    timing grid, and are split over every other position's bars by a DC solve.
+    """
+    from . import access, layout
+
+    first = StrapCell(setup.cell, built, limits, corner_c)
+    strap_setup = replace(setup, flavour="strap", netlist=Path(built["path"]).resolve())
+    probes = [EmArc(strap_arc(arc, strap_setup), first, [], []) for arc in arcs]
+    points = [(arc.slews[len(arc.slews) // 2], arc.loads[len(arc.loads) // 2]) for arc in arcs]
+    run_points([(probe, [point]) for probe, point in zip(probes, points)])
+    drains = len(built["strap"].ports)
+    runs = []
+    for probe, point in zip(probes, points):
+        run = probe.runs[point]
+        edges = {edge: (time, currents[:, :drains]) for edge, (time, currents) in run.ports.items()}
+        windows = tuple(run.figures[edge]["window"][1] - run.figures[edge]["window"][0] for edge in ("rise", "fall"))
+        runs.append((edges, windows))
+
+    net_layout = built["net_layout"]
+    positions = [(point.x, point.y) for point in net_layout.candidates + net_layout.off_grid]
+    rows, chosen = access.screen(positions, set(layout.rect_centres(net_layout)),
+                                 lambda position: layout.with_pin_access(net_layout, position), runs, limits,
+                                 corner_c)
+    reason = f"the lowest allowed toggle rate of {len(rows)} legal positions"
+    built = strap.build(kit, setup.cell, pin, setup.netlist, folder, position=chosen.position, reason=reason)
+    built["access"] = {"points": [{"arc": arc.label, "slew_s": point[0], "load_f": point[1]}
+                                  for arc, point in zip(arcs, points)],
+                       "positions": [{"position_um": [value / 1000 for value in row.position], "rate": row.rate,
+                                      "layer": row.layer, "conductor": row.conductor, "centre": row.centre}
+                                     for row in rows]}
+    return built
 
 
 def sample_checkpoints(em_arc):
@@ -539,27 +575,21 @@ def sampled_misses(em_arc, bound=MIDPOINT_BOUND):
     return em_arc.misses
 
 
-def tables(em_arcs, limits, slew_limit, stages, grid=None, log=print):
+def tables(em_arcs, limits, slew_limit, stages, grid=None, sample=(), log=print):
     """EM tables and max_capacitance of every EM arc.
 
     Without a committed grid the load axis is extended to the reference rate and every midpoint is
-    checked and refined. With one, exactly its axes are run and a fixed sample of midpoints is checked.
+    checked and refined. With one, given as (section, path), exactly its axes are run and the cells in
+    sample have a fixed set of their midpoints checked.
     """
     if grid is not None:
+        section, path = grid
         for em_arc in em_arcs:
-            key = input_key(em_arc.cell)
-            if grid["inputs"].get(em_arc.cell.cell) != key:
-                raise EmTableError(f"{em_arc.cell.cell}: its strap netlist or the EM limits changed since the "
-                                   f"committed EM grid was made; run make refine-em")
-            axes = grid["arcs"].get(em_arc.label)
-            if axes is None:
-                raise EmTableError(f"{em_arc.label}: the committed EM grid has no such arc; run make refine-em")
+            slews, loads = grids.axes(section, em_arc.label, em_arc.cell.cell, input_key(em_arc.cell), path)
             # refinement only adds slews, so every timing slew must be on the committed axis
-            if not all(any(math.isclose(slew, other, rel_tol=1e-9) for other in axes["slews_s"])
-                       for slew in em_arc.slews):
-                raise EmTableError(f"{em_arc.label}: the committed EM grid was made for other timing slews; "
-                                   f"run make refine-em")
-            em_arc.slews, em_arc.loads = list(axes["slews_s"]), list(axes["loads_f"])
+            if not grids.contains(slews, em_arc.slews):
+                raise EmTableError(f"{em_arc.label}: {path} was made for other timing slews; run {grids.REFINE}")
+            em_arc.slews, em_arc.loads = slews, loads
     stages.start("EM grid")
     run_and_judge([(em_arc, _grid(em_arc)) for em_arc in em_arcs])
     if grid is None:
@@ -572,8 +602,9 @@ def tables(em_arcs, limits, slew_limit, stages, grid=None, log=print):
         refine(em_arcs, log=log)
     else:
         stages.start("EM midpoint sample")
-        run_and_judge([(em_arc, sample_checkpoints(em_arc)) for em_arc in em_arcs])
-        for em_arc in em_arcs:
+        sampled = [em_arc for em_arc in em_arcs if em_arc.cell.cell in sample]
+        run_and_judge([(em_arc, sample_checkpoints(em_arc)) for em_arc in sampled])
+        for em_arc in sampled:
             sampled_misses(em_arc)
     stages.start("max_capacitance")
     max_capacitance(em_arcs, limits.reference_rate, slew_limit)
@@ -581,42 +612,13 @@ def tables(em_arcs, limits, slew_limit, stages, grid=None, log=print):
 
 
 def input_key(cell):
-    """A hash of what shapes a cell's EM rates besides the code: its strap netlist and the limit file."""
-    import hashlib
-
-    digest = hashlib.sha256(Path(cell.limits.path).read_bytes())
-    digest.update(netlist.body(cell.built["path"]).encode())
-    return digest.hexdigest()[:16]
+    """A hash of what shapes a cell's EM rates besides the code: the limit file and its strap netlist."""
+    return grids.netlist_key(cell.limits.path, cell.built["path"])
 
 
-def read_grid(path):
-    import json
-
-    try:
-        data = json.loads(Path(path).read_text())
-        arcs, inputs = data["arcs"], data["inputs"]
-        if not isinstance(inputs, dict) or not all(isinstance(value, str) for value in inputs.values()):
-            raise ValueError("inputs must map each cell to its key")
-        for label, axes in arcs.items():
-            for key in ("slews_s", "loads_f"):
-                values = axes[key]
-                if len(values) < 2 or any(not (isinstance(v, float) and v > 0) for v in values) or \
-                        values != sorted(values):
-                    raise ValueError(f"{label} {key} is not a rising list of positive numbers")
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise EmTableError(f"{path}: {error}") from None
-    return {"arcs": arcs, "inputs": inputs}
-
-
-def write_grid(path, em_arcs, command):
-    import json
-
-    data = {"comment": f"Generated by {command}; do not edit. The EM grid of each arc, refined until every "
-                       f"midpoint is within {MIDPOINT_BOUND:.0%} of a fresh strap run.",
-            "inputs": {em_arc.cell.cell: input_key(em_arc.cell) for em_arc in em_arcs},
+def grid_section(em_arcs):
+    return {"inputs": {em_arc.cell.cell: input_key(em_arc.cell) for em_arc in em_arcs},
             "arcs": {em_arc.label: {"slews_s": em_arc.slews, "loads_f": em_arc.loads} for em_arc in em_arcs}}
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
 # report

@@ -505,6 +505,28 @@ def via_fits(point, pin, rails, tech):
     return all(_distance(landing, rail) >= tech.met1_spacing for rail in rails)
 
 
+def rect_spots(rect, tech):
+    """Centre of the cut's room in a pin rectangle and the two ends of its long side, on the
+    manufacturing grid; none where the cut does not fit."""
+    left, right = rect.left - tech.cut.left, rect.right - tech.cut.right
+    bottom, top = rect.bottom - tech.cut.bottom, rect.top - tech.cut.top
+    if left > right or bottom > top:
+        return []
+    middle = db.Point(left + (right - left) // 2 // tech.grid * tech.grid,
+                      bottom + (top - bottom) // 2 // tech.grid * tech.grid)
+    if rect.width() >= rect.height():
+        return [middle, db.Point(left, middle.y), db.Point(right, middle.y)]
+    return [middle, db.Point(middle.x, bottom), db.Point(middle.x, top)]
+
+
+def rect_centres(net_layout):
+    """The legal via positions that are rectangle centres, as (x, y) in nm."""
+    legal = {(point.x, point.y) for point in net_layout.candidates + net_layout.off_grid}
+    centres = [(spots[0].x, spots[0].y) for spots in (rect_spots(rect, net_layout.tech)
+                                                      for rect in net_layout.pin_rects) if spots]
+    return [centre for centre in dict.fromkeys(centres) if centre in legal]
+
+
 def pin_access(rects, rails, tech):
     """Legal via centres on the li1 track grid, and legal ones off it.
 
@@ -524,17 +546,7 @@ def pin_access(rects, rails, tech):
     seen = {(point.x, point.y) for point in candidates}
     off_grid = []
     for rect in rects:
-        left, right = rect.left - tech.cut.left, rect.right - tech.cut.right
-        bottom, top = rect.bottom - tech.cut.bottom, rect.top - tech.cut.top
-        if left > right or bottom > top:
-            continue
-        middle = db.Point(left + (right - left) // 2 // tech.grid * tech.grid,
-                          bottom + (top - bottom) // 2 // tech.grid * tech.grid)
-        if rect.width() >= rect.height():
-            spots = [middle, db.Point(left, middle.y), db.Point(right, middle.y)]
-        else:
-            spots = [middle, db.Point(middle.x, bottom), db.Point(middle.x, top)]
-        for point in spots:
+        for point in rect_spots(rect, tech):
             if (point.x, point.y) not in seen and via_fits(point, pin, rails, tech):
                 seen.add((point.x, point.y))
                 off_grid.append(point)

@@ -277,6 +277,33 @@ def average_rms(rate, q_rise, q_fall, s_rise, s_fall):
     return average, rms
 
 
+# Supply of a rising output
+
+RAIL_SHARE = 0.95
+
+
+def check_rails(time, drawn, related, output_charge, window, share=RAIL_SHARE):
+    """A rising output must be pulled up from its related power pin.
+
+    drawn maps each power pin (primary or backup power) to the current its source delivers. Over the
+    window the related pin must supply at least share of the output charge and share of all the charge
+    the power pins deliver.
+    """
+    if related not in drawn:
+        raise MeasureError(f"no source current recorded for the related power pin {related}")
+    charges = {pin: signed_charge(time, current, window) for pin, current in drawn.items()}
+    for pin, value in charges.items():
+        _finite(f"charge from {pin}", value)
+    output_charge = _finite("output charge", output_charge)
+    total = sum(max(value, 0.0) for value in charges.values())
+    own = charges[related]
+    if own < share * output_charge or own < share * total:
+        others = ", ".join(f"{pin} {value:.4g} C" for pin, value in sorted(charges.items()) if pin != related)
+        raise MeasureError(f"the output rise drew {own:.4g} C from {related} against {output_charge:.4g} C at the "
+                           f"output ({others or 'no other power pin'}); it must come from {related}")
+    return charges
+
+
 # Energy and pin capacitance
 
 def energy(time, supply_current, vdd, window, leakage_current=0.0, load_capacitance=0.0, charges_load=False):

@@ -42,20 +42,33 @@ point of the net's leftmost edge, on Magic's 5 nm grid).
 Pin access
 ----------
 
-Candidate via centres are the points of the li1 track grid where the
-technology LEF's ``L1M1_PR`` fits: its cut inside the pin's li1 and its met1
-landing clear of the cell's own met1. The positions off the grid where a
-router could land are listed with the pin but not solved. Every candidate is
-screened by a DC split of the strap, with the port currents shared by the
-drive width of the pull-down devices for a falling output and of the pull-up
-devices for a rising one. Both edges pass through a bar in one toggle, so a
-bar scores the sum of its two currents per micron of width, and the via is
-placed where the densest bar scores most. The first candidate wins a tie.
-This screen cannot rank most positions, since one bar near the pin carries a
-whole edge wherever the via is, and its shares are wrong where each arc drives
-only part of the fingers (design review DR25). The EM tables run at the screen's pick only. The runs at the worst two
-positions and the pick by allowed toggle rate (DR13 and DR17) are not built
-yet and stand on the pending list.
+The legal via positions of a pin are the points of the li1 track grid where
+the technology LEF's ``L1M1_PR`` fits (its cut inside the pin's li1 and its
+met1 landing clear of the cell's own met1), together with the centre and the
+two ends of the long side of every pin rectangle that can hold the cut, on the
+manufacturing grid. On ``isobufsrc_16`` that is 60 positions, 11 of them on the
+track grid.
+
+The via is placed at the position with the lowest allowed toggle rate over all
+bars and cuts. To rank them we need the real drain currents, so the strap is
+first built at a provisional position (the one whose densest bar is densest in
+a DC split of unit drain currents shared by drive width) and each arc of the
+output is run on it at the middle point of its timing grid. The drain-cluster
+currents of those runs, for the rise and the fall, are then split over the
+bars of every candidate position by a DC nodal solve of the bars'
+conductances, and each bar's and cut's charge and squared charge per toggle
+give its allowed rate with the layer limits, as in the EM tables. A position
+scores the least rate over its bars, cuts and arcs. Where a bar carries the
+same current from every position (a finger group's bar on ``isobufsrc_16``
+does), the least rates tie to round-off, so rates within 1e-9 of each other
+count as equal and the next-lowest conductor decides. The strap is then
+rebuilt at the pick, and ``CELL.em.json`` lists every position's rate, its
+binding conductor and whether it is a rectangle centre.
+
+The screen neglects the share of the drain charge that stays on the strap's
+own capacitance, which sends slightly more current through the bars near the
+via than a run does, and it leaves filament crowding out (the filament solve
+finds crowding factors within 1e-6 of one at 1 and 10 GHz on these straps).
 
 Strap netlist
 -------------
@@ -65,8 +78,14 @@ output transistor's drain lands on its cluster's port node. The output net's
 own resistors are dropped and its pieces joined, since the strap stands for
 them. The ports join the pin through a subcircuit with each bar as a resistor
 (its DC resistance), an inductor (its partial self inductance) and a 0 V
-source in series, so every bar current can be saved. A ``K`` couples two bars
-where the mutual term is above 1% of their self terms. The capacitors on the
+source in series, so every bar current can be saved. The mutual inductance
+between bars stays in the filament solve and is not written as ``K`` lines.
+With them a strap run of ``isobufsrc_16`` (2,777 couplings over 129 bars) took
+eight times as long, that of ``clkinvkapwr_16`` five times and that of
+``isobufsrc_4`` twice, while no bar's charge or squared charge per toggle
+moved by more than 2.2e-4 of the worst bar's and no peak by more than 0.14%
+(nine points from 0.01 to 1.5 ns and 5 fF to 0.5 pF on each of the three
+cells). The capacitors on the
 output net are summed by their other node, since those are in parallel, and
 each sum is spread over the strap's nodes by the drawn area of the routing
 bars that meet there. On ``isobufsrc_4`` that leaves 210 capacitors of 870

@@ -88,10 +88,11 @@ def test_every_option_gives_its_default(capsys, monkeypatch):
         "--extraction {c,rc,rc_output}": cli.netlist.EXTRACTION,
         "--netlists DIR": "build/extracted",
         "--corner CORNER": "tt_025C_1v80",
-        "--cells CELL [CELL ...]": " ".join(cli.SAMPLE),
+        "--cells CELL [CELL ...]": "the five combinational cells",
         "--out DIR": "build/lib/FLAVOUR",
-        "--em-grid FILE": cli.EM_GRID,
-        "--refine-em": "run the file",
+        "--grid FILE": "grids/LIBRARY.json",
+        "--refine": "run the file",
+        "--sample FILE": cli.SAMPLE,
         "--straps DIR": "build/strap",
     }
     usage, options = text.split(" options: ")

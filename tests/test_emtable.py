@@ -49,7 +49,7 @@ def test_timing_axes_of_the_written_library():
 # max_capacitance
 
 from bremlim import emtable, liberty
-from bremlim.emtable import bisect_loads, crossing, least_term, read_grid, sample_checkpoints
+from bremlim.emtable import bisect_loads, crossing, least_term, sample_checkpoints
 
 
 def test_crossing_just_past_the_target():
@@ -121,20 +121,6 @@ def test_sampled_midpoints():
     assert len(points) == len(set(points)) == 2 * 4 + 3 * 3 + 4
 
 
-@pytest.mark.parametrize("text", [
-    "", "{}", '{"arcs": {}}',
-    '{"inputs": {}, "arcs": {"a": {"slews_s": [1e-11], "loads_f": [1e-15, 2e-15]}}}',
-    '{"inputs": {}, "arcs": {"a": {"slews_s": [2e-11, 1e-11], "loads_f": [1e-15, 2e-15]}}}',
-    '{"inputs": {}, "arcs": {"a": {"slews_s": [1e-11, 2e-11], "loads_f": [1e-15, -2e-15]}}}',
-    '{"inputs": {"c": 3}, "arcs": {"a": {"slews_s": [1e-11, 2e-11], "loads_f": [1e-15, 2e-15]}}}',
-])
-def test_garbled_grid_file_fails(tmp_path, text):
-    path = tmp_path / "grid.json"
-    path.write_text(text)
-    with pytest.raises(EmTableError):
-        read_grid(path)
-
-
 class Cell:
     def __init__(self, folder, netlist, limits):
         self.cell = "cell"
@@ -151,16 +137,13 @@ def test_input_key_follows_the_netlist_and_the_limits_but_not_comments(tmp_path)
     assert emtable.input_key(Cell(tmp_path, "* from /a/b\nr1 a b 1\n", "x = 2\n")) != key
 
 
-def test_grid_file_round_trip(tmp_path):
+def test_grid_section_holds_axes_and_keys(tmp_path):
     arc = Axes([1e-11, 2e-11], [1e-15, 2e-15, 4e-15])
     arc.label = "cell A->X"
     arc.cell = Cell(tmp_path, "r1 a b 1\n", "x = 1\n")
-    emtable.write_grid(tmp_path / "grid.json", [arc], "a test")
-    grid = read_grid(tmp_path / "grid.json")
-    assert grid["arcs"] == {"cell A->X": {"slews_s": arc.slews, "loads_f": arc.loads}}
-    assert grid["inputs"] == {"cell": emtable.input_key(arc.cell)}
-    with pytest.raises(EmTableError):
-        read_grid(tmp_path / "missing.json")
+    section = emtable.grid_section([arc])
+    assert section["arcs"] == {"cell A->X": {"slews_s": arc.slews, "loads_f": arc.loads}}
+    assert section["inputs"] == {"cell": emtable.input_key(arc.cell)}
 
 
 # refinement

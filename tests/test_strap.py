@@ -73,9 +73,8 @@ def test_strap_subcircuit_elements(tee):
     assert len(sources) == 4 and all(line.endswith(" 0") for line in sources)
     # the equiv pair is one node, the pin node is the pin
     assert "rea s_d0 " in text.replace("re s_d0", "rea s_d0")
-    couplings = [line for line in lines if line.startswith("k")]
-    assert any(line.startswith("ka_b ") for line in couplings)
-    assert not any(line.startswith("ka_c ") for line in couplings)
+    # mutual inductance stays in the filament solve
+    assert not any(line.startswith("k") for line in lines)
     total = sum(float(line.split()[3]) for line in lines if line.startswith("c"))
     assert total == pytest.approx(1e-15, rel=1e-5)
 
