@@ -416,6 +416,11 @@ def sweep(arcs, limit, stages, log=print):
     stages.stop()
 
 
+def grid_key(setup):
+    """What shapes a cell's NLDM grid besides the code: its netlist and the deck template."""
+    return grids.netlist_key(setup.netlist, spice.DECKS / "arc.sp")
+
+
 def committed(arcs, grid, path, limit, sample, stages, log=print):
     """Exactly the committed grid of every arc, and the midpoints of the sampled cells.
 
@@ -424,7 +429,7 @@ def committed(arcs, grid, path, limit, sample, stages, log=print):
     """
     stages.start("grid")
     for arc in arcs:
-        slews, loads = grids.axes(grid, arc.label, arc.setup.cell, grids.netlist_key(arc.setup.netlist), path)
+        slews, loads = grids.axes(grid, arc.label, arc.setup.cell, grid_key(arc.setup), path)
         if not (grids.contains(slews, arc.slews) and grids.contains(loads, arc.loads)):
             raise CharacteriseError(f"{arc.label}: {path} lacks points of the shipped index; run {grids.REFINE}")
         arc.slews, arc.loads = slews, loads

@@ -88,7 +88,7 @@ def command_characterise(arguments):
         em_lines, em_records, em_section = electromigration(arguments, found, header, shipped, setups, arcs, models,
                                                             stages, em_grid, sample)
     if arguments.refine:
-        sections = {"nldm": {"inputs": {setup.cell: grids.netlist_key(setup.netlist) for setup in setups},
+        sections = {"nldm": {"inputs": {setup.cell: characterise.grid_key(setup) for setup in setups},
                              "arcs": {arc.label: {"slews_s": arc.slews, "loads_f": arc.loads}
                                       for cell_arcs in arcs.values() for arc in cell_arcs}}}
         if em_section is not None:
@@ -167,7 +167,6 @@ def electromigration(arguments, found, header, shipped, setups, arcs, models, st
 
     records = {}
     for cell_name, cell in cells.items():
-        x, y = (value / 1000 for value in cell.built["position"])
         setup = next(em_arc.arc.setup for em_arc in em_arcs if em_arc.cell is cell)
         records[cell_name] = {
             "cell": cell_name, "corner": arguments.corner, "corner_c": corner_c,
@@ -175,11 +174,7 @@ def electromigration(arguments, found, header, shipped, setups, arcs, models, st
                        "reference_reason": limits.reference_reason,
                        "layers": {name: {"source": limit.source, "stand_in": limit.stand_in, "tj_c": limit.tj_c}
                                   for name, limit in limits.layers.items()}},
-            "strap": {"netlist": str(cell.built["path"]), "position_um": [x, y], "bars": len(cell.built["strap"].bars),
-                      "access": cell.built["access"],
-                      "bar_figures": {bar.name: {"layer": bar.layer,
-                                                 "width_um": None if em.is_cut(bar.layer) else bar.width}
-                                      for bar in cell.built["strap"].bars}},
+            "strap": emtable.strap_record(cell.built),
             "filament_transfer": {"solves": cell.transfer.solves, "lowest_hz": cell.transfer.lowest,
                                   "highest_hz": cell.transfer.highest},
             "vdd": setup.vdd, "supplies": setup.supplies,

@@ -552,6 +552,15 @@ def pick_access(kit, setup, pin, built, arcs, limits, corner_c, folder):
     return built
 
 
+def strap_record(built):
+    """The strap as the per-layer record gives it: netlist, via position, and every bar and cut by name."""
+    x, y = (value / 1000 for value in built["position"])
+    return {"netlist": str(built["path"]), "position_um": [x, y], "bars": len(built["strap"].bars),
+            "access": built["access"],
+            "bar_figures": {bar.name: {"layer": bar.layer, "width_um": None if em.is_cut(bar.layer) else bar.width}
+                            for bar in built["strap"].bars}}
+
+
 def sample_checkpoints(em_arc):
     """The midpoints CI runs on a committed grid: both edge rows and edge columns, and the corner cells.
 
@@ -612,8 +621,9 @@ def tables(em_arcs, limits, slew_limit, stages, grid=None, sample=(), log=print)
 
 
 def input_key(cell):
-    """A hash of what shapes a cell's EM rates besides the code: the limit file and its strap netlist."""
-    return grids.netlist_key(cell.limits.path, cell.built["path"])
+    """A hash of what shapes a cell's EM rates besides the code: the limit file, its strap netlist and the
+    deck template."""
+    return grids.netlist_key(cell.limits.path, cell.built["path"], spice.DECKS / "arc.sp")
 
 
 def grid_section(em_arcs):

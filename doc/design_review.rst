@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -45,7 +45,7 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - KLayout's default decomposition of the ``clkinvkapwr_16`` Y net leaves a li1 sliver 6.43 um long and 0.04 um wide. Taken as a bar along its length it puts about 2.1 kohm across the fingers' current path, or a cross-section a fifth of the rail's, and makes a false worst bar with a rate 5 to 25 times too low.
      - wrong results
      - Polygons are cut into horizontal trapezoids along the current, pieces under 0.17 um wide are merged into a neighbour, and a run stops if a narrower bar is left. The DC resistance of every net must be within 10% of Magic's ``extresist`` (bremlim architecture, section Output strap).
-     - Not built yet. Issue 4 (strap), pending row ``bremlim:strap:geometry``, with a strap test on ``clkinvkapwr_16`` and the Magic resistance comparison on every cell.
+     - ``tests/test_layout.py`` (the sliver of the default decomposition is merged) and ``tests/test_strap_record.py`` (the strap that the EM runs simulate on ``clkinvkapwr_16``, with every bar named as in its record ``CELL.em.json``, has no li1 bar under 0.17 um). The 10% bound against Magic holds on one cell (DR28).
    * - DR7
      - The 125 C corners of the next release would reuse limits that hold at Tj = 90 C. Black's equation puts the allowed average density at 125 C between 2.7 and 3.5 times lower.
      - wrong results
@@ -79,8 +79,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR13
      - The pin access search tries only the centres of the pin's LEF rectangles. On ``isobufsrc_16`` the drain ports spread along the 13.5 um li1 strap, and a via at the centre of a long rectangle splits the current in two, while a router can land near one end and put almost all of it in the adjoining bar. The RMS density then doubles and the allowed rate is about a quarter of the tabled one. The pick also ranks by current instead of density, so 1.0 mA in a 0.34 um bar (2.9 mA/um) wins over 0.8 mA in a 0.17 um bar (4.7 mA/um). Table, record and ``strap`` bench share the via position, so no check sees it.
      - wrong results
-     - Every legal via position on the pin's li1 track grid is tried, including the end tracks of each rectangle, and the position with the lowest allowed toggle rate over all bars and cuts is kept.
-     - Not built yet (issue 4). Pending row ``bremlim:strap:pin_access``.
+     - Every legal via position (every track point and every rectangle's centre and long-side ends where the via fits) is judged by the least allowed toggle rate over its bars and cuts. The drain currents come from strap runs at the middle of each arc's timing grid at a provisional position, split over each position's bars by a DC solve. Rates within 1e-9 tie, and the next-lowest conductor decides.
+     - ``tests/test_access.py`` (the pick with unequal rates in both orders, an end track below a centre, ties to round-off) and the positions with their rates in each ``CELL.em.json``. The report "The five combinational cells" gives the rate at the pick next to the rectangle centres.
    * - DR14
      - ``check`` takes a toggle rate and a load for each pin but no input slew, while the EM rate is tabled against slew and load. At the budgeted load the fastest slew row may allow f0 and the slowest 3 f0. A budget of 2 f0 then passes when the check reads the slow or a nominal slew, yet a pin driven by a fast edge runs at twice its limit.
      - blocks a requirement
@@ -99,8 +99,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR17
      - Trying every legal via position (DR13) means 48 on-grid positions over the six pins, not six. Running the full strap grid at each one costs about 40,000 strap runs (96 CPU minutes) and takes CI past 60 minutes on 2 cores. On ``clkinvkapwr_16`` Y, 19 of the 21 rectangles that can hold a cut have no on-grid position, so the track grid alone misses most of the pin.
      - blocks a requirement
-     - Every position is screened with a DC current-split solve of the strap, the full strap grid runs for the worst two positions, and the lower rate is kept at each point. Positions off the track grid that a router can reach are listed with the pin.
-     - Not built yet (issue 4). Pending row ``bremlim:strap:pin_access``.
+     - Changed: one position is run, the one with the lowest rate on real drain currents (DR13), since the full grid at two positions would pass the CI budget. The positions off the track grid are judged with the rest.
+     - ``tests/test_access.py``. The pick rests on one point an arc; the ranking at other points is not checked.
    * - DR18
      - Internal energy took the load's C V^2 off the output rising edge only, while the kit's tables take half of it off each edge, as Liberty's switching power assumes. At ``isobufsrc_4`` SLEEP to X with 0.2545 pF the kit gives 0.433 and -0.395 pJ, and our split would give about 0.02 pJ on each edge by the review's estimate. The sum of both edges agreed.
      - wrong results
@@ -119,18 +119,18 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR21
      - CI builds a sample library of two cells and compares it with a committed library of six. signoff's ``rebuilt`` compares the library's groups first, finds six cells against two and fails without comparing a figure.
      - blocks a requirement
-     - CI builds every library whole on every landing, on committed grids, so ``rebuilt`` compares whole with whole.
-     - ``signoff run`` on both configurations in ``.ci/run``, with ``rebuilt`` passing. The committed grid files are not built yet (pending row ``bremlim:grids:committed``); today the libraries hold two cells and are built whole.
+     - Built: CI builds every library whole on the committed grids in ``grids/`` (``make refine`` writes them), so ``rebuilt`` compares whole with whole.
+     - ``signoff run`` on both configurations in ``.ci/run`` with ``rebuilt`` passing on the five-cell libraries. ``tests/test_grids.py`` (a grid file with an arc missing, a changed netlist, a load axis short of the slew limit, a sampled midpoint miss, a real arc thinned back to its shipped index).
    * - DR22
      - The ``direct`` bench row of a cell outside a sample reads that cell's record, which a sample run never writes, so the bench exits non-zero. The ``strap`` bench, ``check`` and the mapped design lose their inputs the same way.
      - blocks a requirement
      - Every cell's records are written on every CI run, because every cell is built.
-     - The benches of every built cell in ``.ci/run``.
+     - The ``direct`` benches of all five cells in both configurations and the ``strap`` benches of all five in the extracted one, in ``.ci/run``.
    * - DR23
      - A change to the ``max_capacitance`` search passes CI when only sampled cells are rebuilt, since signoff does not simulate ``max_capacitance``, and a committed library keeps a value about three times too high until the next whole build.
      - wrong results
      - No committed library is judged without being rebuilt in the same CI run. Only the midpoint checks are sampled.
-     - ``rebuilt`` on whole libraries in every CI run.
+     - ``rebuilt`` on both five-cell libraries in every CI run. Midpoints are checked in CI on ``isobufsrc_4`` and ``clkbufkapwr_8`` only (``grids/midpoint_sample``).
    * - DR24
      - The plan's total passed the 30-minute switch at the first release, and the strap row was priced at half the measured cost of a point without DR17's two via positions.
      - degrades
@@ -149,8 +149,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR27
      - One strap netlist path a cell, ``build/strap/CELL.spice``, but DR17 runs EM at two via positions. A deck rendered for the first position and run after the second is written would simulate the second under the first's cache key.
      - wrong results
-     - Not built yet: when the second position is run, the position goes into the file name and the deck. Today one position is written.
-     - Pending row ``bremlim:strap:pin_access``.
+     - One position is written, so one path serves. The probe runs at the provisional position and the grid runs at the pick include different files, and the cache key hashes the included text.
+     - Not needed while one position is written; the deck cache key hashes the strap file as included.
    * - DR28
      - The 10% bound against Magic holds on ``clkinvkapwr_16`` only. Our bars read up to 24% above a 2-D solve of the same li1 and Magic up to 29% below it (report "Strap resistance against Magic and a 2-D solve"), so the halved-width fault is caught on one cell of six. The 2-D solve first ran on a 0.01 um grid, which moves a 0.17 um finger edge by 5 nm.
      - degrades
@@ -201,3 +201,28 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - wrong results
      - Every strap node now has a port to the pin, with its current read from the run's bar currents by Kirchhoff's law, so the solve sees the node currents of the run.
      - ``tests/test_em_tables.py`` (a bar's filaments carry its own charge within 0.5%, and at 0.5 fF every bar's least filament rate is within 1% of the bar's), the ``strap`` rows of ``signoff/lpflow_extracted.toml``.
+   * - DR38
+     - Recomputed from the change's own figures, the EM grids of five cells (four new arcs at about 400 points, 1 to 2.9 s of CPU a point), their bisection and the samples need about 47 minutes on two cores, and with NLDM and signoff the run lands at 61 to 66 minutes (estimate).
+     - blocks a requirement
+     - The strap netlist lost its ``K`` lines (five to eight times faster on the large straps). The bound is checked by timing ``.ci/run`` on a clean clone held to two cores.
+     - TIMING
+   * - DR39
+     - A rail check against the whole output charge with no stated window or pin set fails correct cells: on ``clkinvkapwr_16`` at 0.5 fF VPB supplies 60% of the output charge and VGND sixteen times it, and over a 20% to 80% window KAPWR gives only 60% of it at 2.35 pF.
+     - blocks a requirement
+     - Already as built: the window is the output current's transition window, from the input ramp's start until the current stays under 0.1% of its peak, and only the ``primary_power`` and ``backup_power`` pins are compared. The related pin must give 95% of the output charge and 95% of what those pins deliver, so no absolute floor is needed.
+     - ``tests/test_rails.py`` (bounds just inside and past, a real ``clkbufkapwr_8`` rise, a deck with KAPWR and VPWR swapped), and every rising point of both KAPWR cells in each build.
+   * - DR40
+     - Leaving cells out until the library median passes depends on the order the cells are tried, and can drop a cell that the library could hold.
+     - wrong results
+     - No cell is left out: every library median passes with all five cells. The report gives each cell's own median beside the library's.
+     - The ``reference`` check of both configurations and the report "The five combinational cells".
+   * - DR41
+     - The grid hash covered the netlists only, so a change of the deck template would move every table while the committed grids stay unchecked outside the two sampled cells.
+     - degrades
+     - The NLDM and EM hashes now include the ``arc.sp`` template. The measurement code and the ngspice version are still not hashed (DR36), and signoff's ``arcs`` check stays the only between-point check of the cells outside the sample.
+     - ``tests/test_grids.py`` (the key follows the template).
+   * - DR42
+     - Via positions at rectangle centres and ends may lie under the cell's met1 (on ``clkinvkapwr_16`` the finger centre at (0.70, 2.065) um has its cut under the KAPWR rail), so the EM grid could be built for a via no router can place.
+     - degrades
+     - Already as built: every position off the track grid passes the same cut-inside-pin and landing clearance test as the track points.
+     - ``tests/test_layout.py`` (every candidate of the six cells, on and off the grid, inside the pin and clear of met1).

@@ -77,23 +77,24 @@ pending until the reference is read.
 
 The rate falls a little faster than 1 / C (about as C^-1.2 where RMS binds),
 so a 1.5 times step misses linear interpolation at its midpoint by up to 6%,
-and most load steps above 10 fF need a point in between. ``make refine-em``
+and most load steps above 10 fF need a point in between. ``make refine``
 runs every midpoint (along each axis and each cell's centre) on a fresh strap
 run, adds a slew or load where one misses by more than 2%, repeats up to three
-passes and writes the axes to the committed grid file
-``liberty/bremlim_lpflow_extracted__tt_025C_1v80.emgrid.json``. Every other
-build runs exactly that grid. It checks a fixed sample of midpoints: along the
-load axis at the fastest and slowest slew, along the slew axis at the least,
-middle and greatest load, and the centres of the four corner cells. A sampled
-miss over 2% fails the build and names ``make refine-em``. A grid made for
-other timing slews fails the build the same way, and so does one whose cell
-has a different strap netlist or limit file: the grid file holds a hash of
-each cell's strap netlist (its comment lines left out) and of the limit file.
-A change of the code alone is not caught that way. ``make refine-em`` writes
-no file while a midpoint still misses after its third pass, and names the
-arcs. The full check costs about
-three runs per grid point, which CI on two cores cannot pay for every cell
-(see the budget in the report "Characterisation budget").
+passes and writes the axes to the library's committed grid file
+``grids/bremlim_lpflow_extracted__tt_025C_1v80.json`` beside the NLDM axes
+(note "Characterisation", section Grid). Every other build runs exactly that
+grid. For the cells of ``grids/midpoint_sample`` it checks a fixed sample of
+midpoints: along the load axis at the fastest and slowest slew, along the slew
+axis at the least, middle and greatest load, and the centres of the four
+corner cells. A sampled miss over 2% fails the build and names
+``make refine``. A grid made for other timing slews fails the build the same
+way, and so does one whose cell has a different strap netlist or limit file:
+the grid file holds a hash of each cell's strap netlist (its comment lines
+left out) and of the limit file. A change of the code alone is not caught
+that way. ``make refine`` writes no file while an EM midpoint still misses
+after its third pass, and names the arcs. The full check costs about three
+runs per grid point, which CI on two cores cannot pay for every cell (see the
+budget in the report "Characterisation budget").
 
 max_capacitance
 ---------------

@@ -1,22 +1,31 @@
 """The isobufsrc_4 strap netlist set up as the characterisation sets up a cell, for the strap tests."""
 
-from bremlim import characterise, kit, netlist, strap
+from pathlib import Path
+
+from bremlim import characterise, em, emtable, grids, kit, netlist
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 CORNER = "tt_025C_1v80"
+GRID = Path(__file__).parents[1] / "grids" / "bremlim_lpflow_extracted__tt_025C_1v80.json"
 
 
 def strap_arc(folder, related="A", output="X"):
-    """The built strap, its setup and one arc of it, with the kit header's operating conditions."""
+    """The built strap at its picked pin access, its setup and one arc of it, with the kit header's
+    operating conditions. The timing axes are the committed ones, as in a build, so that the pick runs
+    at the same points."""
     found = kit.find_kit()
     shipped_path = found.liberty(CORNER)
     header = kit.read_header(shipped_path)
     shipped = kit.read_cell(shipped_path, CELL)
     conditions = header["operating_conditions"]
     extracted = netlist.extracted(found, CELL, folder / "extracted", netlist.EXTRACTION)
-    built = strap.build(found, CELL, output, extracted, folder / "strap")
-    setup = characterise.cell_setup(found, header, shipped, CELL, "strap", CORNER, built["path"], "tt",
+    setup = characterise.cell_setup(found, header, shipped, CELL, "extracted", CORNER, extracted, "tt",
                                     conditions["temperature"], conditions["voltage"])
-    arc = next(arc for arc in characterise.make_arcs(setup, shipped)
-               if arc.related == related and arc.output == output)
-    return built, setup, arc, conditions
+    arcs = characterise.make_arcs(setup, shipped)
+    committed = grids.read(GRID)["nldm"]["arcs"]
+    for arc in arcs:
+        arc.slews, arc.loads = list(committed[arc.label]["slews_s"]), list(committed[arc.label]["loads_f"])
+    cells, em_arcs = emtable.build_cells(found, header, {CELL: shipped}, [setup], {CELL: arcs}, em.load_limits(),
+                                         conditions["temperature"], folder / "strap")
+    em_arc = next(em_arc for em_arc in em_arcs if em_arc.arc.related == related and em_arc.arc.output == output)
+    return cells[CELL].built, em_arc.arc.setup, em_arc.arc, conditions

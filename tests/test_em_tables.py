@@ -6,12 +6,12 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import characterise, em, emtable, kit
+from bremlim import characterise, em, emtable, grids, kit
 from bremlim.peec.crowding import split_filament_currents
 from strap_setup import CORNER, strap_arc
 
 LIBRARY = Path(__file__).parents[1] / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.lib"
-GRID = Path(__file__).parents[1] / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.emgrid.json"
+GRID = Path(__file__).parents[1] / "grids" / "bremlim_lpflow_extracted__tt_025C_1v80.json"
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 
 
@@ -90,7 +90,7 @@ def test_max_capacitance_against_fresh_strap_runs(both_arcs):
     # output slew at the largest input slew is within the limit, and one of them sits within 3% of its bound.
     arcs, limits = both_arcs
     load = _max_capacitance()
-    grid = emtable.read_grid(GRID)["arcs"]
+    grid = grids.read(GRID, ("em",))["em"]["arcs"]
     requests = [(em_arc, [(slew, load) for slew in grid[em_arc.label]["slews_s"]]) for em_arc in arcs]
     emtable.run_and_judge(requests)
     least = min(em_arc.runs[point].pin.rate for em_arc, points in requests for point in points)

@@ -26,7 +26,7 @@ def make_arc(setup):
 
 
 def section(arcs):
-    return {"inputs": {arc.setup.cell: grids.netlist_key(arc.setup.netlist) for arc in arcs},
+    return {"inputs": {arc.setup.cell: characterise.grid_key(arc.setup) for arc in arcs},
             "arcs": {arc.label: {"slews_s": list(arc.slews), "loads_f": list(arc.loads)} for arc in arcs}}
 
 
@@ -89,6 +89,18 @@ def test_netlist_key_skips_comments_only(tmp_path):
     assert grids.netlist_key(first) == key
     first.write_text("* from /b\nr1 a b 2\n")
     assert grids.netlist_key(first) != key
+
+
+def test_grid_key_follows_the_deck_template(tmp_path, monkeypatch):
+    from bremlim import spice
+
+    setup = setup_in(tmp_path)
+    key = characterise.grid_key(setup)
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "arc.sp").write_text((spice.DECKS / "arc.sp").read_text().replace("trtol=1", "trtol=7"))
+    monkeypatch.setattr(spice, "DECKS", decks)
+    assert characterise.grid_key(setup) != key
 
 
 @pytest.mark.parametrize("text, expected", [
@@ -184,3 +196,32 @@ def test_sampled_midpoints_that_hold_pass(tmp_path, monkeypatch):
     run_committed([arc], section([arc]), sample={"case_buf"})
     assert arc.misses == []
     assert any(point[1] not in LOADS for point in arc.results)
+
+
+# A real arc thinned back to its shipped index
+
+def test_thinned_committed_grid_fails_the_sampled_check(tmp_path, monkeypatch):
+    from bremlim import kit, netlist, spice
+    from bremlim.cli import library_name
+
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    cell, corner = "sky130_fd_sc_hd__lpflow_isobufsrc_4", "tt_025C_1v80"
+    found = kit.find_kit("sky130A")
+    shipped_path = found.liberty(corner)
+    header = kit.read_header(shipped_path, cache_dir=tmp_path / "kit")
+    shipped = kit.read_cell(shipped_path, cell, cache_dir=tmp_path / "kit")
+    path = netlist.plain(found, cell, tmp_path / "netlists")
+    conditions = header["operating_conditions"]
+    setup = characterise.cell_setup(found, header, shipped, cell, "plain", corner, path, "tt",
+                                    conditions["temperature"], conditions["voltage"])
+    arc = next(arc for arc in characterise.make_arcs(setup, shipped) if arc.related == "SLEEP")
+    grid_path = grids.library_grid("grids", library_name("plain", corner))
+    grid = grids.read(grid_path)["nldm"]
+    committed_loads = grid["arcs"][arc.label]["loads_f"]
+
+    # the shipped slews and loads, and the loads the extension added past the shipped ones
+    thinned = {"inputs": grid["inputs"], "arcs": {arc.label: {
+        "slews_s": list(arc.slews), "loads_f": list(arc.loads) + [load for load in committed_loads if load > arc.loads[-1]]}}}
+    assert len(thinned["arcs"][arc.label]["loads_f"]) < len(committed_loads)
+    with pytest.raises(CharacteriseError, match=r"run make refine\): " + arc.label):
+        characterise.committed([arc], thinned, grid_path, LIMIT, {cell}, Stages(), log=lambda line: None)

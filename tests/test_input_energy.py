@@ -22,11 +22,14 @@ class Case:
     output: str
     side: dict
     when: str
+    leakage: tuple = (5e-12, 80e-12)
 
 
 CASES = {
     "inputiso1p_1": Case("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", "X", {"SLEEP": 1}, "SLEEP"),
     "isobufsrc_4": Case("sky130_fd_sc_hd__lpflow_isobufsrc_4", "A", "X", {"SLEEP": 1}, "SLEEP"),
+    "isobufsrc_16_sleep": Case("sky130_fd_sc_hd__lpflow_isobufsrc_16", "SLEEP", "X", {"A": 0}, "!A",
+                                (50e-12, 400e-12)),
 }
 
 # The first slew index (ns) at the least load, the point that signoff's energy item reports too
@@ -153,9 +156,11 @@ def relative_error(written_energy, simulated_energy):
 
 
 @pytest.mark.parametrize("case, edge", points("window"), indirect=["case"])
-def test_window_holds_the_edge(simulated, edge):
-    # Both cells leak between 10 and 40 pW in every state of their written tables.
-    assert 5e-12 < simulated[f"{edge}_leakage"] < 80e-12
+def test_window_holds_the_edge(case, simulated, edge):
+    # The x1 and x4 cells leak 10 to 40 pW in every state of their written tables, isobufsrc_16 about
+    # 120 pW with A low.
+    low, high = case.leakage
+    assert low < simulated[f"{edge}_leakage"] < high
     assert abs(simulated[f"{edge}_late"]) < 1e-3 * abs(simulated[edge])
 
 
@@ -164,6 +169,15 @@ def test_edge_energy(case, written, simulated, edge):
     error = relative_error(written[edge], simulated[edge])
     assert error <= TOLERANCE, (f"{case.cell} {edge}_power of {case.pin} is {written[edge] * 1e15:.4f} fJ, "
                                 f"the long run gives {simulated[edge] * 1e15:.4f} fJ ({error:.1%})")
+
+
+@pytest.mark.parametrize("case", ["isobufsrc_16_sleep"], indirect=True)
+def test_sleep_cycle_of_isobufsrc_16_returns_its_charge(written, simulated):
+    # SLEEP's gate charge leaves VPB on one edge and comes back on the other, so a whole cycle draws
+    # under 1% of one edge's energy from the supplies, in the table and in the long run alike.
+    cycle = simulated["rise"] + simulated["fall"]
+    assert abs(cycle) < 0.01 * abs(simulated["rise"])
+    assert abs(written["rise"] + written["fall"] - cycle) < 0.01 * abs(simulated["rise"])
 
 
 @pytest.mark.parametrize("case", list(CASES), indirect=True)

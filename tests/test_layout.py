@@ -295,6 +295,11 @@ def test_every_candidate_is_on_the_track_grid_inside_the_pin_and_clear_of_met1(c
     for point in net_layout.off_grid:
         assert point.x % 5 == 0 and point.y % 5 == 0
         assert (point.x, point.y) not in {(p.x, p.y) for p in net_layout.candidates}
+        # off the grid too, the cut lies inside the pin and the landing clears the cell's met1
+        cut = db.Region(db.Box(point.x - 85, point.y - 85, point.x + 85, point.y + 85))
+        assert (cut - pin).is_empty()
+        landing = db.Box(point.x - 145, point.y - 115, point.x + 145, point.y + 115)
+        assert min(gap(landing, rail) for rail in met1) >= 140
 
 
 def test_end_tracks_of_a_rectangle_are_candidates_and_one_nm_short_is_not(tech):
