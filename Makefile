@@ -11,7 +11,7 @@ CARGO ?= cargo
 PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
-.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report
+.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report cell-report
 
 venv: $(VENV)/installed
 
@@ -68,6 +68,13 @@ refine: venv
 
 em-report: venv
 	python -m bremlim.emtable build/lib/extracted/*.em.json --out reports/em_tables.md \
+		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
+
+# Kit medians, worst arcs items and pin access of every cell, from the last signoff runs, with the
+# isobufsrc_16 netlists run against the kit's tables.
+cell-report: venv
+	python -m bremlim.cellreport --plain build/signoff/lpflow_plain --extracted build/signoff/lpflow_extracted \
+		--records build/lib/extracted/*.em.json --gap build/gap --out reports/cells.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 signoff: sample

@@ -58,6 +58,7 @@ class Arc:
     candidates: list = field(default_factory=list)
     steady: bool = False
     power_pin: str = None
+    step_share: int = 20
 
     @property
     def label(self):
@@ -107,7 +108,7 @@ def point_timing(arc, slew, load):
     stop = second + half
     # A twentieth of the output transition keeps delay, slew and charge within 0.2% of a run
     # at a fortieth of the input ramp, at a fifth of its CPU time.
-    maximum_step = min(max(transition / 20, 1e-12), 5e-11)
+    maximum_step = min(max(transition / arc.step_share, 1e-12), 5e-11)
     if arc.steady:
         # The long steady records would take thirteen times the CPU at the output's step, and
         # their energies move by under 0.4% between the two steps.
@@ -213,6 +214,11 @@ def _table_value(figures, name):
 
 # batched runs
 
+def deck_work(arc, points):
+    """Steps of the largest size over a deck's points, to start the longest decks first."""
+    return sum(timing["stop"] / timing["step"] for timing in (point_timing(arc, *point) for point in points))
+
+
 def _run_points(requests):
     """requests: list of (arc, points). Runs every missing point in chunked decks, in parallel."""
     jobs = []
@@ -221,6 +227,7 @@ def _run_points(requests):
         for start in range(0, len(todo), CHUNK):
             chunk = todo[start:start + CHUNK]
             jobs.append((arc, chunk, arc_deck(arc, chunk)))
+    jobs.sort(key=lambda job: -deck_work(job[0], job[1]))
     outputs = spice.run_all([deck for _, _, deck in jobs])
     for (arc, chunk, deck), output in zip(jobs, outputs):
         for point, name in zip(chunk, deck.outputs):

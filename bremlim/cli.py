@@ -78,8 +78,8 @@ def command_characterise(arguments):
         model["area"] = kit.cell_area_from_lef(found, cell)
         attributes = shipped[cell].get("attributes", {})
         model["attributes"] = {key: attributes[key] for key in liberty.CELL_ATTRIBUTES if key in attributes}
-        for name, pin in model["pins"].items():
-            source = shipped[cell]["pins"][name]
+        for pin_name, pin in model["pins"].items():
+            source = shipped[cell]["pins"][pin_name]
             pin["attributes"] = {key: source[key] for key in liberty.PIN_ATTRIBUTES if key in source}
 
     em_lines, em_records, em_section = [], {}, None

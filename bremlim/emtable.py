@@ -21,7 +21,7 @@ REFINEMENTS = 3
 EXTENSION_STEPS = 8
 
 # decks handed to the worker pool at once
-DECK_BATCH = 48
+JUDGE_EVERY = 8
 
 # bisection stops once the bracket's loads are within this ratio, or after this many runs
 BISECTION_RATIO = 1.01
@@ -143,9 +143,16 @@ class EmArc:
         return [[self.runs[(slew, load)].pin.rate for load in self.loads] for slew in self.slews]
 
 
+# The strap runs take a fifth of the output transition as their largest step, where the NLDM runs take
+# a twentieth. On nine points of isobufsrc_16 that halved the run time and moved no bar's charge,
+# squared charge or peak by more than 6.4e-4 of the worst bar's, since ngspice's own error control
+# still sets the step through each edge.
+STEP_SHARE = 5
+
+
 def strap_arc(arc, setup):
     """The NLDM arc moved onto the strap netlist, with the same side inputs and sense."""
-    return replace(arc, setup=setup, results={}, misses=[], candidates=[])
+    return replace(arc, setup=setup, results={}, misses=[], candidates=[], step_share=STEP_SHARE)
 
 
 # strap runs
@@ -174,12 +181,15 @@ def run_points(requests, after=None):
             chunk = todo[start:start + characterise.CHUNK]
             deck = characterise.arc_deck(em_arc.arc, chunk, extra=em_arc.cell.vectors.values())
             jobs.append((em_arc, chunk, deck))
-    # Decks go to the pool a batch at a time, since every saved bar current of every point held at once
-    # takes over a gigabyte on the larger grids.
-    for first in range(0, len(jobs), DECK_BATCH):
-        batch = jobs[first:first + DECK_BATCH]
-        _take_runs(batch, spice.run_all([deck for _, _, deck in batch]))
-        if after is not None:
+    # Longest decks first, so that no batch waits on one long deck at its end. A step costs about in
+    # proportion to the strap's bars.
+    jobs.sort(key=lambda job: -characterise.deck_work(job[0].arc, job[1]) * len(job[0].cell.vectors))
+    # Each deck's runs are taken and judged as soon as it is back, while the pool runs the next ones, since
+    # every saved bar current of every point held at once takes over a gigabyte on the larger grids.
+    outputs = spice.run_each([deck for _, _, deck in jobs])
+    for number, (job, output) in enumerate(zip(jobs, outputs), start=1):
+        _take_runs([job], [output])
+        if after is not None and (number % JUDGE_EVERY == 0 or number == len(jobs)):
             after()
 
 
@@ -361,6 +371,29 @@ def least_term(terms):
     return chosen
 
 
+# A slew row whose crossing, read off the grid, lies this far above the least row's is not bisected. The
+# grid reads the rate within the 2% midpoint bound, so such a row cannot hold the least load.
+PRUNE_MARGIN = 0.05
+
+
+def read_crossing(loads, values, target, low, high):
+    """The load where values reach target, by linear interpolation within the bracket (low, high)."""
+    first, second = loads.index(low), loads.index(high)
+    above, below = values[first], values[second]
+    return low + (high - low) * (above - target) / (above - below)
+
+
+def rows_to_bisect(crossings, margin=PRUNE_MARGIN):
+    """The slew rows whose crossing on the grid lies within margin of the least one."""
+    if not crossings:
+        raise EmTableError("no slew row to pick from")
+    for slew, value in crossings.items():
+        if not (math.isfinite(value) and value > 0):
+            raise EmTableError(f"slew row {slew} crosses at {value!r} F")
+    least = min(crossings.values())
+    return [slew for slew, value in crossings.items() if value <= least * (1 + margin)]
+
+
 def worst_output_slew(run):
     return max(run.figures["rise"]["transition"], run.figures["fall"]["transition"])
 
@@ -368,7 +401,8 @@ def worst_output_slew(run):
 def max_capacitance(em_arcs, reference, slew_limit):
     """EM and slew terms of max_capacitance of each arc, by bisection on fresh strap runs.
 
-    The EM term is the least load over every slew row at which the EM rate falls to the reference rate.
+    The EM term is the least load over every slew row at which the EM rate falls to the reference rate;
+    rows whose crossing on the grid lies past PRUNE_MARGIN of the least are left at their grid bracket.
     The slew term is the load at which the output slew at the largest input slew reaches slew_limit.
     Each is the low end of its last bracket, so the figure at it still meets the limit.
     """
@@ -381,11 +415,18 @@ def max_capacitance(em_arcs, reference, slew_limit):
                                f"{em_arc.loads[-1]:.4g} F")
         return em_arc.loads[found[0]], em_arc.loads[found[1]]
 
+    unsearched = {}
     for em_arc in em_arcs:
+        rows = {}
         for slew in em_arc.slews:
             rates = [em_arc.runs[(slew, load)].pin.rate for load in em_arc.loads]
             what = f"the EM rate at slew {slew:.4g} s does not cross the reference {reference:.4g} toggles/s"
-            searches[(em_arc.label, "em", slew)] = (*bracket(em_arc, rates, reference, what), reference, "falling")
+            low, high = bracket(em_arc, rates, reference, what)
+            rows[slew] = (low, high, read_crossing(em_arc.loads, rates, reference, low, high))
+        for slew in rows_to_bisect({slew: row[2] for slew, row in rows.items()}):
+            searches[(em_arc.label, "em", slew)] = (rows[slew][0], rows[slew][1], reference, "falling")
+        unsearched[em_arc.label] = {slew: row[:2] for slew, row in rows.items()
+                                    if (em_arc.label, "em", slew) not in searches}
         slew = em_arc.slews[-1]
         slews = [-worst_output_slew(em_arc.runs[(slew, load)]) for load in em_arc.loads]
         what = f"the output slew at input slew {slew:.4g} s does not reach {slew_limit:.4g} s"
@@ -410,6 +451,7 @@ def max_capacitance(em_arcs, reference, slew_limit):
         em_arc.max_capacitance = {
             "em_load_f": em_terms[binding_slew][0], "em_slew_s": binding_slew,
             "em_rows": {f"{slew:.6g}": list(bracket) for slew, bracket in em_terms.items()},
+            "em_rows_on_the_grid": {f"{slew:.6g}": list(bracket) for slew, bracket in unsearched[em_arc.label].items()},
             "slew_load_f": brackets[slew_key][0], "slew_input_s": slew_key[2],
             "reference_rate": reference, "slew_limit_s": slew_limit,
             "value_f": min(em_terms[binding_slew][0], brackets[slew_key][0]),

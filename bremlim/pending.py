@@ -8,6 +8,8 @@ from pathlib import Path
 GATE_CHECKS = ("arcs", "reference")
 GATE_SPECS = ("direct", "strap")
 GATE_ITEMS = ("timed_paths", "kit_median", "direct_bench", "strap_bench", "unseen_points")
+# items of signoff's arcs check that it compares only roughly, so a row may hold them
+ROUGH_ARCS = ("energy", "capacitance", "leakage")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*]+(?::\S+)?$")
 
 
@@ -34,6 +36,8 @@ def gate(key):
     parts = key.split(":", 2)
     check = parts[1]
     item = parts[2] if len(parts) > 2 else ""
+    if check == "arcs" and len(item.split("/")) > 3 and item.split("/")[2] in ROUGH_ARCS and "*" not in item:
+        return None
     if check in GATE_CHECKS:
         return check
     if check == "spec" and item.split("/")[0].startswith(GATE_SPECS):

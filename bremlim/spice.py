@@ -6,12 +6,13 @@ import re
 import resource
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 import numpy as np
-from joblib import Memory, Parallel, delayed
+from joblib import Memory
 
 DECKS = Path(__file__).parent / "decks"
 BUILD = Path(os.environ.get("BREMLIM_BUILD", "build"))
@@ -169,20 +170,41 @@ def workers():
 
 
 STATS = {"decks": 0, "cached": 0, "points": 0, "cpu_s": 0.0}
+_WARMED = False
+
+
+def _count(deck, output):
+    STATS["decks"] += 1
+    STATS["points"] += len(deck.outputs)
+    STATS["cached"] += int(output["_cached"])
+    STATS["cpu_s"] += 0.0 if output["_cached"] else output["_cpu_s"]
+
+
+def run_each(decks, jobs=None):
+    """The outputs of the decks in their order, each as soon as it is there, while the pool runs on."""
+    global _WARMED
+    jobs = jobs or workers()
+    decks = list(decks)
+    if jobs == 1 or len(decks) <= 1:
+        for deck in decks:
+            output = run(deck)
+            _count(deck, output)
+            yield output
+        return
+    if not _WARMED and decks:
+        # Run the first deck here: joblib clears a cache whose function code has changed on its first call,
+        # and workers that all do that at once race on the same files.
+        output = run(decks[0])
+        _count(decks[0], output)
+        _WARMED = True
+        yield output
+        decks = decks[1:]
+    # Every deck is queued at once, so the workers run on while the caller works through earlier outputs.
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for deck, output in zip(decks, pool.map(run, decks)):
+            _count(deck, output)
+            yield output
 
 
 def run_all(decks, jobs=None):
-    jobs = jobs or workers()
-    if jobs == 1 or len(decks) <= 1:
-        outputs = [run(deck) for deck in decks]
-    else:
-        # Run the first deck here: joblib clears a cache whose function code has changed on its first call,
-        # and workers that all do that at once race on the same files.
-        outputs = [run(decks[0])]
-        outputs += Parallel(n_jobs=jobs, backend="loky")(delayed(run)(deck) for deck in decks[1:])
-    for deck, output in zip(decks, outputs):
-        STATS["decks"] += 1
-        STATS["points"] += len(deck.outputs)
-        STATS["cached"] += int(output["_cached"])
-        STATS["cpu_s"] += 0.0 if output["_cached"] else output["_cpu_s"]
-    return outputs
+    return list(run_each(decks, jobs))

@@ -204,7 +204,7 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR38
      - Recomputed from the change's own figures, the EM grids of five cells (four new arcs at about 400 points, 1 to 2.9 s of CPU a point), their bisection and the samples need about 47 minutes on two cores, and with NLDM and signoff the run lands at 61 to 66 minutes (estimate).
      - blocks a requirement
-     - The strap netlist lost its ``K`` lines (five to eight times faster on the large straps). The bound is checked by timing ``.ci/run`` on a clean clone held to two cores.
+     - The strap netlist lost its ``K`` lines (five to eight times faster on the large straps), the strap runs take a fifth of the output transition as their largest step instead of a twentieth (twice as fast, bar figures within 6.4e-4), and the longest decks start first. The bound is checked by timing ``.ci/run`` on a clean clone held to two cores.
      - TIMING
    * - DR39
      - A rail check against the whole output charge with no stated window or pin set fails correct cells: on ``clkinvkapwr_16`` at 0.5 fF VPB supplies 60% of the output charge and VGND sixteen times it, and over a 20% to 80% window KAPWR gives only 60% of it at 2.35 pF.

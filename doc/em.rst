@@ -65,6 +65,13 @@ filament transfer (see the note on the filament solver). The EM rate of a
 point is the least over filaments, bars, cuts and layers. The switching limit
 stays beside it in the record.
 
+A strap run takes a fifth of the output transition as its largest time step,
+where the timing runs take a twentieth. ngspice's own error control still
+sets the step through each edge, so on nine points of ``isobufsrc_16`` (0.01
+to 1.5 ns, 5 fF to 0.5 pF) no bar's charge, squared charge or peak per toggle
+moved by more than 6.4e-4 of the worst bar's, and the runs took half the time.
+The benches run at a twentieth, so they also check the coarser step.
+
 Each table has its own ``em_lut_template``: the timing slews of the arc and a
 load axis from the arc's least to its greatest timing load in steps of at most
 1.5 times. The axis is extended by 1.5 times a step until every slew row falls
@@ -106,6 +113,12 @@ slew at the largest input slew reaches ``default_max_transition``. Each is
 bracketed by the grid (a term without a bracket fails the run) and bisected on
 fresh strap runs until the bracket is within 1% (at most 12 runs), and the low
 end of the last bracket is written, so the figure there still meets the limit.
+Only the slew rows whose crossing, read off the grid by linear interpolation,
+lies within 5% of the least row's are bisected. The grid reads the rate within
+the 2% midpoint bound, so a row further out cannot hold the least load, and
+the record keeps its grid bracket. This takes the bisection from every slew
+row of every arc (about 13 rows an arc) to the one to three rows near the
+least.
 
 The report "EM tables of the extracted library" gives the binding layer at
 three points of each arc and ``max_capacitance`` with both terms. In its run

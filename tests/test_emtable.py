@@ -167,3 +167,25 @@ def fake_arc(centre_miss):
 def test_refinement_adds_a_load_just_past_two_percent():
     assert emtable.refinement(fake_arc(0.0201)) == ([], [1.5])
     assert emtable.refinement(fake_arc(0.0199)) == ([], [])
+
+
+# rows of the EM term that are bisected
+
+def test_read_crossing_by_hand():
+    assert emtable.read_crossing([1.0, 2.0, 4.0], [300.0, 200.0, 100.0], 150.0, 2.0, 4.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rows_just_inside_the_margin_are_bisected(order):
+    edge = 1 + emtable.PRUNE_MARGIN
+    crossings = {1e-11: 1.2, 1e-10: 1.0 * edge * (1 - 1e-9), 1e-9: 1.0 * edge * (1 + 1e-9), 1.5e-9: 1.0}
+    if order:
+        crossings = dict(reversed(list(crossings.items())))
+    assert set(emtable.rows_to_bisect(crossings)) == {1.5e-9, 1e-10}
+
+
+def test_garbled_crossings_fail():
+    with pytest.raises(EmTableError):
+        emtable.rows_to_bisect({})
+    with pytest.raises(EmTableError):
+        emtable.rows_to_bisect({1e-11: float("nan")})

@@ -19,6 +19,10 @@ def test_open_items_pass(tmp_path, capsys):
 @pytest.mark.parametrize("key", [
     "lpflow_plain:arcs",
     "lpflow_plain:arcs:cell_a/tt/delay/A-X/rise",
+    "lpflow_plain:arcs:cell_a/tt/slew/A-X/fall/between",
+    "lpflow_plain:arcs:cell_a/tt/*",
+    "lpflow_plain:arcs:cell_a/tt/energy",
+    "lpflow_plain:arcs:cell_a/tt/energy*/A",
     "lpflow_*:reference:tt/plain",
     "lpflow_plain:spec:direct_isobufsrc_4",
     "lpflow_extracted:spec:strap",
@@ -30,7 +34,8 @@ def test_accuracy_gate_fails(tmp_path, key):
     assert pending.main([path]) == 1
 
 
-@pytest.mark.parametrize("key", ["lpflow_plain:spec:power_rows", "bremlim:views:timed_pathsfinder", "bremlim:arcsx:item"])
+@pytest.mark.parametrize("key", ["lpflow_plain:spec:power_rows", "bremlim:views:timed_pathsfinder", "bremlim:arcsx:item",
+                                 "lpflow_plain:arcs:cell_a/tt/energy/SLEEP", "lpflow_plain:arcs:cell_a/tt/leakage/!A&B"])
 def test_near_miss_names_are_not_gates(tmp_path, key):
     assert pending.gate(key) is None
 

@@ -290,6 +290,17 @@ class SplineTransfer:
         self.first = matrices[0]
         self.spline = scipy.interpolate.CubicSpline(np.log(self.nodes), matrices.reshape(count, -1), axis=0)
         self.solves = count + 1
+        self.blocks = {}
+
+    def block(self, piece):
+        """A spline piece's coefficients as one (filaments, 4 ports) matrix, kept once made.
+
+        Laying them out afresh for every edge took a third of the time of a strap point's filament figures.
+        """
+        if piece not in self.blocks:
+            coefficients = self.spline.c.reshape(4, -1, self.filaments, self.ports)[:, piece]
+            self.blocks[piece] = np.ascontiguousarray(coefficients.transpose(1, 0, 2).reshape(self.filaments, -1))
+        return self.blocks[piece]
 
     def at(self, frequencies):
         """(frequencies, filaments, ports)."""
@@ -325,13 +336,12 @@ def _rest(transfer, frequencies, spectrum):
         rest[low] = (spectrum[low] * share[:, None]) @ (transfer.first - transfer.dc).T
     logs = np.log(np.where(low, transfer.lowest, frequencies))
     piece = np.clip(np.searchsorted(transfer.spline.x, logs, side="right") - 1, 0, transfer.spline.x.size - 2)
-    coefficients = transfer.spline.c.reshape(4, -1, transfer.filaments, transfer.ports)
     for j in np.unique(piece[~low]):
         rows = np.flatnonzero((piece == j) & ~low)
         offset = logs[rows] - transfer.spline.x[j]
         powers = np.stack([offset**3, offset**2, offset, np.ones_like(offset)])
         # (filaments, 4 ports) @ (4 ports, harmonics)
-        block = coefficients[:, j].transpose(1, 0, 2).reshape(transfer.filaments, -1)
+        block = transfer.block(j)
         scaled = (powers[:, :, None] * spectrum[rows][None, :, :]).transpose(0, 2, 1).reshape(-1, rows.size)
         rest[rows] = (block @ scaled).T - spectrum[rows] @ transfer.dc.T
     return rest

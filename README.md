@@ -2,7 +2,7 @@
 
 bremlim derives timing, power and output-current models and electromigration (EM) and load limits for the sky130 low-power cells from our own ngspice runs, the EM limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. Two netlist flavours are characterised: the kit's SPICE as shipped (plain) and our own Magic extraction of the kit layout (extracted). The output strap of each cell is read from the kit GDS, solved by our own PEEC filament solver, which is held against the fasterhenry crate, and written as a SPICE subcircuit for the EM runs (notes "Filament solver" and "Output strap" under `doc/`).
 
-Today both libraries hold `sky130_fd_sc_hd__lpflow_inputiso1p_1` and `sky130_fd_sc_hd__lpflow_isobufsrc_4` at `tt_025C_1v80`, and neither is signed off yet. The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it. For both cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also passes its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the cells of the set that are not characterised yet. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
+Today both libraries hold the five combinational cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8` and `lpflow_clkinvkapwr_16`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it. For the five cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also passes its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the latch, which is not characterised yet, and the plain run's rough energy item of `isobufsrc_16` SLEEP stands on the list with a `tool:` reason and our own check in its place. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
 
 ## Set-up
 
@@ -10,8 +10,8 @@ On a fresh machine of the project's kind, from the repository root:
 
 | Command | What it does |
 | --- | --- |
-| `make sample` | creates `build/venv`, characterises the default sample in both flavours and writes their Liberty to `build/lib/plain/` and `build/lib/extracted/`, the extracted one with its EM tables, `max_capacitance` and the records `CELL.em.json` |
-| `make test` | creates `build/venv`, builds the peer harness, compares the filament solver with it, runs pytest, characterises the sample, writes the strap netlists, runs `signoff run` on both configurations, draws the error histograms under `build/histograms/` and prints `signoff/pending` |
+| `make sample` | creates `build/venv`, characterises the five cells in both flavours on the committed grids in `grids/` and writes their Liberty to `build/lib/plain/` and `build/lib/extracted/`, the extracted one with its EM tables, `max_capacitance` and the records `CELL.em.json` |
+| `make test` | creates `build/venv`, builds the peer harness, compares the filament solver with it, runs pytest, characterises the five cells, runs `signoff run` on both configurations, draws the error histograms under `build/histograms/` and prints `signoff/pending` |
 
 `.ci/run` installs missing Debian packages, finds Python 3.11 and calls `make test`.
 
@@ -33,10 +33,11 @@ On a fresh machine of the project's kind, from the repository root:
 ## Commands
 
 ```
-python -m bremlim characterise [--flavour plain|extracted] [--extraction c|rc|rc_output] [--corner CORNER] [--cells CELL ...] [--out DIR] [--em-grid FILE] [--refine-em] [--straps DIR]
+python -m bremlim characterise [--flavour plain|extracted] [--extraction c|rc|rc_output] [--corner CORNER] [--cells CELL ...] [--out DIR] [--grid FILE] [--refine] [--sample FILE] [--straps DIR]
 python -m bremlim strap [--cells CELL ...] [--out DIR] [--compare] [--record FILE]
 python -m bremlim.datasheet REFERENCE.csv --out DIR [--label TEXT]
 python -m bremlim.emtable CELL.em.json ... --out FILE [--run TEXT]
+python -m bremlim.cellreport --plain DIR --extracted DIR --records CELL.em.json ... --out FILE [--gap DIR] [--run TEXT]
 python -m bremlim.bench direct RECORD CELL | strap RECORD LIBRARY CELL
 python -m bremlim.pending signoff/pending
 python -m bremlim.peec.compare [--peer PATH] [--report FILE] GEOMETRY.json ...
@@ -44,9 +45,11 @@ python -m bremlim.peec.compare [--peer PATH] [--report FILE] GEOMETRY.json ...
 
 Every option's help gives its default. `characterise` prints, for each arc, the final grid and the worst midpoint miss, and then the number of decks (and how many came from the cache), the grid points, the ngspice CPU seconds and the wall seconds. `BREMLIM_JOBS` sets the number of ngspice workers (default: one per core). The extracted flavour runs Magic on a copy of each kit layout under `build/magic/`, in the mode that the report "Choice of the extraction mode" chose (`rc_output`), and `make extraction-choice` repeats that measurement.
 
-The extracted flavour then builds the output strap of each cell into `build/strap/`, runs the EM grid of the committed file `liberty/bremlim_lpflow_extracted__tt_025C_1v80.emgrid.json` on the strap netlists with a fixed sample of midpoint checks, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. A sampled midpoint that misses by more than 2% fails the run and names `make refine-em`, which checks every midpoint, refines the grid and rewrites the file. `make em-report` rewrites the report "EM tables of the extracted library" from the records. The benches are run by signoff; outside it they stop with a message.
+Every build runs exactly the points of the library's committed grid file, `grids/LIBRARY.json`, and checks midpoints only for the cells named in `grids/midpoint_sample`. A cell or arc missing from the file, a netlist that changed since it was made, a load axis that no longer reaches `default_max_transition` or a sampled midpoint past its bound stops the build and names `make refine`, which extends and refines every axis of every cell and flavour afresh and rewrites the files (note "Characterisation", section Grid).
 
-`strap` writes `build/strap/CELL.spice` for each cell, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
+The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the legal position of lowest allowed toggle rate, runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. `make em-report` rewrites the report "EM tables of the extracted library" from the records, and `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records. The benches are run by signoff; outside it they stop with a message.
+
+`strap` writes `build/screen/CELL.spice` for each cell at the via position of the DC screen, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
 
 `bremlim.peec.compare` solves each strap geometry with our solver and with `build/peer/release/bremlim-peer`, prints R and L side by side and exits non-zero if any entry differs by more than 2%. `make peer` builds the harness and `make peer-report` rewrites `reports/peec_peer.md`. The geometries are written by `python tests/cases/make_straps.py`.
 
@@ -54,13 +57,14 @@ The extracted flavour then builds the output strap of each cell into `build/stra
 
 | Path | Contents |
 | --- | --- |
-| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `em.py` and `emtable.py` (EM limits, toggle rates, verdicts, the EM tables, `max_capacitance` and the per-layer record), `datasheet.py` (histograms), `pending.py`, `cli.py` |
+| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `access.py` (pin access by allowed rate), `em.py` and `emtable.py` (EM limits, toggle rates, verdicts, the EM tables, `max_capacitance` and the per-layer record), `grids.py` (committed grid files), `datasheet.py` (histograms), `cellreport.py`, `pending.py`, `cli.py` |
 | `bremlim/decks/` | SPICE deck templates |
 | `bremlim/peec/` | the filament solver: stack, geometry files, filaments, partial inductance, loop solve, peer comparison |
 | `bremlim/data/` | `sky130_stack.toml`, the strap layers from the kit's technology LEF, and `sky130_em_limits.toml`, their EM limits with sources and stand-ins |
 | `peer/` | the Rust harness that solves a strap geometry with fasterhenry |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `liberty/` | the committed samples of the written libraries and the committed EM grid |
+| `liberty/` | the committed samples of the written libraries |
+| `grids/` | the committed grid file of each library, written by `make refine`, and the cells whose midpoints every build checks |
 | `reports/` | short reports of measured figures, each naming its run |
 | `doc/` | design notes and the design review |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files taken from elsewhere, `tests/faults/` the planted patches |
