@@ -15,6 +15,7 @@ CORNER = "tt_025C_1v80"
 KIT = "sky130A"
 GRIDS = "grids"
 SAMPLE = "grids/midpoint_sample"
+LEFT_OUT = "grids/em_left_out"
 
 # Failures of the inputs, the decks or the runs, reported in one line. Anything else keeps its traceback.
 KNOWN_ERRORS = (kit.KitError, netlist.NetlistError, magic.MagicError, spice.SpiceError, measure.MeasureError,
@@ -139,7 +140,11 @@ def electromigration(arguments, found, header, shipped, setups, arcs, models, st
     limits = em.load_limits()
     corner_c = header["operating_conditions"]["temperature"]
     em_stages = characterise.Stages()
-    cells, em_arcs = emtable.build_cells(found, header, shipped, setups, arcs, limits, corner_c,
+    left_out = grids.read_left_out(arguments.em_left_out)
+    for cell, reason in left_out.items():
+        print(f"  {cell}: EM table and max_capacitance left out ({reason})")
+    kept = [setup for setup in setups if setup.cell not in left_out]
+    cells, em_arcs = emtable.build_cells(found, header, shipped, kept, arcs, limits, corner_c,
                                          Path(arguments.straps))
     slew_limit = header["default_max_transition"] * header["time_unit"]
     emtable.tables(em_arcs, limits, slew_limit, em_stages, grid=grid, sample=sample)
@@ -191,6 +196,8 @@ def electromigration(arguments, found, header, shipped, setups, arcs, models, st
         f"stand-ins: {', '.join(stand_ins) or 'none'} (their reasons are in the limit file).",
         f"max_capacitance is the smaller of the load where the EM rate falls to {limits.reference_rate:g} toggles/s "
         f"on any slew row and the load where the output slew reaches default_max_transition.",
+        *[f"The EM table and max_capacitance of {cell} are left out: {reason}" for cell, reason in left_out.items()
+          if cell in {setup.cell for setup in setups}],
     ]
     return lines, records, emtable.grid_section(em_arcs)
 
@@ -267,6 +274,8 @@ def main(argv=None):
                      help="extend and refine every axis afresh and write the grid file (default: run the file)")
     run.add_argument("--sample", default=SAMPLE, metavar="FILE",
                      help=f"flavours and cells whose midpoints a run on the grid file checks (default: {SAMPLE})")
+    run.add_argument("--em-left-out", default=LEFT_OUT, metavar="FILE",
+                     help=f"cells whose EM tables are left out, each with its reason (default: {LEFT_OUT})")
     run.add_argument("--straps", default="build/strap", metavar="DIR",
                      help="folder for the strap netlists of the EM runs, extracted flavour (default: build/strap)")
     arguments = parser.parse_args(argv)

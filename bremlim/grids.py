@@ -99,3 +99,19 @@ def read_sample(path):
     except (OSError, ValueError) as error:
         raise GridError(f"{path}: {error}") from None
     return pairs
+
+
+def read_left_out(path):
+    """Cells whose EM tables are left out of the library, each with its reason: CELL REASON a line."""
+    try:
+        cells = {}
+        for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+            if not line.strip() or line.lstrip().startswith("#"):
+                continue
+            fields = line.split(None, 1)
+            if len(fields) != 2:
+                raise ValueError(f"line {number} gives no reason")
+            cells[fields[0]] = fields[1].strip()
+    except (OSError, ValueError) as error:
+        raise GridError(f"{path}: {error}") from None
+    return cells

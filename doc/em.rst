@@ -99,7 +99,12 @@ way, and so does one whose cell has a different strap netlist or limit file:
 the grid file holds a hash of each cell's strap netlist (its comment lines
 left out) and of the limit file. A change of the code alone is not caught
 that way. ``make refine`` writes no file while an EM midpoint still misses
-after its third pass, and names the arcs. The full check costs about three
+after its third pass, and names the arcs. A cell whose EM table cannot be
+brought within the bound is named with its measured miss in
+``grids/em_left_out``. Its EM table and ``max_capacitance`` are then left out
+of the library and its strap is not run, the library header says so, and the
+cell stands on the pending list. Today that is ``clkinvkapwr_16``, whose A to
+Y rate still missed by 3.2% at 79 ps and 1.83 fF after three passes. The full check costs about three
 runs per grid point, which CI on two cores cannot pay for every cell (see the
 budget in the report "Characterisation budget").
 

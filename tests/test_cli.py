@@ -93,6 +93,7 @@ def test_every_option_gives_its_default(capsys, monkeypatch):
         "--grid FILE": "grids/LIBRARY.json",
         "--refine": "run the file",
         "--sample FILE": cli.SAMPLE,
+        "--em-left-out FILE": cli.LEFT_OUT,
         "--straps DIR": "build/strap",
     }
     usage, options = text.split(" options: ")

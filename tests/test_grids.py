@@ -225,3 +225,16 @@ def test_thinned_committed_grid_fails_the_sampled_check(tmp_path, monkeypatch):
     assert len(thinned["arcs"][arc.label]["loads_f"]) < len(committed_loads)
     with pytest.raises(CharacteriseError, match=r"run make refine\): " + arc.label):
         characterise.committed([arc], thinned, grid_path, LIMIT, {cell}, Stages(), log=lambda line: None)
+
+
+def test_left_out_file(tmp_path):
+    path = tmp_path / "left_out"
+    path.write_text("# none yet\n\ncell_a  misses by 3.2%\n")
+    assert grids.read_left_out(path) == {"cell_a": "misses by 3.2%"}
+    path.write_text("# none\n")
+    assert grids.read_left_out(path) == {}
+    path.write_text("cell_a\n")
+    with pytest.raises(GridError, match="no reason"):
+        grids.read_left_out(path)
+    with pytest.raises(GridError):
+        grids.read_left_out(tmp_path / "absent")

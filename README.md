@@ -2,7 +2,7 @@
 
 bremlim derives timing, power and output-current models and electromigration (EM) and load limits for the sky130 low-power cells from our own ngspice runs, the EM limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. Two netlist flavours are characterised: the kit's SPICE as shipped (plain) and our own Magic extraction of the kit layout (extracted). The output strap of each cell is read from the kit GDS, solved by our own PEEC filament solver, which is held against the fasterhenry crate, and written as a SPICE subcircuit for the EM runs (notes "Filament solver" and "Output strap" under `doc/`).
 
-Today both libraries hold the five combinational cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8` and `lpflow_clkinvkapwr_16`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it. For the five cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also passes its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the latch, which is not characterised yet, and the plain run's rough energy item of `isobufsrc_16` SLEEP stands on the list with a `tool:` reason and our own check in its place. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
+Today both libraries hold the five combinational cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8` and `lpflow_clkinvkapwr_16`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it. For the five cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also passes its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. The EM table of `clkinvkapwr_16` is left out, because its midpoints still miss the 2% bound after `make refine`. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the latch, which is not characterised yet, and the plain run's rough energy item of `isobufsrc_16` SLEEP stands on the list with a `tool:` reason and our own check in its place. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
 
 ## Set-up
 
@@ -47,7 +47,7 @@ Every option's help gives its default. `characterise` prints, for each arc, the 
 
 Every build runs exactly the points of the library's committed grid file, `grids/LIBRARY.json`, and checks midpoints only for the cells named in `grids/midpoint_sample`. A cell or arc missing from the file, a netlist that changed since it was made, a load axis that no longer reaches `default_max_transition` or a sampled midpoint past its bound stops the build and names `make refine`, which extends and refines every axis of every cell and flavour afresh and rewrites the files (note "Characterisation", section Grid).
 
-The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the legal position of lowest allowed toggle rate, runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. `make em-report` rewrites the report "EM tables of the extracted library" from the records, and `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records. The benches are run by signoff; outside it they stop with a message.
+The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the legal position of lowest allowed toggle rate, runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, and `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records. The benches are run by signoff; outside it they stop with a message.
 
 `strap` writes `build/screen/CELL.spice` for each cell at the via position of the DC screen, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
 
