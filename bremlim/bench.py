@@ -247,6 +247,22 @@ def expected_share(rate, em_rate, binding):
     raise BenchError(f"binding figure {binding!r} is neither average nor rms")
 
 
+# A toggle's half period leaves a quarter of the input ramp again before the next edge starts.
+RAMP_ROOM = 1.25
+
+
+def run_rate(tabled, switching, ramp):
+    """The bench's toggle rate: the tabled one, unless toggles would overlap at it.
+
+    Where the output settles within the input ramp (isobufsrc_16 at 0.5 fF and a 1.5 ns slew), the
+    switching limit allows toggles faster than the ramp itself, so the ramp bounds the rate too.
+    """
+    for name, value in (("tabled rate", tabled), ("switching limit", switching), ("ramp", ramp)):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"{name} {value!r} is not a positive number")
+    return min(tabled, switching, 1.0 / (RAMP_ROOM * ramp))
+
+
 def run_strap_point(cell, arc, slew, load, rate, header, netlist_path, folder, vdd, supplies, bars):
     nearest = nearest_point(arc, slew, load)
     ramp = slew * nearest["ramp_s"] / nearest["slew_s"]
@@ -311,10 +327,12 @@ def strap(record_path, library, cell):
             # Toggles would overlap above the switching limit, so the run goes no faster than the least one
             # around the point, and only the figure that binds there is compared.
             switching = min(point["switching_limit"] for point in around)
-            binding = nearest_point(arc, slew, load)["binding"]
-            rate, expected, figures = tabled, 1.0, ("average", "rms")
-            if switching < tabled:
-                rate, expected, figures = switching, expected_share(switching, tabled, binding), (binding,)
+            nearest = nearest_point(arc, slew, load)
+            binding = nearest["binding"]
+            rate = run_rate(tabled, switching, slew * nearest["ramp_s"] / nearest["slew_s"])
+            expected, figures = 1.0, ("average", "rms")
+            if rate < tabled:
+                expected, figures = expected_share(rate, tabled, binding), (binding,)
             measured = run_strap_point(cell, arc, slew, load, rate, header, netlist_path, folder, vdd,
                                        record["supplies"], record["strap"]["bar_figures"])
             share, bar, figure = worst_share(measured, allowed, figures)

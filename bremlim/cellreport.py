@@ -40,11 +40,12 @@ def worst_arcs_item(items, cell):
     for item in items:
         if not item["name"].startswith(cell + "/") or "table_ps" not in item:
             continue
+        # signoff gives a range where its runs differ, and the table is judged against the nearest end
         table = item["table_ps"]
-        for value in item["ngspice_ps"]:
-            ratio = abs(table - value) / max(ARC_REL * abs(value), ARC_ABS_PS)
-            if worst is None or ratio > worst[0]:
-                worst = (ratio, item, value)
+        ratio, value = min((abs(table - value) / max(ARC_REL * abs(value), ARC_ABS_PS), value)
+                           for value in item["ngspice_ps"])
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, item, value)
     if worst is None:
         raise ReportError(f"no delay or slew item of {cell} in the arcs check")
     return worst
@@ -139,7 +140,7 @@ def report(runs, records, gap, command, run):
              "Each cell's median error against the kit's delay and slew tables (|ours / kit - 1| over the entries "
              "that signoff's `reference` check compared, from its `models/reference.CORNER.csv`) and the delay or "
              "slew item of signoff's `arcs` check that came closest to its bound of 5% or 2 ps, as the share of "
-             "that bound. The library rows give signoff's own median over every entry.", ""]
+             "that bound, against the nearer end where signoff's runs give a range. The library rows give signoff's own median over every entry.", ""]
     lines += median_rows(runs)
     lines += ["", "## Pin access", "",
               "Every legal via position of each output pin, judged by the least allowed toggle rate over the "

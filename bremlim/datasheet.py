@@ -33,7 +33,8 @@ def read_reference(path):
                 except (TypeError, ValueError):
                     raise DatasheetError(f"{path}:{number}: own_ps {row['own_ps']!r} or kit_ps {row['kit_ps']!r} "
                                          "is not a number") from None
-                if not (math.isfinite(own) and math.isfinite(kit)) or kit <= 0:
+                # A kit delay can be negative (SLEEP to X falling at the least load), never zero.
+                if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
                     raise DatasheetError(f"{path}:{number}: own_ps {own} and kit_ps {kit} cannot be compared")
                 rows.append(dict(row, own_ps=own, kit_ps=kit, error=own / kit - 1))
     except OSError as error:

@@ -687,7 +687,7 @@ def report(records, command, run):
         f"Command: `{command}`",
         "",
         "Each output pin's EM rate comes from strap runs of the extracted netlist with the pin access via "
-        "at the position the DC screen picked. The table gives, at the first corner, the middle and the last "
+        "at the legal position with the lowest allowed toggle rate (note \"Output strap\"). The table gives, at the first corner, the middle and the last "
         "corner of each arc's EM grid, the layer and conductor that bind (a name with # is a filament of that "
         "bar), the limit side, the EM rate and the switching limit, and the binding bar's crowding factor "
         "(peak filament density over mean) at the harmonic of the edge's own record nearest 1 GHz and 10 GHz, "

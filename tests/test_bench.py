@@ -231,3 +231,19 @@ def test_worst_share_of_the_binding_figure_only():
     allowed = {"li1_a": (1e-4, 2e-4)}
     measured = {"li1_a": (0.1e-4, 0.9e-4)}
     assert bench.worst_share(measured, allowed, ("average",)) == (pytest.approx(0.1), "li1_a", "average")
+
+
+@pytest.mark.parametrize("tabled, switching, ramp, expected", [
+    (1e8, 2e8, 1e-9, 1e8),
+    (2e8, 1e8, 1e-9, 1e8),
+    (1e9, 9e8, 1e-9, 8e8),
+    (9e8, 1e9, 1e-9, 8e8),
+], ids=["tabled", "switching", "ramp-below-switching", "ramp-below-tabled"])
+def test_run_rate_is_the_least_of_three(tabled, switching, ramp, expected):
+    assert bench.run_rate(tabled, switching, ramp) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e8, 1e-9), (1e8, float("nan"), 1e-9), (1e8, 1e8, -1e-9)])
+def test_run_rate_of_garbled_figures_fails(values):
+    with pytest.raises(bench.BenchError):
+        bench.run_rate(*values)

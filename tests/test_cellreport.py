@@ -23,6 +23,12 @@ def test_worst_item_by_share_of_the_bound(order):
     assert found["name"].endswith("slew/A-X/fall") and ratio == pytest.approx(0.75) and value == 20.0
 
 
+def test_a_range_is_judged_at_its_nearer_end():
+    ranged = {**item("slew/A-X/rise", 106.0, 100.0), "ngspice_ps": [100.0, 106.2]}
+    ratio, found, value = cellreport.worst_arcs_item([ranged, item("delay/A-X/rise", 101.0, 100.0)], CELL)
+    assert found["name"].endswith("delay/A-X/rise") and ratio == pytest.approx(0.2)
+
+
 def test_cell_without_items_fails():
     with pytest.raises(ReportError, match="no delay or slew item"):
         cellreport.worst_arcs_item([item("delay/A-X/rise", 1.0, 1.0)], "sky130_fd_sc_hd__lpflow_isobufsrc_4")

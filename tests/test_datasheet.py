@@ -16,6 +16,13 @@ def test_signed_error_and_median_per_arc():
     assert median_error(rows) == pytest.approx(0.1)
 
 
+def test_negative_kit_delay_is_compared(tmp_path):
+    path = tmp_path / "reference.csv"
+    path.write_text(CASE.read_text().replace(",95,100", ",-24,-6"))
+    errors = [row["error"] for row in read_reference(path)]
+    assert errors[1] == pytest.approx(3.0)
+
+
 def test_one_plot_an_arc(tmp_path):
     paths = histograms(read_reference(CASE), tmp_path, "plain")
     assert sorted(path.name for path in paths) == ["lpflow_inputiso1p_1_A-X.png", "lpflow_isobufsrc_4_SLEEP-X.png"]

@@ -11,7 +11,8 @@ from bremlim import kit, netlist, spice
 
 ROOT = Path(__file__).parents[1]
 DECK = Path(__file__).parent / "cases" / "input_energy.sp"
-LIBRARY = ROOT / "liberty" / "bremlim_lpflow_plain__tt_025C_1v80.lib"
+LIBRARIES = {flavour: ROOT / "liberty" / f"bremlim_lpflow_{flavour}__tt_025C_1v80.lib"
+             for flavour in ("plain", "extracted")}
 CORNER = "tt_025C_1v80"
 
 
@@ -23,6 +24,9 @@ class Case:
     side: dict
     when: str
     leakage: tuple = (5e-12, 80e-12)
+    flavour: str = "plain"
+    # largest time step; ngspice still shortens it through each edge
+    step: str = "1p"
 
 
 CASES = {
@@ -30,6 +34,8 @@ CASES = {
     "isobufsrc_4": Case("sky130_fd_sc_hd__lpflow_isobufsrc_4", "A", "X", {"SLEEP": 1}, "SLEEP"),
     "isobufsrc_16_sleep": Case("sky130_fd_sc_hd__lpflow_isobufsrc_16", "SLEEP", "X", {"A": 0}, "!A",
                                 (50e-12, 400e-12)),
+    "isobufsrc_16_sleep_extracted": Case("sky130_fd_sc_hd__lpflow_isobufsrc_16", "SLEEP", "X", {"A": 0}, "!A",
+                                          (50e-12, 400e-12), "extracted", "5p"),
 }
 
 # The first slew index (ns) at the least load, the point that signoff's energy item reports too
@@ -76,10 +82,11 @@ def _group(parent, kind, name):
 
 
 @pytest.fixture(scope="module")
-def library():
-    parsed = parse_liberty(LIBRARY.read_text())
-    assert parsed["voltage_unit"] == "1V"
-    assert parsed["capacitive_load_unit"] == [1, "pf"]
+def libraries():
+    parsed = {flavour: parse_liberty(path.read_text()) for flavour, path in LIBRARIES.items()}
+    for library in parsed.values():
+        assert library["voltage_unit"] == "1V"
+        assert library["capacitive_load_unit"] == [1, "pf"]
     return parsed
 
 
@@ -89,8 +96,8 @@ def case(request):
 
 
 @pytest.fixture(scope="module")
-def written(library, case):
-    cell = _group(library, "cell", case.cell)
+def written(libraries, case):
+    cell = _group(libraries[case.flavour], "cell", case.cell)
     timing = next(group for group in _group(cell, "pin", case.output).get_groups("timing")
                   if group["related_pin"] == case.pin)
     load = float(timing.get_group("cell_rise").get_array("index_2")[0][0]) * 1e-12
@@ -107,7 +114,7 @@ def written(library, case):
 
 
 @pytest.fixture(scope="module")
-def simulated(case, written):
+def simulated(case, written, tmp_path_factory):
     found = kit.find_kit()
     shipped = found.liberty(CORNER)
     header = kit.read_header(shipped)
@@ -123,10 +130,14 @@ def simulated(case, written):
         upper = header[f"slew_upper_threshold_pct_{edge}"] / 100
         ramps[edge] = SLEW * header["time_unit"] * header["slew_derate_from_library"] / (upper - lower)
 
-    ports = netlist.ports(found.cell_spice, case.cell)
+    if case.flavour == "plain":
+        source = found.cell_spice
+    else:
+        source = netlist.extracted(found, case.cell, tmp_path_factory.mktemp("extracted"), netlist.EXTRACTION)
+    ports = netlist.ports(source, case.cell)
     text = Template(DECK.read_text()).substitute(
         cell=case.cell, related=case.pin, models=spice.model_block(found.models, CORNER.split("_")[0]),
-        netlist=found.cell_spice, temp=f"{header['operating_conditions']['temperature']:g}",
+        netlist=source, step=case.step, temp=f"{header['operating_conditions']['temperature']:g}",
         supplies="\n".join(f"v_{_node(pin)} {_node(pin)} 0 {volts:g}" for pin, volts in supplies.items()),
         related_node=_node(case.pin), vdd=f"{vdd:g}",
         rise=f"{RISE_AT:.12e}", rise_end=f"{RISE_AT + ramps['rise']:.12e}",
@@ -171,7 +182,7 @@ def test_edge_energy(case, written, simulated, edge):
                                 f"the long run gives {simulated[edge] * 1e15:.4f} fJ ({error:.1%})")
 
 
-@pytest.mark.parametrize("case", ["isobufsrc_16_sleep"], indirect=True)
+@pytest.mark.parametrize("case", ["isobufsrc_16_sleep", "isobufsrc_16_sleep_extracted"], indirect=True)
 def test_sleep_cycle_of_isobufsrc_16_returns_its_charge(written, simulated):
     # SLEEP's gate charge leaves VPB on one edge and comes back on the other, so a whole cycle draws
     # under 1% of one edge's energy from the supplies, in the table and in the long run alike.

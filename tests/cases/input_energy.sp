@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1p ${stop} 0 1p
+tran ${step} ${stop} 0 ${step}
 let power = ${power}
 
 * supply power before each edge, supply energy over the window after it and over its second half
