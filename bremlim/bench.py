@@ -14,6 +14,9 @@ from . import characterise, netlist, spice
 from .table import interpolate
 
 PERIODS = 10
+# The strap bench measures four periods after the first, since the current is periodic by then and a
+# run of the longest strap at ten periods took minutes a point.
+STRAP_PERIODS = 4
 RELATIVE = 0.05
 ABSOLUTE = 5e-6
 MEASURE = re.compile(r"^\s*(charge_abs|charge_squared|current_peak)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
@@ -267,7 +270,7 @@ def run_strap_point(cell, arc, slew, load, rate, header, netlist_path, folder, v
     nearest = nearest_point(arc, slew, load)
     ramp = slew * nearest["ramp_s"] / nearest["slew_s"]
     half = 1.0 / rate
-    start, stop = 2 * half, 2 * half + PERIODS * 2 * half
+    start, stop = 2 * half, 2 * half + STRAP_PERIODS * 2 * half
     vectors = {name: f"i(v.xdut.xstrap.v{re.sub(r'[^A-Za-z0-9_]', '_', name)})" for name in bars}
     measures = []
     for name, vector in vectors.items():

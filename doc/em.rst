@@ -157,12 +157,16 @@ per toggle (5% or 5 uA). ``strap`` reads the written ``em_max_toggle_rate``
 at four points of each arc (one on the grid, one off it in both axes, one in
 the last interval of both axes, and the least load at the slowest slew whose
 switching limit is below its EM rate), runs the strap netlist with a periodic
-input at the tabled rate for ten periods and measures every bar's and cut's
-average and RMS current from its 0 V source. The worst share of a limit over
+input at the tabled rate and measures every bar's and cut's average and RMS
+current from its 0 V source over four periods after the first, by when the
+current is periodic. The worst share of a limit over
 all of them, cuts against their figure per cut, must land within 5% of the
 limit. Where the least switching limit of the grid points around a point is
 below the tabled rate, the bench runs at that switching limit instead and
 compares only the figure that binds at the nearest grid point, scaled
-linearly for the average and by the square root for RMS. The bench reads the
+linearly for the average and by the square root for RMS. It also runs no
+faster than one toggle in 1.25 input ramps, because at 0.5 fF and a 1.5 ns
+slew ``isobufsrc_16`` settles within its input ramp and its switching limit
+would leave the pulse no room. The bench reads the
 same strap geometry as the table, so a halved width is caught by the strap's
 resistance against Magic instead (see the note on the output strap).
