@@ -169,8 +169,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR31
      - With the four other cells built, the EM grids and midpoint samples of the six cells' 20 arcs need 55 to 73 minutes on two cores before bisection, timing runs, benches and signoff, past the 60-minute bound.
      - blocks a requirement
-     - Not built yet: issue 10 adds cells and must run the EM grids of a fixed cell sample in CI (bremlim architecture, section CI) and time ``.ci/run`` on two cores. The first two cells are timed in the closing run of issue 5.
-     - Pending row ``bremlim:grids:committed``.
+     - CI builds every EM grid on committed axes and checks midpoints on the fixed sample only. The strap runs lost their ``K`` lines and take a coarser largest step (DR38).
+     - ``.ci/run`` held to two cores, 58 min 53 s with five cells (DR38).
    * - DR32
      - The ``strap`` bench compared each bar with its own limit. Where a cut or a filament binds, the worst bar lands short of its limit on a correct table (a cut at 0.72 of the bar's rate leaves the bar at 0.85 of its RMS limit), and the bench reads 15% off.
      - blocks a requirement
@@ -205,7 +205,7 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - Recomputed from the change's own figures, the EM grids of five cells (four new arcs at about 400 points, 1 to 2.9 s of CPU a point), their bisection and the samples need about 47 minutes on two cores, and with NLDM and signoff the run lands at 61 to 66 minutes (estimate).
      - blocks a requirement
      - The strap netlist lost its ``K`` lines (five to eight times faster on the large straps), the strap runs take a fifth of the output transition as their largest step instead of a twentieth (twice as fast, bar figures within 6.4e-4), and the longest decks start first. The bound is checked by timing ``.ci/run`` on a clean clone held to two cores.
-     - TIMING
+     - ``.ci/run`` on a clean clone held to two cores: 58 min 53 s on commit 15b5809 and 63 min 50 s on commit ba4370d, whose ``strap`` bench still ran ten periods (report "Characterisation budget", section Five cells on two cores). The margin is one minute.
    * - DR39
      - A rail check against the whole output charge with no stated window or pin set fails correct cells: on ``clkinvkapwr_16`` at 0.5 fF VPB supplies 60% of the output charge and VGND sixteen times it, and over a 20% to 80% window KAPWR gives only 60% of it at 2.35 pF.
      - blocks a requirement

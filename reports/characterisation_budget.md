@@ -40,3 +40,27 @@ In the same session, `.ci/run` on a clean clone of commit b2ed58b, with 8 worker
 | total of the extracted characterisation | 448 | 3384 | 2467.7 | 1566.9 |
 
 A strap point costs 0.90 s of ngspice CPU here, against 0.36 s for a point of the extracted NLDM grid. The wall time above the CPU time over two is the parent's own work (about 55 ms a point for the measurements and the filament figures) and the bisection's six rounds, each waiting for its slowest run. The same run's pytest took 3 min 5 s, the plain characterisation 4 min 17 s, and the three EM steps 22 of the 42 minutes. The refinement of every EM midpoint (`make refine-em`) is not in CI: from an empty cache it ran 7,597 strap points in 6,335 s of ngspice CPU, 26 minutes with eight workers. Adding the four other cells at this cost would pass the 60-minute bound (design review DR31).
+
+## Five cells on two cores
+
+`.ci/run` on a clean clone of commit ba4370d, with CI=true, an empty HOME and `taskset -c 2,3` (two ngspice workers), on the 8-core session machine while another clean-clone run used two other cores, gave the rows below. Both libraries now hold the five combinational cells and are built on the committed grids in `grids/`, with the NLDM and EM midpoints checked on `isobufsrc_4` and `clkbufkapwr_8` only. The EM table of `clkinvkapwr_16` is left out (`grids/em_left_out`), so its strap is not run. The figures are the ones the run printed.
+
+| Step | Decks | Grid points | ngspice CPU (s) | Wall (s) |
+| --- | --- | --- | --- | --- |
+| plain, grid | 106 | 842 | 617.7 | 326.1 |
+| plain, input pin power and leakage | 11 | 66 | 21.1 | 11.5 |
+| extracted, grid | 96 | 754 | 609.9 | 321.9 |
+| extracted, NLDM midpoint sample | 82 | 642 | 317.2 | 169.2 |
+| extracted, input pin power and leakage | 11 | 62 | 27.9 | 15.2 |
+| EM grid (seven arcs) | 388 | 3,081 | 2,103.7 | 1,360.2 |
+| EM midpoint sample | 49 | 384 | 143.5 | 93.2 |
+| max_capacitance bisection | 45 | 209 | 128.9 | 91.9 |
+| extracted characterisation in all | 685 | 5,160 | 3,363.2 | 2,119.0 |
+
+A strap point cost 0.68 s of ngspice CPU on average over the five straps, against 0.90 s for the first two cells with `K` lines and a twentieth of the transition as the largest step. The EM grid's wall time is 1.3 times its CPU time over two, because the parent works out each point's filament figures (0.17 s a point on average in `make refine`, where every deck came from the cache) on the same two cores.
+
+The whole run passed (exit 0, both signoff runs SIGNOFF OPEN) in 63 min 50 s of wall time, past the 60-minute bound. Its pytest took 5 min 31 s and the plain characterisation 5 min 39 s. signoff printed 151 s for the checks of the plain run, and for the extracted run 207 s for `arcs`, 626 s for the benches (`spec`) and 158 s for the planted faults. Its `strap` bench of `isobufsrc_16` ran ten periods a point, and the longest points took minutes each.
+
+A second clean-clone run, of commit 15b5809, in which the `strap` bench measures four periods after the first instead of ten, ran at the same time on two other cores (`taskset -c 0,1`). It passed (exit 0, both signoff runs SIGNOFF OPEN) in 58 min 53 s, with 415 s for the benches. That run is the one of the code as it stands, and it is within the 60-minute bound by one minute.
+
+The cost has three large parts: the EM grid (22.7 minutes, 3,081 strap points), the extracted NLDM grid with its midpoint sample (8.2 minutes) and the benches. A minute of margin does not hold the latch of the next issue. The parts that can be cut without touching a bound are the parent's filament figures, which could run in the workers, and the plain flavour's grid, which runs the large cells at about 1 s a point.
