@@ -181,8 +181,8 @@ def run_points(requests, after=None):
             chunk = todo[start:start + characterise.CHUNK]
             deck = characterise.arc_deck(em_arc.arc, chunk, extra=em_arc.cell.vectors.values())
             jobs.append((em_arc, chunk, deck))
-    # Longest decks first, so that no batch waits on one long deck at its end. A step costs about in
-    # proportion to the strap's bars.
+    # Longest decks first, so that the pool does not end on one long deck with the other worker idle. A
+    # step costs about in proportion to the strap's bars.
     jobs.sort(key=lambda job: -characterise.deck_work(job[0].arc, job[1]) * len(job[0].cell.vectors))
     # Each deck's runs are taken and judged as soon as it is back, while the pool runs the next ones, since
     # every saved bar current of every point held at once takes over a gigabyte on the larger grids.

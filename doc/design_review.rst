@@ -135,12 +135,12 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - The plan's total passed the 30-minute switch at the first release, and the strap row was priced at half the measured cost of a point without DR17's two via positions.
      - degrades
      - The budget is rebuilt from the measured 0.27 s a point and a speed-up of 1.7 on two workers. Each issue that adds cells times ``.ci/run`` held to two cores.
-     - ``.ci/run`` held to two cores: 13 min 30 s on commit 4c8b984 (report "Libraries against the kit's tables"). Pending row ``bremlim:grids:committed`` for the committed grids and sampled midpoint checks.
+     - ``.ci/run`` held to two cores: 13 min 30 s on commit 4c8b984 with two cells (report "Libraries against the kit's tables"), and 58 min 53 s on commit 15b5809 with five cells on the committed grids and sampled midpoint checks (report "Characterisation budget").
    * - DR25
      - The DC screen of the pin access gives each edge the same total current and scores a position by one bar. On ``inputiso1p_1`` the 0.315 um middle piece carries a whole edge at every one of the six positions, so all tie, and the first (y 0.51) leaves the larger fall current out of it. With the review's run at 165 fF the middle piece then allows 1.66 GHz, where a via at y 1.19 or above puts the fall in it and allows 1.09 GHz. The drive-width shares are also wrong where each arc drives part of the fingers (``isobufsrc_16`` A to X falls through the left eight only).
      - wrong results
      - A bar now scores the sum of its rise and fall currents, which changes the pick on ``isobufsrc_16`` and ``clkbufkapwr_8``. Ties and shares stay as they are: the pick by allowed toggle rate on real drain currents, at the worst two positions (DR13, DR17), comes with the EM tables.
-     - ``tests/test_strap.py`` (screen in both orders). Pending row ``bremlim:strap:pin_access``.
+     - ``tests/test_strap.py`` (screen in both orders), and the pick by allowed rate on real drain currents, ``tests/test_access.py`` (DR13).
    * - DR26
      - The technology LEF gives licon no resistance, and the solver took cut resistance from the LEF with one conductivity a layer, so a licon bar could not be loaded, or one figure would be 3.2 times off on one diffusion type.
      - blocks a requirement
