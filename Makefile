@@ -11,7 +11,13 @@ CARGO ?= cargo
 PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
-.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report cell-report
+.PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report cell-report \
+	libraries stamps units assemble
+
+CORNER := tt_025C_1v80
+# the build units of the CI sample, by flavour
+SAMPLE_PLAIN := $(shell awk '$$1 == "plain" {print $$2}' grids/ci_sample)
+SAMPLE_EXTRACTED := $(shell awk '$$1 == "extracted" {print $$2}' grids/ci_sample)
 
 venv: $(VENV)/installed
 
@@ -20,9 +26,27 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-sample: venv
-	python -m bremlim characterise --flavour plain --corner tt_025C_1v80
-	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner tt_025C_1v80
+# The CI sample rebuilt in full into build/units, and the whole libraries from the committed units.
+sample: units assemble
+
+units: venv
+	python -m bremlim characterise --flavour plain --corner $(CORNER) --cells $(SAMPLE_PLAIN) \
+		--out build/units/plain/$(CORNER)
+	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner $(CORNER) \
+		--cells $(SAMPLE_EXTRACTED) --out build/units/extracted/$(CORNER)
+
+assemble: venv
+	python -m bremlim assemble
+
+# Every unit on the committed grids with every NLDM and EM midpoint checked, written over the
+# committed unit files in liberty/.
+libraries: venv
+	python -m bremlim characterise --flavour plain --corner $(CORNER) --midpoints all --out liberty/plain/$(CORNER)
+	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner $(CORNER) --midpoints all \
+		--out liberty/extracted/$(CORNER)
+
+stamps: venv
+	OPENBLAS_NUM_THREADS=1 python -m bremlim stamps
 
 peer: $(PEER)
 
@@ -42,10 +66,12 @@ extraction-choice: venv
 	for mode in $(MODES); do \
 		python -m bremlim characterise --flavour extracted --extraction $$mode --refine \
 			--grid build/choice/grid_$$mode.json --straps build/strap/$$mode \
-			--netlists build/extracted/$$mode --out build/lib/extracted_$$mode || exit 1; \
+			--netlists build/extracted/$$mode --out build/choice/$$mode/extracted/$(CORNER) || exit 1; \
+		python -m bremlim assemble --units build/choice/$$mode --flavours extracted \
+			--out build/lib/extracted_$$mode || exit 1; \
 		printf '%s\n' 'include = "signoff/lpflow_extracted.limits.toml"' '[library]' \
 			"netlist = \"build/extracted/$$mode/{cell}.spice\"" '[[corner]]' 'name = "tt_025C_1v80"' \
-			"lib = [\"build/lib/extracted_$$mode/bremlim_lpflow_extracted__tt_025C_1v80.lib\"]" \
+			"lib = [\"build/lib/extracted_$$mode/extracted/bremlim_lpflow_extracted__tt_025C_1v80.lib\"]" \
 			> build/choice/lpflow_extracted_$$mode.toml; \
 		signoff run build/choice/lpflow_extracted_$$mode.toml; \
 		python -m bremlim.datasheet build/signoff/lpflow_extracted_$$mode/models/reference.tt_025C_1v80.csv \
@@ -63,21 +89,21 @@ strap-report: venv
 # Every NLDM and EM midpoint against a fresh run, refined to the bounds; writes the
 # committed grid files in grids/ that every other build runs exactly.
 refine: venv
-	python -m bremlim characterise --flavour plain --corner tt_025C_1v80 --refine
-	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner tt_025C_1v80 --refine
+	python -m bremlim characterise --flavour plain --corner $(CORNER) --refine
+	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner $(CORNER) --refine
 
 em-report: venv
-	python -m bremlim.emtable build/lib/extracted/*.em.json --out reports/em_tables.md \
+	python -m bremlim.emtable liberty/extracted/$(CORNER)/*.em.json --out reports/em_tables.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # Kit medians, worst arcs items and pin access of every cell, from the last signoff runs, with the
 # isobufsrc_16 netlists run against the kit's tables.
 cell-report: venv
 	python -m bremlim.cellreport --plain build/signoff/lpflow_plain --extracted build/signoff/lpflow_extracted \
-		--records build/lib/extracted/*.em.json --gap build/gap --out reports/cells.md \
+		--records liberty/extracted/$(CORNER)/*.em.json --gap build/gap --out reports/cells.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
-signoff: sample
+signoff: venv
 	signoff run signoff/lpflow_plain.toml
 	signoff run signoff/lpflow_extracted.toml
 	for flavour in plain extracted; do \
@@ -88,5 +114,7 @@ signoff: sample
 test: venv peer
 	OPENBLAS_NUM_THREADS=1 python -m bremlim.peec.compare $(CASES)
 	pytest -q tests
+	$(MAKE) stamps
+	$(MAKE) sample
 	$(MAKE) signoff
 	python -m bremlim.pending signoff/pending

@@ -7,13 +7,19 @@ import numpy as np
 
 from . import em
 from .peec import filaments as filament_cut
+from .errors import BremlimError
 
 
-# rates this close are equal, so that round-off never picks the position
-TIE = 1e-9
+# Rates within a millionth of each other are equal. Round-off between machines moves a conductor's rate
+# by about 1e-12, and no EM figure means anything at 1e-6.
+TIE = 1e-6
+
+# A conductor whose charge per toggle is below this share of the largest one's carries round-off only
+# (inputiso1p_1 has bars at 1e-28 C against 1e-13 C), and it takes no part in the ranking.
+NEGLIGIBLE = 1e-6
 
 
-class AccessError(RuntimeError):
+class AccessError(BremlimError, RuntimeError):
     pass
 
 
@@ -77,30 +83,49 @@ def bar_conductors(geometry, shares, edges):
             for k, bar in enumerate(geometry.bars)]
 
 
-def _lower(first, second):
-    """first's profile is lower than second's: at the first rate where they differ by more than TIE."""
-    for a, b in zip(first.profile, second.profile):
-        if not math.isclose(a, b, rel_tol=TIE):
-            return a < b
-    return False
+def order(position):
+    """The fixed order that breaks a tie: least x, then least y."""
+    return tuple(position)
 
 
-def least(rows):
-    """The row with the lowest allowed rate, the next conductors' rates breaking ties; the first of equal ones.
+def least(rows, tie=TIE):
+    """The row with the lowest allowed rate, the next conductors' rates breaking ties.
 
-    Where one bar carries the same current from every position, as a finger group's bar does, the least
-    rates tie and the next-lowest conductors decide.
+    The rows are narrowed rank by rank. At each rank of the profiles only the rows within tie of the
+    lowest rate there stay, and a row whose profile has ended counts as infinite. Where rows remain after
+    the last rank, the first in the fixed order of positions wins, so the pick depends neither on the
+    order of the rows nor on round-off. Where one bar carries the same current from every position, as
+    a finger group's bar does, the least rates tie and the next-lowest conductors decide.
     """
     if not rows:
         raise AccessError("no via position to pick from")
     for row in rows:
         if not row.profile or any(not math.isfinite(rate) or rate < 0 for rate in row.profile):
             raise AccessError(f"via position {row.position} has rates {row.profile}")
-    chosen = rows[0]
-    for row in rows[1:]:
-        if _lower(row, chosen):
-            chosen = row
-    return chosen
+    positions = [row.position for row in rows]
+    if len(set(positions)) != len(positions):
+        raise AccessError("a via position is listed twice")
+    standing = sorted(rows, key=lambda row: order(row.position))
+    for rank in range(max(len(row.profile) for row in rows)):
+        rates = [row.profile[rank] if rank < len(row.profile) else math.inf for row in standing]
+        lowest = min(rates)
+        if math.isinf(lowest):
+            break
+        standing = [row for row, rate in zip(standing, rates) if rate <= lowest * (1 + tie)]
+        if len(standing) == 1:
+            break
+    return standing[0]
+
+
+def carrying(conductors, negligible=NEGLIGIBLE):
+    """The conductors whose charge per toggle is at least the negligible share of the largest one's."""
+    charges = [conductor.q_rise + conductor.q_fall for conductor in conductors]
+    if not charges or not all(math.isfinite(charge) and charge >= 0 for charge in charges):
+        raise AccessError(f"conductor charges {charges} cannot be ranked")
+    largest = max(charges)
+    if largest <= 0:
+        raise AccessError("no conductor carries charge")
+    return [conductor for conductor, charge in zip(conductors, charges) if charge >= negligible * largest]
 
 
 def screen(positions, centres, build, runs, limits, corner_c):
@@ -120,7 +145,7 @@ def screen(positions, centres, build, runs, limits, corner_c):
             pin = em.pin_rate(conductors, limits, corner_c, windows)
             if found is None or pin.rate < found.rate:
                 found = pin
-            for conductor in conductors:
+            for conductor in carrying(conductors):
                 rate = em.conductor_rate(conductor, judged.layer(conductor.layer)).rate
                 rates[conductor.name] = min(rate, rates.get(conductor.name, math.inf))
         if found is None:

@@ -1,6 +1,5 @@
 """Benches that signoff runs as [[bench]] commands and holds to [[spec]] rows."""
 
-import json
 import math
 import os
 import re
@@ -10,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, netlist, spice
+from . import characterise, netlist, records, spice
 from .table import interpolate
+from .errors import BremlimError, one_line
 
 PERIODS = 10
 # The strap bench measures four periods after the first, since the current is periodic by then and a
@@ -24,7 +24,7 @@ BAR_MEASURE = re.compile(r"^\s*(abs|sq)_(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE
 STRAP_BOUND_PCT = 5.0
 
 
-class BenchError(RuntimeError):
+class BenchError(BremlimError, RuntimeError):
     pass
 
 
@@ -139,7 +139,7 @@ def direct(record_path, cell):
     header = environment("SIGNOFF_HEADER")
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    record = json.loads(Path(record_path).read_text())
+    record = records.read(record_path)
     netlist_path = strap_netlist(record, cell, folder)
     supplies = record["supplies"]
     worst = 0.0
@@ -314,7 +314,7 @@ def strap(record_path, library, cell):
     header = environment("SIGNOFF_HEADER")
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    record = json.loads(Path(record_path).read_text())
+    record = records.read(record_path)
     netlist_path = strap_netlist(record, cell, folder)
     limits = em.load_limits()
     allowed = bar_limits(record["strap"]["bar_figures"], limits)
@@ -356,8 +356,8 @@ def main(argv):
         if argv[0] == "direct":
             return direct(argv[1], argv[2])
         return strap(argv[1], argv[2], argv[3])
-    except (BenchError, spice.SpiceError, netlist.NetlistError, KeyError, ValueError, OSError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
+    except (BremlimError, KeyError, ValueError, OSError) as error:
+        print(f"bench failed: {one_line(error)}", file=sys.stderr)
         return 1
 
 

@@ -8,12 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from .datasheet import DatasheetError, median_error, read_reference
+from .errors import BremlimError, one_line
 
 FLAVOURS = ("plain", "extracted")
 ARC_REL, ARC_ABS_PS = 0.05, 2.0
 
 
-class ReportError(RuntimeError):
+class ReportError(BremlimError, RuntimeError):
     pass
 
 
@@ -173,8 +174,8 @@ def main(argv=None):
         records = [json.loads(Path(path).read_text()) for path in arguments.records]
         gap = strap_gap(arguments.gap) if arguments.gap else None
         text = report(runs, records, gap, command, arguments.run)
-    except (OSError, ValueError, KeyError, ReportError) as error:
-        print(f"python -m bremlim.cellreport: {error}", file=sys.stderr)
+    except (OSError, ValueError, KeyError, BremlimError) as error:
+        print(f"python -m bremlim.cellreport: {one_line(error)}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(text)
     return 0

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import grids, logic, measure, netlist, spice
 from .table import interpolate, interpolation_error, midpoints
+from .errors import BremlimError
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHUNK = 8
@@ -23,7 +24,7 @@ ARC_ABS = 2e-12
 POWER_TYPES = ("primary_power", "backup_power")
 
 
-class CharacteriseError(RuntimeError):
+class CharacteriseError(BremlimError, RuntimeError):
     pass
 
 

@@ -6,200 +6,16 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, em, emtable, grids, kit, layout, liberty, logic, magic, measure, netlist, spice, strap
+from . import assemble, kit, layout, netlist, strap, unitcheck, units
+from .errors import BremlimError, one_line
+from .units import CELLS, CORNER, GRIDS, KIT, LEFT_OUT, SAMPLE
 
-CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
-         "sky130_fd_sc_hd__lpflow_isobufsrc_16", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-         "sky130_fd_sc_hd__lpflow_clkinvkapwr_16")
-CORNER = "tt_025C_1v80"
-KIT = "sky130A"
-GRIDS = "grids"
-SAMPLE = "grids/midpoint_sample"
-LEFT_OUT = "grids/em_left_out"
-
-# Failures of the inputs, the decks or the runs, reported in one line. Anything else keeps its traceback.
-KNOWN_ERRORS = (kit.KitError, netlist.NetlistError, magic.MagicError, spice.SpiceError, measure.MeasureError,
-                characterise.CharacteriseError, logic.LogicError, liberty.LibertyError, em.EmError,
-                emtable.EmTableError, strap.StrapError, layout.LayoutError)
+PENDING = "signoff/pending"
+UNITS = "liberty"
 
 
-class CommandError(RuntimeError):
+class CommandError(BremlimError, RuntimeError):
     pass
-
-
-def library_name(flavour, corner):
-    return f"bremlim_lpflow_{flavour}__{corner}"
-
-
-def library_path(out, flavour, corner):
-    return Path(out) / f"{library_name(flavour, corner)}.lib"
-
-
-def _json_ready(value):
-    if isinstance(value, dict):
-        return {str(key): _json_ready(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [_json_ready(item) for item in value]
-    if hasattr(value, "item"):
-        return value.item()
-    return value
-
-
-def command_characterise(arguments):
-    started = time.time()
-    found = kit.find_kit(arguments.kit)
-    try:
-        shipped_path = found.liberty(arguments.corner)
-    except kit.KitError as error:
-        raise kit.KitError(f"kit {arguments.kit} has no Liberty for corner {arguments.corner}: {error}") from None
-    header = kit.read_header(shipped_path)
-    conditions = header["operating_conditions"]
-    process = arguments.corner.split("_")[0]
-    shipped, setups = {}, []
-    for cell in arguments.cells:
-        shipped[cell] = kit.read_cell(shipped_path, cell)
-        if arguments.flavour == "plain":
-            path = netlist.plain(found, cell, Path("build/netlists/plain"))
-        else:
-            path = netlist.extracted(found, cell, Path(arguments.netlists), arguments.extraction)
-        setups.append(characterise.cell_setup(found, header, shipped[cell], cell, arguments.flavour, arguments.corner,
-                                              path, process, conditions["temperature"], conditions["voltage"]))
-    print(f"characterising {len(setups)} cells, {arguments.flavour}, {arguments.corner}, "
-          f"{spice.workers()} workers")
-    name = library_name(arguments.flavour, arguments.corner)
-    grid_path = Path(arguments.grid or grids.library_grid(GRIDS, name))
-    grid, sample = {}, set()
-    if not arguments.refine:
-        grid = grids.read(grid_path, ("nldm", "em") if arguments.flavour == "extracted" else ("nldm",))
-        sample = {cell for flavour, cell in grids.read_sample(arguments.sample) if flavour == arguments.flavour}
-        print(f"on the committed grid {grid_path}, midpoints checked on: {', '.join(sorted(sample)) or 'none'}")
-    models, arcs, stages = characterise.characterise(
-        setups, shipped, header, grid=None if arguments.refine else (grid["nldm"], grid_path), sample=sample)
-    for cell, model in models.items():
-        model["area"] = kit.cell_area_from_lef(found, cell)
-        attributes = shipped[cell].get("attributes", {})
-        model["attributes"] = {key: attributes[key] for key in liberty.CELL_ATTRIBUTES if key in attributes}
-        for pin_name, pin in model["pins"].items():
-            source = shipped[cell]["pins"][pin_name]
-            pin["attributes"] = {key: source[key] for key in liberty.PIN_ATTRIBUTES if key in source}
-
-    em_lines, em_records, em_section = [], {}, None
-    if arguments.flavour == "extracted":
-        em_grid = None if arguments.refine else (grid["em"], grid_path)
-        em_lines, em_records, em_section = electromigration(arguments, found, header, shipped, setups, arcs, models,
-                                                            stages, em_grid, sample)
-    if arguments.refine:
-        sections = {"nldm": {"inputs": {setup.cell: characterise.grid_key(setup) for setup in setups},
-                             "arcs": {arc.label: {"slews_s": arc.slews, "loads_f": arc.loads}
-                                      for cell_arcs in arcs.values() for arc in cell_arcs}}}
-        if em_section is not None:
-            sections["em"] = em_section
-        grids.write(grid_path, "make refine", sections)
-        print(f"wrote {grid_path}")
-
-    out = Path(arguments.out)
-    comment = [
-        f"{name}: generated by bremlim, do not edit.",
-        f"Command: python -m bremlim characterise --flavour {arguments.flavour} --corner {arguments.corner} "
-        f"--cells {' '.join(arguments.cells)}",
-        f"Every table comes from ngspice runs of the {arguments.flavour} netlists ({spice.ngspice_version()}).",
-        *([f"The netlists are our Magic {magic.version()} extraction of the kit layout, mode "
-           f"{arguments.extraction} ({netlist.EXTRACTION_MODES[arguments.extraction]})."]
-          if arguments.flavour == "extracted" else []),
-        f"Units, thresholds, derate and operating conditions are read from the header of {shipped_path.name}.",
-        f"Input pin power is the supply energy over {characterise.STEADY_SPAN * 1e9:g} ns from the start of "
-        f"each input ramp, less the supply current of the {characterise.STEADY_LEAKAGE_SPAN * 1e9:g} ns before it.",
-        *(em_lines or ["max_capacitance and the electromigration groups are written in the extracted flavour only."]),
-    ]
-    path = liberty.write(library_path(out, arguments.flavour, arguments.corner), name, header,
-                         [models[cell] for cell in arguments.cells], comment)
-    for cell, model in models.items():
-        (out / f"{cell}.current.json").write_text(json.dumps(_json_ready(model["record"]), indent=1))
-    for cell, record in em_records.items():
-        (out / f"{cell}.em.json").write_text(json.dumps(_json_ready(record), indent=1))
-    wall = time.time() - started
-    stats = dict(spice.STATS, wall_s=wall, workers=spice.workers(), steps=stages)
-    (out / "characterise.stats.json").write_text(json.dumps(stats, indent=1))
-    print(f"wrote {path}")
-    for arc_list in arcs.values():
-        for arc in arc_list:
-            grid = f"{len(arc.slews)}x{len(arc.loads)}"
-            worst = f"worst midpoint miss {arc.misses[0][0]:.2f} of the bound" if arc.misses else "no midpoint miss"
-            print(f"  {arc.label}: grid {grid}, {worst}")
-    for row in stages:
-        print(f"  step {row['step']}: decks {row['decks']} ({row['cached']} from the cache), grid points "
-              f"{row['points']}, ngspice CPU {row['cpu_s']:.1f} s, wall {row['wall_s']:.1f} s")
-    print(f"decks {stats['decks']} ({stats['cached']} from the cache), grid points {stats['points']}, "
-          f"ngspice CPU {stats['cpu_s']:.1f} s, wall {wall:.1f} s")
-    return 0
-
-
-def electromigration(arguments, found, header, shipped, setups, arcs, models, stages, grid, sample):
-    """EM tables and max_capacitance on the strap netlists; returns header lines, per-cell records and
-    the EM section of the grid file."""
-    limits = em.load_limits()
-    corner_c = header["operating_conditions"]["temperature"]
-    em_stages = characterise.Stages()
-    left_out = grids.read_left_out(arguments.em_left_out)
-    for cell, reason in left_out.items():
-        print(f"  {cell}: EM table and max_capacitance left out ({reason})")
-    kept = [setup for setup in setups if setup.cell not in left_out]
-    cells, em_arcs = emtable.build_cells(found, header, shipped, kept, arcs, limits, corner_c,
-                                         Path(arguments.straps))
-    slew_limit = header["default_max_transition"] * header["time_unit"]
-    emtable.tables(em_arcs, limits, slew_limit, em_stages, grid=grid, sample=sample)
-    stages += em_stages.rows
-
-    missed = [em_arc for em_arc in em_arcs if em_arc.misses]
-    if missed:
-        raise CommandError(f"EM midpoints miss linear interpolation by more than {emtable.MIDPOINT_BOUND:.0%} "
-                           f"(run {grids.REFINE}): " +
-                           ", ".join(f"{em_arc.label} {em_arc.misses[0][0]:.1%} at slew {em_arc.misses[0][1][0]:.4g} s, "
-                                     f"load {em_arc.misses[0][1][1]:.4g} F" for em_arc in missed))
-    time_unit, cap_unit = header["time_unit"], header["capacitive_load_unit"]
-    checked = "every" if arguments.refine else "sampled"
-    for em_arc in em_arcs:
-        term = em_arc.max_capacitance
-        miss = "no midpoint checked" if em_arc.worst_miss is None else \
-            f"worst {checked} midpoint miss {em_arc.worst_miss:.2%}"
-        print(f"  {em_arc.label} EM: grid {len(em_arc.slews)}x{len(em_arc.loads)}, {miss}, "
-              f"max_capacitance {term['value_f'] / cap_unit:.4g} ({term['binding']} binds)")
-    for em_arc in em_arcs:
-        pin = models[em_arc.cell.cell]["pins"][em_arc.arc.output]
-        pin.setdefault("electromigration", []).append(emtable.liberty_group(em_arc, time_unit, cap_unit))
-        value = em_arc.max_capacitance["value_f"] / cap_unit
-        pin["max_capacitance"] = min(pin.get("max_capacitance", value), value)
-
-    records = {}
-    for cell_name, cell in cells.items():
-        setup = next(em_arc.arc.setup for em_arc in em_arcs if em_arc.cell is cell)
-        records[cell_name] = {
-            "cell": cell_name, "corner": arguments.corner, "corner_c": corner_c,
-            "limits": {"file": str(limits.path.name), "reference_rate": limits.reference_rate,
-                       "reference_reason": limits.reference_reason,
-                       "layers": {name: {"source": limit.source, "stand_in": limit.stand_in, "tj_c": limit.tj_c}
-                                  for name, limit in limits.layers.items()}},
-            "strap": emtable.strap_record(cell.built),
-            "filament_transfer": {"solves": cell.transfer.solves, "lowest_hz": cell.transfer.lowest,
-                                  "highest_hz": cell.transfer.highest},
-            "vdd": setup.vdd, "supplies": setup.supplies,
-            "arcs": {em_arc.label: emtable.arc_record(em_arc) for em_arc in em_arcs if em_arc.cell is cell},
-        }
-    stand_ins = sorted(name for name, limit in limits.layers.items() if limit.stand_in)
-    lines = [
-        "em_max_toggle_rate is in toggles per time_unit (1/ns), one output edge a toggle. The stored copies of the "
-        "Liberty reference read here do not state the unit of the attribute.",
-        f"It is the EM rate alone, from strap runs of each output on load steps of at most {emtable.LOAD_STEP:g} "
-        f"times, refined until every midpoint is within {emtable.MIDPOINT_BOUND:.0%} ({grids.REFINE}). The "
-        "switching limit is in CELL.em.json.",
-        f"EM limits from {limits.path.name} at Tj {min(limit.tj_c for limit in limits.layers.values()):g} C; "
-        f"stand-ins: {', '.join(stand_ins) or 'none'} (their reasons are in the limit file).",
-        f"max_capacitance is the smaller of the load where the EM rate falls to {limits.reference_rate:g} toggles/s "
-        f"on any slew row and the load where the output slew reaches default_max_transition.",
-        *[f"The EM table and max_capacitance of {cell} are left out: {reason}" for cell, reason in left_out.items()
-          if cell in {setup.cell for setup in setups}],
-    ]
-    return lines, records, emtable.grid_section(em_arcs)
 
 
 def command_strap(arguments):
@@ -267,7 +83,8 @@ def main(argv=None):
     run.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL",
                      help="cells to characterise (default: the five combinational cells)")
     run.add_argument("--out", default=None, metavar="DIR",
-                     help="folder for the Liberty and the current records (default: build/lib/FLAVOUR)")
+                     help="folder for the unit files, one Liberty and its records a cell "
+                          "(default: build/units/FLAVOUR/CORNER)")
     run.add_argument("--grid", default=None, metavar="FILE",
                      help=f"committed grid file of the library (default: {GRIDS}/LIBRARY.json)")
     run.add_argument("--refine", action="store_true",
@@ -278,19 +95,67 @@ def main(argv=None):
                      help=f"cells whose EM tables are left out, each with its reason (default: {LEFT_OUT})")
     run.add_argument("--straps", default="build/strap", metavar="DIR",
                      help="folder for the strap netlists of the EM runs, extracted flavour (default: build/strap)")
+    run.add_argument("--midpoints", default="sample", choices=("sample", "all"),
+                     help="on a grid file, check the midpoints of the sampled cells only, or every midpoint of every "
+                          "cell (default: sample)")
+    whole = commands.add_parser("assemble", help="write the whole libraries from the committed unit files")
+    whole.add_argument("--units", default=UNITS, metavar="DIR",
+                       help=f"root of the unit files, as DIR/FLAVOUR/CORNER/CELL.lib (default: {UNITS})")
+    whole.add_argument("--out", default="build/lib", metavar="DIR",
+                       help="root of the whole libraries and records, as DIR/FLAVOUR/ (default: build/lib)")
+    whole.add_argument("--flavours", nargs="+", default=list(units.FLAVOURS), choices=units.FLAVOURS,
+                       help="flavours to assemble (default: both)")
+    whole.add_argument("--corner", default=CORNER, help=f"corner (default: {CORNER})")
+    whole.add_argument("--pending", default=PENDING, metavar="FILE",
+                       help=f"the list of unmet items, which names the cells not built (default: {PENDING})")
+    stamps = commands.add_parser("stamps", help="recompute the stamp of every committed unit and compare")
+    stamps.add_argument("--units", default=UNITS, metavar="DIR", help=f"root of the unit files (default: {UNITS})")
+    stamps.add_argument("--corner", default=CORNER, help=f"corner (default: {CORNER})")
+    stamps.add_argument("--pending", default=PENDING, metavar="FILE", help=f"the list of unmet items (default: {PENDING})")
+    stamps.add_argument("--sample", default=SAMPLE, metavar="FILE", help=f"the CI sample (default: {SAMPLE})")
+    stamps.add_argument("--em-left-out", default=LEFT_OUT, metavar="FILE",
+                        help=f"cells whose EM tables are left out (default: {LEFT_OUT})")
+    stamps.add_argument("--flavours", nargs="+", default=list(units.FLAVOURS), choices=units.FLAVOURS,
+                        help="flavours to check (default: both)")
     arguments = parser.parse_args(argv)
+    arguments.command_line = "python -m bremlim " + " ".join(sys.argv[1:] if argv is None else argv)
+    if arguments.command == "assemble":
+        try:
+            for flavour in arguments.flavours:
+                path, count = assemble.library(arguments.units, arguments.out, flavour, arguments.corner,
+                                               arguments.pending)
+                print(f"wrote {path} from {count} unit files")
+        except BremlimError as error:
+            print(f"{whole.prog}: {one_line(error)}", file=sys.stderr)
+            return 1
+        return 0
+    if arguments.command == "stamps":
+        try:
+            problems = unitcheck.check(arguments.units, arguments.corner, arguments.pending, arguments.sample,
+                                       arguments.em_left_out, arguments.flavours)
+        except BremlimError as error:
+            print(f"{stamps.prog}: {one_line(error)}", file=sys.stderr)
+            return 1
+        for problem in problems:
+            print(f"{stamps.prog}: {problem}", file=sys.stderr)
+        if problems:
+            print(f"{stamps.prog}: {len(problems)} units are not what today's inputs give; run {units.LIBRARIES} "
+                  f"and commit the unit files", file=sys.stderr)
+            return 1
+        print("every unit's stamp holds")
+        return 0
     if arguments.command == "strap":
         try:
             return command_strap(arguments)
-        except (CommandError, strap.StrapError, layout.LayoutError, *KNOWN_ERRORS) as error:
-            print(f"{straps.prog}: {' '.join(str(error).split())}", file=sys.stderr)
+        except BremlimError as error:
+            print(f"{straps.prog}: {one_line(error)}", file=sys.stderr)
             return 1
     if arguments.command == "characterise":
-        arguments.out = arguments.out or f"build/lib/{arguments.flavour}"
+        arguments.out = arguments.out or str(units.unit_folder("build/units", arguments.flavour, arguments.corner))
         try:
-            return command_characterise(arguments)
-        except (CommandError, *KNOWN_ERRORS) as error:
-            print(f"{run.prog}: {' '.join(str(error).split())}", file=sys.stderr)
+            return units.characterise_units(arguments)
+        except BremlimError as error:
+            print(f"{run.prog}: {one_line(error)}", file=sys.stderr)
             return 1
     return 1
 

@@ -9,11 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import BremlimError, one_line
+
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(BremlimError, RuntimeError):
     pass
 
 
@@ -95,8 +97,8 @@ def main(argv=None):
     try:
         rows = read_reference(arguments.reference)
         paths = histograms(rows, arguments.out, arguments.label)
-    except DatasheetError as error:
-        print(f"python -m bremlim.datasheet: {error}", file=sys.stderr)
+    except (BremlimError, OSError) as error:
+        print(f"python -m bremlim.datasheet: {one_line(error)}", file=sys.stderr)
         return 1
     for (cell, arc), entries in sorted(by_arc(rows).items()):
         print(f"{cell} {arc}: {len(entries)} entries, median |error| {median_error(entries):.2%}")

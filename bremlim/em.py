@@ -6,8 +6,11 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .peec import StackError, load_stack
+from .errors import BremlimError
 
 LIMITS = Path(__file__).resolve().parent / "data" / "sky130_em_limits.toml"
+# rates within a millionth of each other are equal when a layer's worst conductor is picked
+TIE = 1e-6
 
 # figure keys of each layer kind, and whether a layer must give it
 FIGURES = {
@@ -21,7 +24,7 @@ DERATE_KEYS = ("tj_c", "average", "rms", "peak")
 MICRON = 1e-6
 
 
-class EmError(ValueError):
+class EmError(BremlimError, ValueError):
     pass
 
 
@@ -368,11 +371,13 @@ def pin_rate(conductors, limits, corner_c, windows):
     if not conductors:
         raise EmError("no strap conductor to judge")
 
+    # Symmetric filaments of a bar differ by round-off only, so a conductor replaces the layer's worst
+    # only where its rate is lower by more than TIE, and the first in the given order keeps a tie.
     worst = {}
     for conductor in conductors:
         limit = judged.layer(conductor.layer)
         rate = conductor_rate(conductor, limit)
-        if conductor.layer not in worst or rate.rate < worst[conductor.layer].rate.rate:
+        if conductor.layer not in worst or rate.rate < worst[conductor.layer].rate.rate * (1 - TIE):
             worst[conductor.layer] = LayerRate(conductor.layer, conductor.name, rate, limit.not_judged,
                                                limit.source, limit.stand_in, conductor, limit)
 

@@ -12,6 +12,7 @@ from .peec import LoopSystem
 from .peec.crowding import (CrowdingError, SplineTransfer, bar_crowding, edge_record, split_filament_currents,
                             toggle_figures_at)
 from .table import interpolate, midpoints
+from .errors import BremlimError, one_line
 
 # The allowed rate falls as 1 / C, so a step of 1.5 times keeps linear
 # interpolation within about 4% at a midpoint, and the midpoint check holds it to 2%.
@@ -20,15 +21,12 @@ MIDPOINT_BOUND = 0.02
 REFINEMENTS = 3
 EXTENSION_STEPS = 8
 
-# decks handed to the worker pool at once
-JUDGE_EVERY = 8
-
 # bisection stops once the bracket's loads are within this ratio, or after this many runs
 BISECTION_RATIO = 1.01
 BISECTION_STEPS = 12
 
 
-class EmTableError(RuntimeError):
+class EmTableError(BremlimError, RuntimeError):
     pass
 
 
@@ -169,11 +167,26 @@ def _port_currents(cell, data, spans):
     return found
 
 
-def run_points(requests, after=None):
-    """requests: (EmArc, points). Every point not yet run is run on the strap in chunked decks.
+# Each call puts the arcs and cells of its decks here before the pool starts. The workers are forked
+# from this process, so they find them here and no LoopSystem is pickled with each deck.
+_STRAPS = []
 
-    after, where given, is called after each batch of decks.
+
+def run_points(requests):
+    """requests: (EmArc, points). Every point not yet run is run on the strap and measured, with its node
+    currents kept."""
+    _strap_runs(requests, judged=False, keep=True)
+
+
+def run_and_judge(requests, keep=False):
+    """As run_points, with each run judged over its bars, cuts and filaments in the worker that ran it.
+
+    The node currents come back only where keep is set, since a few thousand runs of them take a gigabyte.
     """
+    _strap_runs(requests, judged=True, keep=keep)
+
+
+def _strap_runs(requests, judged, keep):
     jobs = []
     for em_arc, points in requests:
         todo = [point for point in dict.fromkeys(points) if point not in em_arc.runs]
@@ -184,29 +197,42 @@ def run_points(requests, after=None):
     # Longest decks first, so that the pool does not end on one long deck with the other worker idle. A
     # step costs about in proportion to the strap's bars.
     jobs.sort(key=lambda job: -characterise.deck_work(job[0].arc, job[1]) * len(job[0].cell.vectors))
-    # Each deck's runs are taken and judged as soon as it is back, while the pool runs the next ones, since
-    # every saved bar current of every point held at once takes over a gigabyte on the larger grids.
-    outputs = spice.run_each([deck for _, _, deck in jobs])
-    for number, (job, output) in enumerate(zip(jobs, outputs), start=1):
-        _take_runs([job], [output])
-        if after is not None and (number % JUDGE_EVERY == 0 or number == len(jobs)):
-            after()
+
+    arcs = list({id(em_arc): em_arc for em_arc, _, _ in jobs}.values())
+    for em_arc in arcs:
+        if judged and em_arc.cell.transfer is None:
+            em_arc.cell.transfer = SplineTransfer(em_arc.cell.system)
+    numbers = {id(em_arc): number for number, em_arc in enumerate(arcs)}
+    _STRAPS[:] = [(em_arc.arc, em_arc.cell) for em_arc in arcs]
+
+    tasks = [(numbers[id(em_arc)], chunk, judged, keep) for em_arc, chunk, _ in jobs]
+    finished = spice.work_each(_finished_runs, [deck for _, _, deck in jobs], tasks)
+    for (em_arc, chunk, _), runs in zip(jobs, finished):
+        em_arc.runs.update(zip(chunk, runs))
 
 
-def _take_runs(jobs, outputs):
-    for (em_arc, chunk, deck), output in zip(jobs, outputs):
-        key = spice.deck_key(deck)[:16]
-        for point, name in zip(chunk, deck.outputs):
-            data = output[name]
-            try:
-                figures = characterise.measure_point(em_arc.arc, data, *point)
-                spans = em.edge_spans(em_arc.arc, *point, figures)
-                bars = em.strap_conductors(em_arc.arc, em_arc.cell.built["strap"], em_arc.cell.vectors, data,
-                                           *point, figures)
-            except (measure.MeasureError, em.EmError) as error:
-                raise EmTableError(f"{em_arc.label} at slew {point[0]:.4g} s, load {point[1]:.4g} F on the strap: "
-                                   f"{error}") from None
-            em_arc.runs[point] = Run(figures, bars, _port_currents(em_arc.cell, data, spans), key)
+def _finished_runs(deck, output, task):
+    """The runs of one deck's points, measured and judged in the process that ran the deck."""
+    number, chunk, judged, keep = task
+    arc, cell = _STRAPS[number]
+    key = spice.run_id(deck)[:16]
+    runs = [measured_run(arc, cell, output[name], point, key) for point, name in zip(chunk, deck.outputs)]
+    if judged:
+        for run in runs:
+            judge_run(cell, run, keep)
+    return runs
+
+
+def measured_run(arc, cell, data, point, key):
+    """Output figures, bar and cut figures and node currents of one point of a strap run."""
+    try:
+        figures = characterise.measure_point(arc, data, *point)
+        spans = em.edge_spans(arc, *point, figures)
+        bars = em.strap_conductors(arc, cell.built["strap"], cell.vectors, data, *point, figures)
+    except (measure.MeasureError, em.EmError) as error:
+        raise EmTableError(f"{arc.label} at slew {point[0]:.4g} s, load {point[1]:.4g} F on the strap: "
+                           f"{error}") from None
+    return Run(figures, bars, _port_currents(cell, data, spans), key)
 
 
 # filament figures
@@ -232,30 +258,13 @@ def filament_conductors(cell, run):
     return conductors
 
 
-def judge(em_arcs, keep=False):
-    """EM rate of every run not judged yet, over its bars, cuts and filaments.
-
-    The node currents of a run are let go once it is judged, unless keep is set, since a few thousand
-    runs of them take a gigabyte.
-    """
-    for em_arc in em_arcs:
-        cell = em_arc.cell
-        if cell.transfer is None:
-            cell.transfer = SplineTransfer(cell.system)
-        for run in em_arc.runs.values():
-            if run.pin is not None:
-                continue
-            run.filaments = filament_conductors(cell, run)
-            windows = tuple(run.figures[edge]["window"][1] - run.figures[edge]["window"][0]
-                            for edge in ("rise", "fall"))
-            run.pin = em.pin_rate(run.bars + run.filaments, cell.limits, cell.corner_c, windows)
-            if not keep:
-                run.ports = None
-
-
-def run_and_judge(requests, keep=False):
-    arcs = list({id(em_arc): em_arc for em_arc, _ in requests}.values())
-    run_points(requests, after=lambda: judge(arcs, keep=keep))
+def judge_run(cell, run, keep=False):
+    """EM rate of a run over its bars, cuts and filaments; its node currents are let go unless keep is set."""
+    run.filaments = filament_conductors(cell, run)
+    windows = tuple(run.figures[edge]["window"][1] - run.figures[edge]["window"][0] for edge in ("rise", "fall"))
+    run.pin = em.pin_rate(run.bars + run.filaments, cell.limits, cell.corner_c, windows)
+    if not keep:
+        run.ports = None
 
 
 # grid
@@ -517,15 +526,11 @@ def summary(em_arc, frequencies=(1e9, 1e10)):
 
 
 def arc_record(em_arc):
-    grid = set(_grid(em_arc))
     return {
         "summary": summary(em_arc),
         "related_pin": em_arc.arc.related, "output": em_arc.arc.output, "side": em_arc.arc.side,
         "sense": em_arc.arc.sense, "slews_s": em_arc.slews, "loads_f": em_arc.loads,
         "points": [point_entry(em_arc, point) for point in _grid(em_arc)],
-        "checks": [point_entry(em_arc, point) for point in em_arc.runs if point not in grid],
-        "misses": [{"ratio": value, "slew_s": point[0], "load_f": point[1]} for value, point in em_arc.misses],
-        "worst_midpoint_miss": em_arc.worst_miss,
         "max_capacitance": em_arc.max_capacitance,
     }
 
@@ -540,15 +545,22 @@ def liberty_group(em_arc, time_unit, capacitance_unit):
 
 # cells
 
-def build_cells(kit, header, shipped_cells, setups, arcs_by_cell, limits, corner_c, folder):
-    """Strap each cell's output at its pin access and move its arcs onto the strap netlist, on the EM grid."""
+def build_cells(kit, header, shipped_cells, setups, arcs_by_cell, limits, corner_c, folder, access=None):
+    """Strap each cell's output at its pin access and move its arcs onto the strap netlist, on the EM grid.
+
+    access, from a committed grid file as (positions, path), gives each cell's via position in nm;
+    without it the position is picked afresh.
+    """
     cells, em_arcs = {}, []
     for setup in setups:
         pin = next(name for name, entry in shipped_cells[setup.cell]["pins"].items()
                    if entry.get("direction") == "output")
         arcs = [arc for arc in arcs_by_cell[setup.cell] if arc.output == pin]
-        first = strap.build(kit, setup.cell, pin, setup.netlist, folder)
-        built = pick_access(kit, setup, pin, first, arcs, limits, corner_c, folder)
+        if access is None:
+            first = strap.build(kit, setup.cell, pin, setup.netlist, folder)
+            built = pick_access(kit, setup, pin, first, arcs, limits, corner_c, folder)
+        else:
+            built = committed_access(kit, setup, pin, folder, *access)
         cell = StrapCell(setup.cell, built, limits, corner_c)
         cells[setup.cell] = cell
         strap_setup = replace(setup, flavour="strap", netlist=Path(built["path"]).resolve())
@@ -566,19 +578,7 @@ def pick_access(kit, setup, pin, built, arcs, limits, corner_c, folder):
     """
     from . import access, layout
 
-    first = StrapCell(setup.cell, built, limits, corner_c)
-    strap_setup = replace(setup, flavour="strap", netlist=Path(built["path"]).resolve())
-    probes = [EmArc(strap_arc(arc, strap_setup), first, [], []) for arc in arcs]
-    points = [(arc.slews[len(arc.slews) // 2], arc.loads[len(arc.loads) // 2]) for arc in arcs]
-    run_points([(probe, [point]) for probe, point in zip(probes, points)])
-    drains = len(built["strap"].ports)
-    runs = []
-    for probe, point in zip(probes, points):
-        run = probe.runs[point]
-        edges = {edge: (time, currents[:, :drains]) for edge, (time, currents) in run.ports.items()}
-        windows = tuple(run.figures[edge]["window"][1] - run.figures[edge]["window"][0] for edge in ("rise", "fall"))
-        runs.append((edges, windows))
-
+    runs, points = access_runs(setup, built, arcs, limits, corner_c)
     net_layout = built["net_layout"]
     positions = [(point.x, point.y) for point in net_layout.candidates + net_layout.off_grid]
     rows, chosen = access.screen(positions, set(layout.rect_centres(net_layout)),
@@ -591,6 +591,42 @@ def pick_access(kit, setup, pin, built, arcs, limits, corner_c, folder):
                        "positions": [{"position_um": [value / 1000 for value in row.position], "rate": row.rate,
                                       "layer": row.layer, "conductor": row.conductor, "centre": row.centre}
                                      for row in rows]}
+    return built
+
+
+def access_runs(setup, built, arcs, limits, corner_c):
+    """Drain currents and windows of a strap run of each arc at the middle point of its timing grid."""
+    first = StrapCell(setup.cell, built, limits, corner_c)
+    strap_setup = replace(setup, flavour="strap", netlist=Path(built["path"]).resolve())
+    probes = [EmArc(strap_arc(arc, strap_setup), first, [], []) for arc in arcs]
+    points = [(arc.slews[len(arc.slews) // 2], arc.loads[len(arc.loads) // 2]) for arc in arcs]
+    run_points([(probe, [point]) for probe, point in zip(probes, points)])
+    drains = len(built["strap"].ports)
+    runs = []
+    for probe, point in zip(probes, points):
+        run = probe.runs[point]
+        edges = {edge: (time, currents[:, :drains]) for edge, (time, currents) in run.ports.items()}
+        windows = tuple(run.figures[edge]["window"][1] - run.figures[edge]["window"][0] for edge in ("rise", "fall"))
+        runs.append((edges, windows))
+    return runs, points
+
+
+def committed_access(kit, setup, pin, folder, positions, path):
+    """The strap built at the via position that the grid file gives, which must be a legal one."""
+    from . import layout
+
+    entry = positions.get(setup.cell)
+    if entry is None:
+        raise grids.GridError(f"{setup.cell}: {path} has no pin access position for it; run {grids.REFINE}")
+    net_layout = layout.read_net(setup.cell, pin, kit)
+    legal = {(point.x, point.y) for point in net_layout.candidates + net_layout.off_grid}
+    position = entry["position_nm"]
+    if position not in legal:
+        raise grids.GridError(f"{setup.cell}: the pin access ({position[0] / 1000:.3f}, {position[1] / 1000:.3f}) "
+                              f"um of {path} is not a legal via position; run {grids.REFINE}")
+    built = strap.build(kit, setup.cell, pin, setup.netlist, folder, position=position,
+                        reason=f"picked by {grids.REFINE} as the lowest allowed toggle rate")
+    built["access"] = {key: value for key, value in entry.items() if key != "position_nm"}
     return built
 
 
@@ -618,20 +654,24 @@ def sample_checkpoints(em_arc):
     return list(dict.fromkeys(points))
 
 
-def sampled_misses(em_arc, bound=MIDPOINT_BOUND):
-    measured = {point: {"em_rate": em_arc.runs[point].pin.rate} for point in sample_checkpoints(em_arc)}
+def every_checkpoint(em_arc):
+    return sum(characterise.checkpoints(em_arc), [])
+
+
+def sampled_misses(em_arc, bound=MIDPOINT_BOUND, chosen=sample_checkpoints):
+    measured = {point: {"em_rate": em_arc.runs[point].pin.rate} for point in chosen(em_arc)}
     miss = midpoint_misses(em_arc.slews, em_arc.loads, em_arc.rates(), measured)
     em_arc.misses = sorted(((value, point) for point, value in miss.items() if value > bound), reverse=True)
     em_arc.worst_miss = max(miss.values())
     return em_arc.misses
 
 
-def tables(em_arcs, limits, slew_limit, stages, grid=None, sample=(), log=print):
+def tables(em_arcs, limits, slew_limit, stages, grid=None, sample=(), every=False, log=print):
     """EM tables and max_capacitance of every EM arc.
 
     Without a committed grid the load axis is extended to the reference rate and every midpoint is
     checked and refined. With one, given as (section, path), exactly its axes are run and the cells in
-    sample have a fixed set of their midpoints checked.
+    sample have a fixed set of their midpoints checked, or every midpoint where every is set.
     """
     if grid is not None:
         section, path = grid
@@ -652,11 +692,12 @@ def tables(em_arcs, limits, slew_limit, stages, grid=None, sample=(), log=print)
         stages.start("EM midpoints and refinement")
         refine(em_arcs, log=log)
     else:
-        stages.start("EM midpoint sample")
+        stages.start("EM midpoints" if every else "EM midpoint sample")
+        chosen = every_checkpoint if every else sample_checkpoints
         sampled = [em_arc for em_arc in em_arcs if em_arc.cell.cell in sample]
-        run_and_judge([(em_arc, sample_checkpoints(em_arc)) for em_arc in sampled])
+        run_and_judge([(em_arc, chosen(em_arc)) for em_arc in sampled])
         for em_arc in sampled:
-            sampled_misses(em_arc)
+            sampled_misses(em_arc, chosen=chosen)
     stages.start("max_capacitance")
     max_capacitance(em_arcs, limits.reference_rate, slew_limit)
     stages.stop()
@@ -670,6 +711,8 @@ def input_key(cell):
 
 def grid_section(em_arcs):
     return {"inputs": {em_arc.cell.cell: input_key(em_arc.cell) for em_arc in em_arcs},
+            "access": {em_arc.cell.cell: {"position_nm": [int(value) for value in em_arc.cell.built["position"]],
+                                          **em_arc.cell.built["access"]} for em_arc in em_arcs},
             "arcs": {em_arc.label: {"slews_s": em_arc.slews, "loads_f": em_arc.loads} for em_arc in em_arcs}}
 
 
@@ -691,7 +734,8 @@ def report(records, command, run):
         "corner of each arc's EM grid, the layer and conductor that bind (a name with # is a filament of that "
         "bar), the limit side, the EM rate and the switching limit, and the binding bar's crowding factor "
         "(peak filament density over mean) at the harmonic of the edge's own record nearest 1 GHz and 10 GHz, "
-        "the larger of the two edges. The last column is the ngspice deck's run key.",
+        "the larger of the two edges. The last column is the run identifier of the point's deck, the same "
+        "in any checkout folder.",
         "",
         "| Arc | Slew (ns) | Load (pF) | Layer | Conductor | Side | EM rate (toggles/s) | Switching limit | "
         "Crowding 1 GHz | Crowding 10 GHz | Run |",
@@ -738,8 +782,8 @@ def main(argv=None):
             if not record.get("arcs") or any("summary" not in arc for arc in record["arcs"].values()):
                 raise ValueError(f"{path} holds no arc summaries")
         text = report(records, "python -m bremlim.emtable " + " ".join(arguments.records), arguments.run)
-    except (OSError, ValueError, KeyError) as error:
-        print(f"python -m bremlim.emtable: {error}", file=sys.stderr)
+    except (OSError, ValueError, KeyError, BremlimError) as error:
+        print(f"python -m bremlim.emtable: {one_line(error)}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(text)
     return 0

@@ -12,6 +12,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import ArithExpression, EscapedString, NameBitSelection, WithUnit
 
+from .errors import BremlimError
+
 LIBRARY = "sky130_fd_sc_hd"
 DEFAULT_PDK_ROOT = Path("/opt/pdk")
 DEFAULT_CACHE = Path("build/kit")
@@ -57,7 +59,7 @@ _GROUP_HEAD = re.compile(r"(\w+)\s*\(([^(){};]*)\)\s*\Z")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class KitError(Exception):
+class KitError(BremlimError):
     pass
 
 

@@ -15,6 +15,7 @@ from .kit import NUMBER, KitError, find_kit, lef_block
 from .peec.geometry import Node, Port, Strap, bar_on, subdivision_for
 from .peec.solve import LoopSystem
 from .peec.stack import load_stack
+from .errors import BremlimError, one_line
 
 OUTPUTS = {
     "sky130_fd_sc_hd__lpflow_inputiso1p_1": "X",
@@ -53,7 +54,7 @@ ACROSS = {0: (0.0, 1.0, 0.0), 1: (-1.0, 0.0, 0.0)}
 UPRIGHT = (1.0, 0.0, 0.0)
 
 
-class LayoutError(ValueError):
+class LayoutError(BremlimError, ValueError):
     pass
 
 
@@ -798,8 +799,8 @@ def main(argv=None):
         cell, _, pin = argument.partition(":")
         try:
             print(summary(cell, pin or None))
-        except (LayoutError, KitError, netlist.NetlistError) as error:
-            print(f"error: {error}", file=sys.stderr)
+        except BremlimError as error:
+            print(f"error: {one_line(error)}", file=sys.stderr)
             return 1
     return 0
 

@@ -1,5 +1,7 @@
 """Liberty writer. The shipped library is read for its header values only and never copied."""
 
+from .errors import BremlimError
+
 UNITS = {
     "time_unit": {1e-9: "1ns", 1e-12: "1ps", 1e-6: "1us"},
     "voltage_unit": {1.0: "1V", 1e-3: "1mV"},
@@ -11,7 +13,7 @@ CELL_ATTRIBUTES = ("cell_footprint", "is_isolation_cell")
 PIN_ATTRIBUTES = ("clock", "isolation_cell_data_pin", "isolation_cell_enable_pin", "power_down_function")
 
 
-class LibertyError(ValueError):
+class LibertyError(BremlimError, ValueError):
     pass
 
 

@@ -3,10 +3,12 @@
 import itertools
 import re
 
+from .errors import BremlimError
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([!&|^()'*+])|(\S))")
 
 
-class LogicError(ValueError):
+class LogicError(BremlimError, ValueError):
     pass
 
 

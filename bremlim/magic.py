@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import spice
 from .kit import KitError
+from .errors import BremlimError
 
 MAGIC = "magic"
 MODES = ("c", "rc", "rc_output")
@@ -21,7 +22,7 @@ _UNIT_SCRIPT = ["set unit [open unit.txt w]", "puts $unit [cif scale out]", "clo
 _NET_STATISTICS = re.compile(r"Total Nets: (\d+)\s+Nets extracted: (\d+) \([^)]*\)\s+Nets output: (\d+)")
 
 
-class MagicError(RuntimeError):
+class MagicError(BremlimError, RuntimeError):
     pass
 
 

@@ -5,8 +5,10 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
+from .errors import BremlimError
 
-class MeasureError(Exception):
+
+class MeasureError(BremlimError):
     pass
 
 

@@ -12,9 +12,10 @@ import numpy as np
 
 from . import magic, spice
 from .kit import KitError
+from .errors import BremlimError
 
 
-class NetlistError(RuntimeError):
+class NetlistError(BremlimError, RuntimeError):
     pass
 
 

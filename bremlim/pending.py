@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from .errors import BremlimError, one_line
+
 # signoff checks and own items that gate accuracy; a miss there leaves the part out instead
 GATE_CHECKS = ("arcs", "reference")
 GATE_SPECS = ("direct", "strap")
@@ -13,7 +15,7 @@ ROUGH_ARCS = ("energy", "capacitance", "leakage")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*]+(?::\S+)?$")
 
 
-class PendingError(ValueError):
+class PendingError(BremlimError, ValueError):
     pass
 
 
@@ -57,8 +59,8 @@ def main(argv):
         return 1
     try:
         rows = parse(path.read_text())
-    except PendingError as error:
-        print(f"{path}: {error}", file=sys.stderr)
+    except BremlimError as error:
+        print(f"{path}: {one_line(error)}", file=sys.stderr)
         return 1
     print(f"{path}: {len(rows)} open items")
     for key, reason in rows:

@@ -4,12 +4,14 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
+from .errors import BremlimError
+
 # The sink's cells are tied to ground through this conductance (S) each, so
 # that it acts as one equipotential patch.
 SINK_CONDUCTANCE = 1e6
 
 
-class SheetError(ValueError):
+class SheetError(BremlimError, ValueError):
     pass
 
 

@@ -14,13 +14,15 @@ from string import Template
 import numpy as np
 from joblib import Memory
 
+from .errors import BremlimError
+
 DECKS = Path(__file__).parent / "decks"
 BUILD = Path(os.environ.get("BREMLIM_BUILD", "build"))
 INCLUDE = re.compile(r"^\s*\.(?:include|lib)\s+['\"]?([^\s'\"]+)", re.IGNORECASE | re.MULTILINE)
 FAILURE = re.compile(r"^(?:error\b|.*timestep too small|.*simulation\(s\) aborted|.*fatal)", re.IGNORECASE | re.MULTILINE)
 
 
-class SpiceError(RuntimeError):
+class SpiceError(BremlimError, RuntimeError):
     pass
 
 
@@ -208,3 +210,73 @@ def run_each(decks, jobs=None):
 
 def run_all(decks, jobs=None):
     return list(run_each(decks, jobs))
+
+
+# runs worked up where they ran
+
+# This import sits here because a line added above _execute would move it and throw away joblib's cache.
+import multiprocessing
+
+WORKING_FOLDER = f"<working folder>{os.sep}"
+_portable_hashes = {}
+
+
+def _portable_hash(path, here):
+    stat = path.stat()
+    key = (str(path), stat.st_mtime_ns, stat.st_size, here)
+    if key not in _portable_hashes:
+        text = path.read_bytes().replace(here.encode(), WORKING_FOLDER.encode())
+        _portable_hashes[key] = hashlib.sha256(text).hexdigest()
+    return _portable_hashes[key]
+
+
+def run_id(deck):
+    """A deck's identity that does not change with the checkout's folder, where deck_key does.
+
+    The working folder's path is replaced by a token in the deck, in the paths of the files it reads and
+    in their text. The text matters because a strap netlist names its source netlist by absolute path.
+    """
+    here = f"{Path.cwd()}{os.sep}"
+    files = list(included_files(deck.text)) + [Path(extra).resolve() for extra in deck.extra_files]
+    digest = hashlib.sha256(deck.text.replace(here, WORKING_FOLDER).encode())
+    for name, path in sorted((str(path).replace(here, WORKING_FOLDER), path) for path in dict.fromkeys(files)):
+        digest.update(f"{name}:{_portable_hash(path, here)}".encode())
+    return digest.hexdigest()
+
+
+def _run_and_work(task):
+    work, deck, argument = task
+    output = run(deck)
+    return output["_cached"], output["_cpu_s"], work(deck, output, argument)
+
+
+def _counted(deck, done):
+    cached, cpu_s, result = done
+    _count(deck, {"_cached": cached, "_cpu_s": cpu_s})
+    return result
+
+
+def work_each(work, decks, arguments, jobs=None):
+    """work(deck, output, argument) of each deck in their order, done in the process that ran the deck.
+
+    Only what work returns comes back from a worker, never the deck's outputs. work must be a module-level
+    function, and whatever it reads besides its argument must be in place before the call.
+    """
+    global _WARMED
+    jobs = jobs or workers()
+    tasks = [(work, deck, argument) for deck, argument in zip(decks, arguments, strict=True)]
+    if jobs == 1 or len(tasks) <= 1:
+        for task in tasks:
+            yield _counted(task[1], _run_and_work(task))
+        return
+    if not _WARMED:
+        # the first deck here, for the same reason as in run_each
+        done = _run_and_work(tasks[0])
+        _WARMED = True
+        yield _counted(tasks[0][1], done)
+        tasks = tasks[1:]
+    # The workers are forked, not spawned, so they inherit every table the caller filled before this call
+    # and nothing large is pickled with each deck.
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        for task, done in zip(tasks, pool.map(_run_and_work, tasks)):
+            yield _counted(task[1], done)

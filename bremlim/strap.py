@@ -7,12 +7,13 @@ import numpy as np
 
 from . import netlist
 from .peec import LoopSystem
+from .errors import BremlimError, one_line
 
 # DC split for the pin access screen, at a frequency low enough for R to set it
 SCREEN_FREQUENCY = 1e3
 
 
-class StrapError(RuntimeError):
+class StrapError(BremlimError, RuntimeError):
     pass
 
 
@@ -122,16 +123,19 @@ def bar_densities(strap, system, currents):
     return routing, cuts
 
 
-def worst(values):
-    """Index and value of the greatest entry; the first of equal ones."""
+# Entries within a millionth of the greatest are equal, so that round-off never picks one.
+TIE = 1e-6
+
+
+def worst(values, tie=TIE):
+    """Index and value of the greatest entry; the first of those within tie of it."""
     if not values:
         raise StrapError("nothing to pick from")
-    best = 0
     for k, value in enumerate(values):
         if not np.isfinite(value):
             raise StrapError(f"entry {k} is {value}")
-        if value > values[best]:
-            best = k
+    greatest = max(values)
+    best = next(k for k, value in enumerate(values) if value >= greatest * (1 - tie))
     return best, values[best]
 
 
@@ -385,7 +389,7 @@ def main(argv=None):
     try:
         record = json.loads(Path(arguments.record).read_text())
     except (OSError, json.JSONDecodeError) as error:
-        print(f"python -m bremlim.strap: {error}", file=sys.stderr)
+        print(f"python -m bremlim.strap: {one_line(error)}", file=sys.stderr)
         return 1
     if not record or any("clusters" not in entry for entry in record.values()):
         print(f"python -m bremlim.strap: {arguments.record} holds no compared cluster figures", file=sys.stderr)

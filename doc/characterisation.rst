@@ -87,12 +87,49 @@ out (for the EM grid, of the strap netlist and the limit file), and a build stop
 of the shipped index, or when the output slew at the last committed load and the largest slew no longer
 reaches ``default_max_transition``.
 
-A build on the committed grids checks midpoints only for the cells named in ``grids/midpoint_sample``:
-``isobufsrc_4``, which pulls its output up from VPWR, and ``clkbufkapwr_8``, which pulls it up from
-KAPWR, both in the extracted flavour. For these the NLDM tables are checked at every axis midpoint and
-cell centre against the full 5% or 2 ps bound, and the EM tables at a fixed sample of midpoints against
-2%. A miss fails the build and names ``make refine``. For the other cells signoff's ``arcs`` check still
-simulates one point between grid points of every table.
+In the extracted flavour ``make refine`` also picks each output's pin access (note "Output
+strap") and writes the position to the grid file, so every other build places the via there.
+
+Build units
+-----------
+
+A build unit is one cell in one flavour at one corner, and its files are committed under
+``liberty/FLAVOUR/CORNER/``: ``CELL.lib``, a whole library with the corner's header that holds the one
+cell, ``CELL.current.json``, the output current record, and in the extracted flavour ``CELL.em.json``, the
+per-layer EM record. ``make libraries`` writes them from the committed grids and checks every NLDM
+midpoint against the 5% or 2 ps bound and every EM midpoint against 2%, and a miss stops it. The whole
+library of a flavour is put together from the unit files by ``python -m bremlim assemble``, with no
+ngspice run. The header of every unit must be the same, the templates and voltage maps are merged, and
+the cells follow a fixed order, so the same unit files always give the same bytes.
+
+The records are printed to four significant digits, so that a rebuild on another machine of the same
+kind gives the same words, since round-off between machines moves a figure by about 1e-12. Grid
+coordinates come from the grid files and are printed exactly, because the benches look points up by
+them. Each arc's points are a table, one row a point, with the columns that are the same on every row
+written once. The EM record keeps at every grid point the output current figures of both edges, the
+pin's EM rate, switching limit and binding layer, and each layer's worst conductor with its average and
+RMS rates and its peak. A layer's densities at any toggle rate follow from those rates and its limit.
+
+Each unit file carries a stamp, a hash of everything the unit is built from, by content and never by
+path: the netlist it simulates with its comments left out (and the strap netlist for the EM table),
+the device model files keyed by their path under the kit, the deck templates, the unit's grid entry with
+its pin access, the limit file, the kit's Liberty header and the cell's own group in it, the kit's LEF,
+the versions that ``ngspice -v`` and ``magic --version`` print, and the source of every module of the
+package that ``units.py`` imports, directly or through another. The benches, reports, pending list,
+``assemble.py``, ``unitcheck.py`` and ``cli.py`` are not among them, so editing them moves no stamp.
+``make stamps`` recomputes every stamp, which runs Magic and KLayout to make the netlists and straps but
+no simulation, and stops with a line naming ``make libraries`` when a committed file's stamp differs,
+when a file is missing or garbled, when a file belongs to no unit, or when a cell has no unit file and
+no row on ``signoff/pending``.
+
+CI rebuilds in full only the units named in ``grids/ci_sample``, with their NLDM midpoints and a fixed
+sample of their EM midpoints, and signoff's ``rebuilt`` holds every file of those units to the committed
+one: a ``.lib`` file figure by figure within 1%, a record word for word. Today the sample is the plain
+and the extracted unit of ``inputiso1p_1``, which pulls its output up from VPWR and is the cheapest
+cell, and the extracted unit of ``clkbufkapwr_8``, the KAPWR cell with an EM table. The other units are
+still judged on every landing: signoff's ``arcs`` check simulates one point between grid points of every
+table, ``reference`` takes the kit median, the benches play every record back in ngspice, and the stamp
+shows that the committed files are what today's code would write from today's inputs.
 
 Supplies
 --------

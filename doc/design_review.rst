@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -79,8 +79,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR13
      - The pin access search tries only the centres of the pin's LEF rectangles. On ``isobufsrc_16`` the drain ports spread along the 13.5 um li1 strap, and a via at the centre of a long rectangle splits the current in two, while a router can land near one end and put almost all of it in the adjoining bar. The RMS density then doubles and the allowed rate is about a quarter of the tabled one. The pick also ranks by current instead of density, so 1.0 mA in a 0.34 um bar (2.9 mA/um) wins over 0.8 mA in a 0.17 um bar (4.7 mA/um). Table, record and ``strap`` bench share the via position, so no check sees it.
      - wrong results
-     - Every legal via position (every track point and every rectangle's centre and long-side ends where the via fits) is judged by the least allowed toggle rate over its bars and cuts. The drain currents come from strap runs at the middle of each arc's timing grid at a provisional position, split over each position's bars by a DC solve. Rates within 1e-9 tie, and the next-lowest conductor decides.
-     - ``tests/test_access.py`` (the pick with unequal rates in both orders, an end track below a centre, ties to round-off) and the positions with their rates in each ``CELL.em.json``. The report "The five combinational cells" gives the rate at the pick next to the rectangle centres.
+     - Every legal via position (every track point and every rectangle's centre and long-side ends where the via fits) is judged by the least allowed toggle rate over its bars and cuts. The drain currents come from strap runs at the middle of each arc's timing grid at a provisional position, split over each position's bars by a DC solve. Conductors below a millionth of the largest charge take no part, rates within a relative 1e-6 tie and the next-lowest conductor decides, and remaining ties go to the least x, then the least y.
+     - ``tests/test_access.py`` (the pick with unequal rates in both orders, an end track below a centre, ties to round-off, rates moved by 1e-9 either way, a stub below and above the negligible share) and ``tests/test_access_cell.py`` (the pick of ``inputiso1p_1`` from its real runs in both orders) and the positions with their rates in each ``CELL.em.json``. The report "The five combinational cells" gives the rate at the pick next to the rectangle centres.
    * - DR14
      - ``check`` takes a toggle rate and a load for each pin but no input slew, while the EM rate is tabled against slew and load. At the budgeted load the fastest slew row may allow f0 and the slowest 3 f0. A budget of 2 f0 then passes when the check reads the slow or a nominal slew, yet a pin driven by a fast edge runs at twice its limit.
      - blocks a requirement
@@ -119,18 +119,18 @@ Where the covering column says "not built yet", the fix exists only in the desig
    * - DR21
      - CI builds a sample library of two cells and compares it with a committed library of six. signoff's ``rebuilt`` compares the library's groups first, finds six cells against two and fails without comparing a figure.
      - blocks a requirement
-     - Built: CI builds every library whole on the committed grids in ``grids/`` (``make refine`` writes them), so ``rebuilt`` compares whole with whole.
-     - ``signoff run`` on both configurations in ``.ci/run`` with ``rebuilt`` passing on the five-cell libraries. ``tests/test_grids.py`` (a grid file with an arc missing, a changed netlist, a load axis short of the slew limit, a sampled midpoint miss, a real arc thinned back to its shipped index).
+     - Built, then replaced by build units (DR43 to DR47): each unit file holds one cell, CI rebuilds the sampled units and ``rebuilt`` compares each of their files with the committed one, so whole is compared with whole.
+     - ``signoff run`` on both configurations in ``.ci/run`` with ``rebuilt`` passing on every file of the sampled units. ``tests/test_grids.py`` (a grid file with an arc missing, a changed netlist, a load axis short of the slew limit, a sampled midpoint miss, a real arc thinned back to its shipped index).
    * - DR22
      - The ``direct`` bench row of a cell outside a sample reads that cell's record, which a sample run never writes, so the bench exits non-zero. The ``strap`` bench, ``check`` and the mapped design lose their inputs the same way.
      - blocks a requirement
-     - Every cell's records are written on every CI run, because every cell is built.
-     - The ``direct`` benches of all five cells in both configurations and the ``strap`` benches of all five in the extracted one, in ``.ci/run``.
+     - Every cell's records are committed with its unit and put in place by ``assemble`` on every CI run (DR45).
+     - The ``direct`` benches of all five cells in the plain configuration and of the four with an EM table in the extracted one, and their ``strap`` benches, in ``.ci/run``.
    * - DR23
      - A change to the ``max_capacitance`` search passes CI when only sampled cells are rebuilt, since signoff does not simulate ``max_capacitance``, and a committed library keeps a value about three times too high until the next whole build.
      - wrong results
-     - No committed library is judged without being rebuilt in the same CI run. Only the midpoint checks are sampled.
-     - ``rebuilt`` on both five-cell libraries in every CI run. Midpoints are checked in CI on ``isobufsrc_4`` and ``clkbufkapwr_8`` only (``grids/midpoint_sample``).
+     - Every committed unit carries a stamp that hashes the source of the modules its build imports, ``emtable.py`` among them, so a change to the search moves every extracted stamp and ``make stamps`` stops CI until ``make libraries`` has rewritten the units.
+     - ``make stamps`` in every CI run, and ``tests/test_stamp.py`` (an edit of ``em.py`` moves every extracted stamp).
    * - DR24
      - The plan's total passed the 30-minute switch at the first release, and the strap row was priced at half the measured cost of a point without DR17's two via positions.
      - degrades
@@ -226,3 +226,28 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - degrades
      - Already as built: every position off the track grid passes the same cut-inside-pin and landing clearance test as the track points.
      - ``tests/test_layout.py`` (every candidate of the six cells, on and off the grid, inside the pin and clear of met1).
+   * - DR43
+     - The stamp hashed the cache keys of every deck, which hold the absolute path of each included netlist, so stamps written in one checkout never equal those recomputed in a clean clone elsewhere. The ``max_capacitance`` bisection decks depend on results and cannot be rendered without ngspice. CI would stop on every landing.
+     - blocks a requirement
+     - The stamp hashes the unit's inputs by content: the netlists (comments left out), the model files keyed by their path under the kit, the deck templates, the unit's grid entry with its pin access, the limit file, the kit's header and cell, the tool versions and the source of the modules that the unit build imports.
+     - ``tests/test_stamp.py`` (two clones in different folders give equal stamps) and ``make stamps`` in every CI run.
+   * - DR44
+     - The sample row was priced at 14 minutes. With ``isobufsrc_4`` and ``clkbufkapwr_8`` at the measured 0.85 s a strap point on two cores it costs about 22 minutes, and the total passes 55 minutes before the latch.
+     - blocks a requirement
+     - The sample is chosen by measured cost (``inputiso1p_1`` for the VPWR path, 560 EM points against 1,250) and the design is adopted only after a timed two-core run. The parent's filament figures of each strap point are computed in the workers.
+     - ``.ci/run`` on a clean clone held to two cores (report "Characterisation budget").
+   * - DR45
+     - Only the extracted records were to be committed. The plain ``direct`` bench of a cell outside the sample reads a current record that no CI run writes, exits non-zero, and fails every landing.
+     - blocks a requirement
+     - The compact current record of every unit is committed in both flavours, and ``assemble`` puts every record where the benches read it.
+     - ``tests/test_assemble.py`` (each plain ``direct`` bench finds its record), and the benches of every cell in both signoff runs.
+   * - DR46
+     - The latch is in the sample but has no grid entry, so the sample step stops every landing. A sampled unit later left out for a miss fails the same way and drops the path it was chosen for.
+     - blocks a requirement
+     - The sample holds only units with a grid entry and committed files, and ``make stamps`` stops on one that lacks either. The latch joins it when it is built.
+     - ``tests/test_stamp.py`` (a sampled unit with no grid entry, a stale, missing and garbled unit file, the committed sample whole).
+   * - DR47
+     - The stamp hashed the whole package, so an edit to the bench or a report module would force a full ``make libraries`` from a cold cache.
+     - degrades
+     - Only the modules that ``units.py`` imports, directly or through others, are hashed. ``cli.py``, the benches, the reports, the pending list, ``assemble.py`` and ``unitcheck.py`` are not.
+     - ``tests/test_stamp.py`` (an edit of ``bench.py`` leaves every stamp, an edit of ``em.py`` moves every extracted stamp).

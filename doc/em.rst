@@ -90,15 +90,15 @@ run, adds a slew or load where one misses by more than 2%, repeats up to three
 passes and writes the axes to the library's committed grid file
 ``grids/bremlim_lpflow_extracted__tt_025C_1v80.json`` beside the NLDM axes
 (note "Characterisation", section Grid). Every other build runs exactly that
-grid. For the cells of ``grids/midpoint_sample`` it checks a fixed sample of
-midpoints: along the load axis at the fastest and slowest slew, along the slew
+grid. ``make libraries`` checks every midpoint of every arc. For the units of
+``grids/ci_sample`` a CI build checks a fixed sample of midpoints: along the load axis at the fastest and slowest slew, along the slew
 axis at the least, middle and greatest load, and the centres of the four
 corner cells. A sampled miss over 2% fails the build and names
 ``make refine``. A grid made for other timing slews fails the build the same
 way, and so does one whose cell has a different strap netlist or limit file:
 the grid file holds a hash of each cell's strap netlist (its comment lines
-left out) and of the limit file. A change of the code alone is not caught
-that way. ``make refine`` writes no file while an EM midpoint still misses
+left out) and of the limit file. A change of the code alone is caught by the
+stamp of each unit instead (note "Characterisation", section Build units). ``make refine`` writes no file while an EM midpoint still misses
 after its third pass, and names the arcs. A cell whose EM table cannot be
 brought within the bound is named with its measured miss in
 ``grids/em_left_out``. Its EM table and ``max_capacitance`` are then left out

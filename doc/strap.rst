@@ -58,12 +58,35 @@ currents of those runs, for the rise and the fall, are then split over the
 bars of every candidate position by a DC nodal solve of the bars'
 conductances, and each bar's and cut's charge and squared charge per toggle
 give its allowed rate with the layer limits, as in the EM tables. A position
-scores the least rate over its bars, cuts and arcs. Where a bar carries the
-same current from every position (a finger group's bar on ``isobufsrc_16``
-does), the least rates tie to round-off, so rates within 1e-9 of each other
-count as equal and the next-lowest conductor decides. The strap is then
-rebuilt at the pick, and ``CELL.em.json`` lists every position's rate, its
-binding conductor and whether it is a rectangle centre.
+scores the least rate over its bars, cuts and arcs.
+
+Many positions are equal in every way that matters, and the pick must not be
+left to round-off. On ``inputiso1p_1`` six positions along the pin give the
+same rate on every conductor that carries current, and the pick moved between
+(2.070, 0.850) and (2.020, 0.910) um from a machine with eight cores to one
+with two, decided by a bar that carries about 1e-28 C a toggle against 1e-13 C
+in the spine. The screen therefore works as follows.
+
+* A conductor whose charge per toggle is below a millionth of the largest
+  conductor's at that position takes no part in the ranking, since its rate
+  is round-off.
+* Each position's rates, lowest first, form its profile. The positions are
+  narrowed rank by rank, and at each rank only those within a relative 1e-6 of
+  the lowest rate there stay. Round-off between machines moves a rate by about
+  1e-12, and no EM figure means anything at 1e-6. A profile that has ended
+  counts as infinite at the ranks beyond it.
+* Positions that still tie go to the least x, then the least y.
+
+The result depends neither on the order in which the positions are listed nor
+on round-off, and ``tests/test_access_cell.py`` checks it on the real runs of
+``inputiso1p_1`` in both orders. Where a bar carries the same current from every
+position (a finger group's bar on ``isobufsrc_16`` does), the least rates tie
+and the next-lowest conductors decide.
+
+The pick is a build input. ``make refine`` makes it and writes it, with the
+rate, layer and binding conductor of every legal position, to the extracted
+grid file, and every other build builds the strap at that position and copies
+the screen into ``CELL.em.json``.
 
 The screen neglects the share of the drain charge that stays on the strap's
 own capacitance, which sends slightly more current through the bars near the

@@ -194,7 +194,8 @@ def test_strap_points_without_a_switching_limited_point_fail():
 def test_table_rate_of_a_missing_arc_fails():
     from pathlib import Path
 
-    library = Path(__file__).parents[1] / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.lib"
+    library = (Path(__file__).parents[1] / "liberty" / "extracted" / "tt_025C_1v80"
+               / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib")
     with pytest.raises(bench.BenchError, match="no em_max_toggle_rate"):
         bench.table_rate(library, "sky130_fd_sc_hd__lpflow_isobufsrc_4", "X", "B")
 

@@ -1,3 +1,6 @@
+import importlib
+import inspect
+import json
 import re
 import subprocess
 import sys
@@ -5,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from bremlim import characterise, cli, kit, liberty, measure, netlist, spice
+from bremlim import cli
+from bremlim.errors import BremlimError
 
 ROOT = Path(__file__).parents[1]
 PROG = "python -m bremlim characterise"
@@ -41,10 +45,43 @@ def test_known_error_is_one_line(tmp_path, arguments, message):
     assert list(out.iterdir()) == []
 
 
+def test_stale_grid_key_is_one_line_naming_refine(tmp_path):
+    grid = json.loads((ROOT / "grids" / "bremlim_lpflow_plain__tt_025C_1v80.json").read_text())
+    cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+    grid["nldm"]["inputs"][cell] = "0" * 16
+    path = tmp_path / "grid.json"
+    path.write_text(json.dumps(grid))
+    out = tmp_path / "out"
+    result = run_command("--cells", cell, "--grid", str(path), out=out)
+    assert result.returncode != 0
+    line = one_line(result.stderr)
+    assert line.startswith(f"{PROG}: {cell}: its inputs changed since {path} was made; run make refine")
+    assert "Traceback" not in result.stderr + result.stdout
+    assert list(out.iterdir()) == []
+
+
 # Every kind of known error, raised where the command starts
 
-@pytest.mark.parametrize("error", [kit.KitError, netlist.NetlistError, spice.SpiceError, measure.MeasureError,
-                                   characterise.CharacteriseError, liberty.LibertyError])
+def package_errors():
+    """Every error class that a module of the package defines."""
+    found = []
+    for path in sorted((ROOT / "bremlim").rglob("*.py")):
+        if path.name == "__main__.py":
+            continue
+        name = ".".join(path.relative_to(ROOT).with_suffix("").parts).removesuffix(".__init__")
+        module = importlib.import_module(name)
+        found += [value for key, value in vars(module).items()
+                  if inspect.isclass(value) and key.endswith("Error") and value.__module__ == name]
+    return found
+
+
+def test_every_error_of_the_package_is_a_known_one():
+    errors = package_errors()
+    assert len(errors) >= 25
+    assert all(issubclass(error, BremlimError) for error in errors)
+
+
+@pytest.mark.parametrize("error", package_errors(), ids=lambda error: error.__name__)
 def test_each_known_error(monkeypatch, capsys, tmp_path, error):
     def fail(name):
         raise error("first part\n  second part")
@@ -57,7 +94,7 @@ def test_each_known_error(monkeypatch, capsys, tmp_path, error):
 
 def test_extraction_that_fails_gives_one_line(monkeypatch, capsys, tmp_path):
     def fail(*arguments, **options):
-        raise cli.magic.MagicError("Magic wrote no netlist")
+        raise cli.netlist.magic.MagicError("Magic wrote no netlist")
     monkeypatch.setattr(cli.netlist.magic, "run", fail)
     assert cli.main(["characterise", "--flavour", "extracted", "--netlists", str(tmp_path / "netlists"),
                      "--out", str(tmp_path / "out")]) == 1
@@ -89,12 +126,13 @@ def test_every_option_gives_its_default(capsys, monkeypatch):
         "--netlists DIR": "build/extracted",
         "--corner CORNER": "tt_025C_1v80",
         "--cells CELL [CELL ...]": "the five combinational cells",
-        "--out DIR": "build/lib/FLAVOUR",
+        "--out DIR": "build/units/FLAVOUR/CORNER",
         "--grid FILE": "grids/LIBRARY.json",
         "--refine": "run the file",
         "--sample FILE": cli.SAMPLE,
         "--em-left-out FILE": cli.LEFT_OUT,
         "--straps DIR": "build/strap",
+        "--midpoints {sample,all}": "sample",
     }
     usage, options = text.split(" options: ")
     assert set(re.findall(r"\[(--[\w-]+)", usage)) == {option.split()[0] for option in expected}

@@ -175,6 +175,19 @@ def test_least_bar_in_either_order(limits, order):
     assert (pin.conductor, pin.rate) == ("narrow", pytest.approx(3e8, rel=1e-9))
 
 
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("share, tied", [(0.5, True), (0.99, True), (1.01, False), (2.0, False)])
+def test_symmetric_filaments_tie_within_the_tolerance(limits, order, share, tied):
+    # the second filament's rate is lower by share of the tolerance
+    from bremlim import em
+
+    first = bar_at("li1", 3e8, "average", "f1")
+    second = bar_at("li1", 3e8 * (1 - share * em.TIE), "average", "f2")
+    bars = [first, second] if not order else [second, first]
+    pin = pin_rate(bars, limits, CORNER_C, WINDOWS)
+    assert pin.conductor == (bars[0].name if tied else "f2")
+
+
 def test_missing_layer_of_a_strap_fails(tmp_path, limits):
     start = TEXT.index("[layer.licon_pdiff]")
     end = TEXT.index("[max_capacitance]")

@@ -10,7 +10,8 @@ from bremlim import characterise, em, emtable, grids, kit
 from bremlim.peec.crowding import split_filament_currents
 from strap_setup import CORNER, strap_arc
 
-LIBRARY = Path(__file__).parents[1] / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.lib"
+LIBRARY = (Path(__file__).parents[1] / "liberty" / "extracted" / "tt_025C_1v80"
+           / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib")
 GRID = Path(__file__).parents[1] / "grids" / "bremlim_lpflow_extracted__tt_025C_1v80.json"
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 
@@ -73,9 +74,12 @@ def test_pin_rate_is_the_least_over_filaments_bars_and_cuts(strap):
     run = em_arc.runs[point]
     rates = [em.conductor_rate(conductor, limits.layer(conductor.layer)).rate
              for conductor in run.bars + run.filaments]
-    assert run.pin.rate == pytest.approx(min(rates), rel=1e-12)
-    # a filament can only be as dense as its bar or denser, so it binds
-    assert "#" in run.pin.conductor
+    # symmetric filaments tie within the tolerance, and the first of them is named
+    assert min(rates) <= run.pin.rate <= min(rates) * (1 + em.TIE)
+    # a filament is as dense as its bar or denser; where they tie within the tolerance the bar is named
+    conductors = run.bars + run.filaments
+    least = conductors[rates.index(min(rates))]
+    assert least.filament and least.name.split("#")[0] == run.pin.conductor.split("#")[0]
 
 
 def _max_capacitance():

@@ -5,7 +5,8 @@ import pytest
 
 from bremlim.emtable import EmTableError, em_loads, midpoint_misses, timing_axes
 
-LIBRARY = Path(__file__).parents[1] / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.lib"
+LIBRARY = (Path(__file__).parents[1] / "liberty" / "extracted" / "tt_025C_1v80"
+           / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib")
 
 
 @pytest.mark.parametrize("first,last", [(0.5e-15, 0.38e-12), (1e-15, 1.5e-15), (1e-15, 1.51e-15), (1e-15, 1e-12)])
@@ -141,9 +142,12 @@ def test_grid_section_holds_axes_and_keys(tmp_path):
     arc = Axes([1e-11, 2e-11], [1e-15, 2e-15, 4e-15])
     arc.label = "cell A->X"
     arc.cell = Cell(tmp_path, "r1 a b 1\n", "x = 1\n")
+    arc.cell.built.update(position=(2020, 910), access={"positions": [{"position_um": [2.02, 0.91], "rate": 2e10}]})
     section = emtable.grid_section([arc])
     assert section["arcs"] == {"cell A->X": {"slews_s": arc.slews, "loads_f": arc.loads}}
     assert section["inputs"] == {"cell": emtable.input_key(arc.cell)}
+    assert section["access"] == {"cell": {"position_nm": [2020, 910],
+                                          "positions": [{"position_um": [2.02, 0.91], "rate": 2e10}]}}
 
 
 # refinement

@@ -73,6 +73,31 @@ def test_missing_grid_file_and_missing_em_section_fail(tmp_path):
         grids.read(tmp_path / "grid.json", ("nldm", "em"))
 
 
+EM_ARCS = {"a": {"slews_s": [1e-11, 2e-11], "loads_f": [1e-15, 2e-15]}}
+
+
+@pytest.mark.parametrize("access, fails", [
+    ({"c": {"position_nm": [2020, 910], "positions": []}}, False),
+    ({}, False),
+    (None, True),
+    ({"c": {"position_nm": [2.02, 0.91]}}, True),
+    ({"c": {"position_nm": [2020]}}, True),
+    ({"c": [2020, 910]}, True),
+], ids=["whole-nm", "none-yet", "missing", "in-um", "one-coordinate", "bare-list"])
+def test_em_section_needs_the_pin_access(tmp_path, access, fails):
+    em = {"inputs": {"c": "k"}, "arcs": EM_ARCS}
+    if access is not None:
+        em["access"] = access
+    path = tmp_path / "grid.json"
+    path.write_text(json.dumps({"nldm": {"inputs": {"c": "k"}, "arcs": EM_ARCS}, "em": em}))
+    if fails:
+        with pytest.raises(GridError, match="access"):
+            grids.read(path, ("nldm", "em"))
+    else:
+        found = grids.read(path, ("nldm", "em"))["em"]["access"]
+        assert all(entry["position_nm"] == (2020, 910) for entry in found.values())
+
+
 def test_grid_file_round_trip(tmp_path):
     arc = make_arc(setup_in(tmp_path))
     grids.write(tmp_path / "grid.json", "a test", {"nldm": section([arc])})
@@ -202,7 +227,7 @@ def test_sampled_midpoints_that_hold_pass(tmp_path, monkeypatch):
 
 def test_thinned_committed_grid_fails_the_sampled_check(tmp_path, monkeypatch):
     from bremlim import kit, netlist, spice
-    from bremlim.cli import library_name
+    from bremlim.units import library_name
 
     monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
     cell, corner = "sky130_fd_sc_hd__lpflow_isobufsrc_4", "tt_025C_1v80"

@@ -11,8 +11,7 @@ from bremlim import kit, netlist, spice
 
 ROOT = Path(__file__).parents[1]
 DECK = Path(__file__).parent / "cases" / "input_energy.sp"
-LIBRARIES = {flavour: ROOT / "liberty" / f"bremlim_lpflow_{flavour}__tt_025C_1v80.lib"
-             for flavour in ("plain", "extracted")}
+UNITS = ROOT / "liberty"
 CORNER = "tt_025C_1v80"
 
 
@@ -82,22 +81,16 @@ def _group(parent, kind, name):
 
 
 @pytest.fixture(scope="module")
-def libraries():
-    parsed = {flavour: parse_liberty(path.read_text()) for flavour, path in LIBRARIES.items()}
-    for library in parsed.values():
-        assert library["voltage_unit"] == "1V"
-        assert library["capacitive_load_unit"] == [1, "pf"]
-    return parsed
-
-
-@pytest.fixture(scope="module")
 def case(request):
     return CASES[request.param]
 
 
 @pytest.fixture(scope="module")
-def written(libraries, case):
-    cell = _group(libraries[case.flavour], "cell", case.cell)
+def written(case):
+    library = parse_liberty((UNITS / case.flavour / CORNER / f"{case.cell}.lib").read_text())
+    assert library["voltage_unit"] == "1V"
+    assert library["capacitive_load_unit"] == [1, "pf"]
+    cell = _group(library, "cell", case.cell)
     timing = next(group for group in _group(cell, "pin", case.output).get_groups("timing")
                   if group["related_pin"] == case.pin)
     load = float(timing.get_group("cell_rise").get_array("index_2")[0][0]) * 1e-12

@@ -52,6 +52,14 @@ def test_worst_in_any_order(values, index):
     assert worst(values) == (index, 3.0)
 
 
+@pytest.mark.parametrize("share, index", [(0.5, 0), (0.99, 0), (1.01, 1), (2.0, 1)])
+def test_worst_tie_within_the_tolerance(share, index):
+    from bremlim.strap import TIE
+
+    assert worst([3.0, 3.0 * (1 + share * TIE), 1.0])[0] == index
+    assert worst([3.0 * (1 + share * TIE), 3.0, 1.0])[0] == 0
+
+
 def test_worst_of_nothing_or_nan_fails():
     with pytest.raises(StrapError):
         worst([])

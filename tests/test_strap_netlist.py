@@ -11,7 +11,7 @@ from bremlim.measure import charge
 from strap_setup import CELL, strap_arc
 
 ROOT = Path(__file__).parents[1]
-LIBRARY = ROOT / "liberty" / "bremlim_lpflow_extracted__tt_025C_1v80.lib"
+LIBRARY = ROOT / "liberty" / "extracted" / "tt_025C_1v80" / f"{CELL}.lib"
 
 # 5% is the bound the specification sets for a figure against a direct run
 DELAY_BOUND = 0.05

@@ -11,16 +11,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .geometry import GeometryError, load
+from .geometry import load
 from .solve import LoopSystem
-from .stack import StackError, load_stack
+from .stack import load_stack
+from ..errors import BremlimError, one_line
 
 PEER = Path("build/peer/release/bremlim-peer")
 TOLERANCE = 0.02
 PEER_KEYS = ("case", "ports", "frequencies_hz", "filaments", "resistance_ohm", "inductance_h", "solve_seconds")
 
 
-class PeerError(RuntimeError):
+class PeerError(BremlimError, RuntimeError):
     pass
 
 
@@ -169,8 +170,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows, times = compare(arguments.geometry, arguments.peer)
-    except (PeerError, GeometryError, StackError) as error:
-        print(f"bremlim.peec.compare: {error}", file=sys.stderr)
+    except BremlimError as error:
+        print(f"bremlim.peec.compare: {one_line(error)}", file=sys.stderr)
         return 2
 
     for row in rows:

@@ -8,6 +8,8 @@ import numpy as np
 import scipy.fft
 import scipy.interpolate
 
+from ..errors import BremlimError
+
 # record rule
 # The step starts at the finest median ngspice step among a cell's points, which is the step the deck set
 # for its fastest point, and halves until every point's resampled currents lie within TOLERANCE of its peak
@@ -21,7 +23,7 @@ MAX_LENGTH = 2**16
 NO_CURRENT = 1e-9
 
 
-class CrowdingError(ValueError):
+class CrowdingError(BremlimError, ValueError):
     pass
 
 

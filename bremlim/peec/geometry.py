@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..errors import BremlimError
+
 MU0 = 4e-7 * math.pi
 LENGTH_UNIT = "um"
 MICRON = 1e-6
@@ -19,7 +21,7 @@ GRADING = 2.0
 MAX_PER_AXIS = 32
 
 
-class GeometryError(ValueError):
+class GeometryError(BremlimError, ValueError):
     pass
 
 

@@ -10,6 +10,7 @@ Other orientations are integrated numerically (Neumann's formula).
 import numpy as np
 
 from .geometry import MU0
+from ..errors import BremlimError
 
 SCALE = MU0 / (4 * np.pi)
 
@@ -22,7 +23,7 @@ MAX_REFINEMENTS = 12
 QUADRATURE_TOLERANCE = 1e-7
 
 
-class InductanceError(ValueError):
+class InductanceError(BremlimError, ValueError):
     pass
 
 

@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import BremlimError
+
 STACK = Path(__file__).resolve().parent.parent / "data" / "sky130_stack.toml"
 
 FIELDS = {
@@ -13,7 +15,7 @@ FIELDS = {
 }
 
 
-class StackError(ValueError):
+class StackError(BremlimError, ValueError):
     pass
 
 

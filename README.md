@@ -2,7 +2,7 @@
 
 bremlim derives timing, power and output-current models and electromigration (EM) and load limits for the sky130 low-power cells from our own ngspice runs, the EM limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. Two netlist flavours are characterised: the kit's SPICE as shipped (plain) and our own Magic extraction of the kit layout (extracted). The output strap of each cell is read from the kit GDS, solved by our own PEEC filament solver, which is held against the fasterhenry crate, and written as a SPICE subcircuit for the EM runs (notes "Filament solver" and "Output strap" under `doc/`).
 
-Today both libraries hold the five combinational cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8` and `lpflow_clkinvkapwr_16`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it. For the five cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), and their `lock` and `rebuilt` checks pass as well. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also passes its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. The EM table of `clkinvkapwr_16` is left out, because its midpoints still miss the 2% bound after `make refine`. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the latch, which is not characterised yet, and the plain run's rough energy item of `isobufsrc_16` SLEEP stands on the list with a `tool:` reason and our own check in its place. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
+Every figure rests on the kit's device models in `libs.tech/combined`, the set that signoff simulates with, and each library's header says so. Today both libraries hold the five combinational cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8` and `lpflow_clkinvkapwr_16`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it. For the five cells `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each pass the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), and their `lock` and `rebuilt` checks pass as well. `rebuilt` holds each file of the build units that CI rebuilds (`grids/ci_sample`) to its committed copy, and `make stamps` shows that every other committed unit is what today's code and inputs would write. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also passes its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. The EM table of `clkinvkapwr_16` is left out, because its midpoints still miss the 2% bound after `make refine`. Both runs end `SIGNOFF OPEN`, because the `liberty` check fails on the latch, which is not characterised yet, and the plain run's rough energy item of `isobufsrc_16` SLEEP stands on the list with a `tool:` reason and our own check in its place. Those rows, and everything else not built yet, stand with their reasons on `signoff/pending`. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
 
 ## Set-up
 
@@ -10,10 +10,16 @@ On a fresh machine of the project's kind, from the repository root:
 
 | Command | What it does |
 | --- | --- |
-| `make sample` | creates `build/venv`, characterises the five cells in both flavours on the committed grids in `grids/` and writes their Liberty to `build/lib/plain/` and `build/lib/extracted/`, the extracted one with its EM tables, `max_capacitance` and the records `CELL.em.json` |
-| `make test` | creates `build/venv`, builds the peer harness, compares the filament solver with it, runs pytest, characterises the five cells, runs `signoff run` on both configurations, draws the error histograms under `build/histograms/` and prints `signoff/pending` |
+| `make sample` | creates `build/venv`, characterises the build units of the CI sample (`grids/ci_sample`) on the committed grids with their midpoint checks into `build/units/`, and writes both whole libraries from the committed unit files to `build/lib/plain/` and `build/lib/extracted/`, with every record beside them |
+| `make test` | creates `build/venv`, builds the peer harness, compares the filament solver with it, runs pytest, recomputes the stamp of every committed unit, does what `make sample` does, runs `signoff run` on both configurations, draws the error histograms under `build/histograms/` and prints `signoff/pending` |
 
 `.ci/run` installs missing Debian packages, finds Python 3.11 and calls `make test`.
+
+### Build units and whole libraries
+
+A build unit is one cell in one flavour at one corner. Its files are committed under `liberty/FLAVOUR/CORNER/`: `CELL.lib`, a whole Liberty library that holds the one cell with the corner's header, `CELL.current.json`, the cell's output current record, and in the extracted flavour `CELL.em.json`, the per-layer EM record. Each file is headed as generated and carries the unit's stamp, a hash of everything the unit is built from, by content: the netlist it simulates and its strap netlist, the device model files, the deck templates, its grid entry, the limit file, the kit's Liberty header and cell, the ngspice and Magic versions and the source of every module that the unit build imports.
+
+A user gets a whole library with `make assemble` (`python -m bremlim assemble`), which puts the committed unit files of each flavour together into `build/lib/FLAVOUR/bremlim_lpflow_FLAVOUR__tt_025C_1v80.lib` with no ngspice run, byte for byte the same on every run, and copies the records beside it. A cell with no unit file must stand on `signoff/pending` as not present, or assembly stops. `make libraries` rebuilds every unit on the committed grids with every NLDM and EM midpoint checked and writes the unit files over the committed ones. `make stamps` recomputes every unit's stamp (Magic and KLayout run, ngspice does not) and stops, naming `make libraries`, when a committed unit is not what today's inputs give.
 
 ## Tools
 
@@ -33,7 +39,9 @@ On a fresh machine of the project's kind, from the repository root:
 ## Commands
 
 ```
-python -m bremlim characterise [--flavour plain|extracted] [--extraction c|rc|rc_output] [--corner CORNER] [--cells CELL ...] [--out DIR] [--grid FILE] [--refine] [--sample FILE] [--straps DIR]
+python -m bremlim characterise [--flavour plain|extracted] [--extraction c|rc|rc_output] [--corner CORNER] [--cells CELL ...] [--out DIR] [--grid FILE] [--refine] [--sample FILE] [--midpoints sample|all] [--straps DIR]
+python -m bremlim assemble [--units DIR] [--out DIR] [--flavours FLAVOUR ...] [--corner CORNER] [--pending FILE]
+python -m bremlim stamps [--units DIR] [--corner CORNER] [--pending FILE] [--sample FILE] [--flavours FLAVOUR ...]
 python -m bremlim strap [--cells CELL ...] [--out DIR] [--compare] [--record FILE]
 python -m bremlim.datasheet REFERENCE.csv --out DIR [--label TEXT]
 python -m bremlim.emtable CELL.em.json ... --out FILE [--run TEXT]
@@ -45,9 +53,9 @@ python -m bremlim.peec.compare [--peer PATH] [--report FILE] GEOMETRY.json ...
 
 Every option's help gives its default. `characterise` prints, for each arc, the final grid and the worst midpoint miss, and then the number of decks (and how many came from the cache), the grid points, the ngspice CPU seconds and the wall seconds. `BREMLIM_JOBS` sets the number of ngspice workers (default: one per core). The extracted flavour runs Magic on a copy of each kit layout under `build/magic/`, in the mode that the report "Choice of the extraction mode" chose (`rc_output`), and `make extraction-choice` repeats that measurement.
 
-Every build runs exactly the points of the library's committed grid file, `grids/LIBRARY.json`, and checks midpoints only for the cells named in `grids/midpoint_sample`. A cell or arc missing from the file, a netlist that changed since it was made, a load axis that no longer reaches `default_max_transition` or a sampled midpoint past its bound stops the build and names `make refine`, which extends and refines every axis of every cell and flavour afresh and rewrites the files (note "Characterisation", section Grid).
+Every build runs exactly the points of the library's committed grid file, `grids/LIBRARY.json`, and checks midpoints for the units named in `grids/ci_sample` (`--midpoints all`: every midpoint of every unit). A cell or arc missing from the file, a netlist that changed since it was made, a load axis that no longer reaches `default_max_transition` or a checked midpoint past its bound stops the build with one line that names `make refine`, which extends and refines every axis of every cell and flavour afresh, picks each output's pin access and rewrites the files (note "Characterisation", section Grid). Every error that a user's input, a deck or a run can cause is printed as one line, with no traceback, and the command exits non-zero.
 
-The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the legal position of lowest allowed toggle rate, runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, and `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records. The benches are run by signoff; outside it they stop with a message.
+The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the position the grid file gives (the legal position of lowest allowed toggle rate, note "Output strap"), runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, and `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records. The benches are run by signoff; outside it they stop with a message.
 
 `strap` writes `build/screen/CELL.spice` for each cell at the via position of the DC screen, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
 
@@ -57,14 +65,14 @@ The extracted flavour then builds the output strap of each cell into `build/stra
 
 | Path | Contents |
 | --- | --- |
-| `bremlim/` | the package: `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `access.py` (pin access by allowed rate), `em.py` and `emtable.py` (EM limits, toggle rates, verdicts, the EM tables, `max_capacitance` and the per-layer record), `grids.py` (committed grid files), `datasheet.py` (histograms), `cellreport.py`, `pending.py`, `cli.py` |
+| `bremlim/` | the package: `units.py` (the build of a unit), `stamp.py` (its stamp), `unitcheck.py` (every committed unit's stamp), `assemble.py` (whole libraries from units), `kit.py` (kit files, shipped header), `netlist.py` and `magic.py` (plain and extracted netlists), `spice.py` (decks, cache, worker pool), `measure.py`, `table.py`, `logic.py`, `characterise.py`, `liberty.py`, `bench.py`, `layout.py` (the output strap from the GDS), `strap.py` (pin access, strap netlists), `sheet.py` (2-D resistance solve), `access.py` (pin access by allowed rate), `em.py` and `emtable.py` (EM limits, toggle rates, verdicts, the EM tables, `max_capacitance` and the per-layer record), `grids.py` (committed grid files), `datasheet.py` (histograms), `cellreport.py`, `pending.py`, `cli.py` |
 | `bremlim/decks/` | SPICE deck templates |
 | `bremlim/peec/` | the filament solver: stack, geometry files, filaments, partial inductance, loop solve, peer comparison |
 | `bremlim/data/` | `sky130_stack.toml`, the strap layers from the kit's technology LEF, and `sky130_em_limits.toml`, their EM limits with sources and stand-ins |
 | `peer/` | the Rust harness that solves a strap geometry with fasterhenry |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `liberty/` | the committed samples of the written libraries |
-| `grids/` | the committed grid file of each library, written by `make refine`, and the cells whose midpoints every build checks |
+| `liberty/` | the committed build units, `FLAVOUR/CORNER/CELL.lib` with the cell's records, written by `make libraries` |
+| `grids/` | the committed grid file of each library with the pin access of each output, written by `make refine`, the CI sample `ci_sample`, and the cells whose EM tables are left out |
 | `reports/` | short reports of measured figures, each naming its run |
 | `doc/` | design notes and the design review |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files taken from elsewhere, `tests/faults/` the planted patches |
