@@ -235,7 +235,7 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - The sample row was priced at 14 minutes. With ``isobufsrc_4`` and ``clkbufkapwr_8`` at the measured 0.85 s a strap point on two cores it costs about 22 minutes, and the total passes 55 minutes before the latch.
      - blocks a requirement
      - The sample is chosen by measured cost (``inputiso1p_1`` for the VPWR path, 560 EM points against 1,250) and the design is adopted only after a timed two-core run. The parent's filament figures of each strap point are computed in the workers.
-     - ``.ci/run`` on a clean clone held to two cores (report "Characterisation budget").
+     - ``.ci/run`` on a clean clone of commit 0b69240 held to two cores: 31 min 37 s (report "Characterisation budget", section Build units and the CI sample on two cores).
    * - DR45
      - Only the extracted records were to be committed. The plain ``direct`` bench of a cell outside the sample reads a current record that no CI run writes, exits non-zero, and fails every landing.
      - blocks a requirement

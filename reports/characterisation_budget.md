@@ -64,3 +64,43 @@ The whole run passed (exit 0, both signoff runs SIGNOFF OPEN) in 63 min 50 s of 
 A second clean-clone run, of commit 15b5809, in which the `strap` bench measures four periods after the first instead of ten, ran at the same time on two other cores (`taskset -c 0,1`). It passed (exit 0, both signoff runs SIGNOFF OPEN) in 58 min 53 s, with 415 s for the benches. That run is the one of the code as it stands, and it is within the 60-minute bound by one minute.
 
 The cost has three large parts: the EM grid (22.7 minutes, 3,081 strap points), the extracted NLDM grid with its midpoint sample (8.2 minutes) and the benches. A minute of margin does not hold the latch of the next issue. The parts that can be cut without touching a bound are the parent's filament figures, which could run in the workers, and the plain flavour's grid, which runs the large cells at about 1 s a point.
+
+## Build units and the CI sample on two cores
+
+Every cell, flavour and corner is now a build unit with committed files and a stamp, and CI rebuilds only the units of `grids/ci_sample` (the plain and extracted `inputiso1p_1` and the extracted `clkbufkapwr_8`) with their midpoint checks. The other units are checked through their stamps, signoff's `arcs` and `reference` checks and the benches of every cell, all on the libraries assembled from the committed units. The strap figures of each EM point are now worked out in the worker that ran its deck, so the parent's share fell from about 0.20 s to 0.005 s of CPU a strap point (16 points of `isobufsrc_4`, two workers).
+
+`.ci/run` on a clean clone of commit 0b69240, with CI=true, an empty HOME and `taskset -c 0,1` (two ngspice workers), passed in 31 min 37 s (1,897 s). A clean-clone `make libraries` ran on cores 2 to 7 of the same machine at the same time. The clone had no `../shared` beside it, so signoff's `lock` check had nothing to compare. The figures below are the ones the run printed.
+
+| Step | Decks | Grid points | ngspice CPU (s) | Wall (s) |
+| --- | --- | --- | --- | --- |
+| pytest (867 passed, 7 xfailed) | | | | 409 |
+| plain `inputiso1p_1`, grid, midpoints, input power and leakage | 59 | 464 | 102.2 | 62.0 |
+| extracted sample, NLDM grid | 22 | 176 | 64.7 | 38.7 |
+| extracted sample, NLDM midpoints | 57 | 439 | 154.9 | 85.4 |
+| extracted sample, input power and leakage | 4 | 22 | 3.9 | 2.7 |
+| extracted sample, EM grid (three arcs) | 145 | 1,158 | 456.4 | 302.0 |
+| extracted sample, EM midpoint sample | 41 | 316 | 125.7 | 84.3 |
+| extracted sample, `max_capacitance` bisection | 25 | 121 | 69.0 | 50.0 |
+| extracted sample in all | 297 | 2,241 | 879.7 | 576.7 |
+
+signoff printed, for the plain run, 31 s for `logic`, 47 s for `arcs` and 68 s for the benches, and for the extracted run 43 s for `logic`, 139 s for `arcs`, 424 s for the benches and 161 s for the planted faults. The rest (venv and pip, the peer harness, `make stamps`, assembly and the histograms) took the remaining ten minutes or so.
+
+The run is 19 minutes shorter than the architecture's total of 50.5 minutes and 27 minutes shorter than the last run that built every unit (58 min 53 s), and it misses the goal of 30 minutes by under two. The EM grid of the sample costs 5 minutes where the whole EM grid cost 22.7. The bound of 60 minutes leaves about 28 minutes for the latch, which may take them in all: its extracted unit in the sample (guessed at 5 minutes), its benches and `arcs` items in both signoff runs, and its tests.
+
+## make libraries on a clean clone
+
+`make venv libraries` on a clean clone of commit 0b69240, with an empty HOME and `taskset -c 2-7` (six ngspice workers, while the two-core `.ci/run` above used cores 0 and 1), took 47 min (2,819 s) from an empty cache and wrote every unit file byte for byte equal to the committed one, so `git status` in the clone showed no change. It checked every NLDM midpoint of both flavours and every EM midpoint, and none missed its bound.
+
+| Step | Decks | Grid points | ngspice CPU (s) | Wall (s) |
+| --- | --- | --- | --- | --- |
+| plain, grid | 106 | 842 | 588.8 | 112.5 |
+| plain, every midpoint | 280 | 2,212 | 1,515.0 | 272.5 |
+| plain, input power and leakage | 11 | 66 | 27.0 | 9.7 |
+| extracted, grid | 96 | 754 | 714.6 | 139.7 |
+| extracted, every NLDM midpoint | 250 | 1,966 | 1,692.6 | 303.1 |
+| extracted, input power and leakage | 11 | 62 | 27.3 | 9.9 |
+| EM grid (seven arcs) | 388 | 3,081 | 2,175.3 | 512.4 |
+| every EM midpoint | 1,072 | 8,560 | 5,880.8 | 1,285.8 |
+| `max_capacitance` bisection | 45 | 209 | 168.1 | 65.1 |
+
+The extracted `make refine` that wrote the committed grid file, with the pin access of each output, ran from an empty cache on this machine's eight cores while other jobs shared them: 1,901 decks, 14,716 points, 11,972 s of ngspice CPU and 72 min of wall time. It gave the same axes as the committed grid for every arc, and only the EM input key of `inputiso1p_1` changed, because its via moved to (2.020, 0.910) um.
