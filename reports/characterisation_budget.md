@@ -85,7 +85,9 @@ Every cell, flavour and corner is now a build unit with committed files and a st
 
 signoff printed, for the plain run, 31 s for `logic`, 47 s for `arcs` and 68 s for the benches, and for the extracted run 43 s for `logic`, 139 s for `arcs`, 424 s for the benches and 161 s for the planted faults. The rest (venv and pip, the peer harness, `make stamps`, assembly and the histograms) took the remaining ten minutes or so.
 
-The run is 19 minutes shorter than the architecture's total of 50.5 minutes and 27 minutes shorter than the last run that built every unit (58 min 53 s), and it misses the goal of 30 minutes by under two. The EM grid of the sample costs 5 minutes where the whole EM grid cost 22.7. The bound of 60 minutes leaves about 28 minutes for the latch, which may take them in all: its extracted unit in the sample (guessed at 5 minutes), its benches and `arcs` items in both signoff runs, and its tests.
+On all eight cores, `.ci/run` on another clean clone of 0b69240, this one with `../shared` beside it so that `lock` passed in both signoff runs, passed in 21 min 6 s (1,266 s), with pytest at 5 min 35 s.
+
+The two-core run is 19 minutes shorter than the architecture's total of 50.5 minutes and 27 minutes shorter than the last run that built every unit (58 min 53 s), and it misses the goal of 30 minutes by under two. The EM grid of the sample costs 5 minutes where the whole EM grid cost 22.7. The bound of 60 minutes leaves about 28 minutes for the latch, which may take them in all: its extracted unit in the sample (guessed at 5 minutes), its benches and `arcs` items in both signoff runs, and its tests.
 
 ## make libraries on a clean clone
 
