@@ -1,31 +1,26 @@
 """Every committed unit's stamp recomputed from today's inputs: Magic and KLayout run, ngspice does not."""
 
 from pathlib import Path
+from types import SimpleNamespace
 
-from . import assemble, grids, kit, layout, netlist, stamp, strap, units
-from .errors import BremlimError
-
-
-class UnitCheckError(BremlimError, RuntimeError):
-    pass
+from . import assemble, emtable, grids, kit, layout, netlist, stamp, units
 
 
 def expected_files(flavour, cell, left_out):
     return units.unit_files(flavour, cell, em_table=cell not in left_out)
 
 
-def unit_netlists(found, flavour, cell, grid, left_out, netlists, straps):
+def unit_netlists(found, flavour, cell, grid, grid_path, left_out, netlists, straps):
     """The netlist a unit simulates and, for an EM table, its strap netlist at the committed pin access."""
     if flavour == "plain":
         return netlist.plain(found, cell, Path("build/netlists/plain")), None
     path = netlist.extracted(found, cell, Path(netlists), netlist.EXTRACTION)
     if cell in left_out:
         return path, None
-    entry = grid["em"]["access"].get(cell)
-    if entry is None:
-        raise UnitCheckError(f"{cell}: the extracted grid file has no pin access for it; run {grids.REFINE}")
-    built = strap.build(found, cell, layout.OUTPUTS[cell], path, Path(straps), position=entry["position_nm"],
-                        reason=f"picked by {grids.REFINE} as the lowest allowed toggle rate")
+    # the strap exactly as the unit build places it
+    setup = SimpleNamespace(cell=cell, netlist=path)
+    built = emtable.committed_access(found, setup, layout.OUTPUTS[cell], Path(straps), grid["em"]["access"],
+                                     grid_path)
     return path, built["path"]
 
 
@@ -48,7 +43,8 @@ def check_flavour(found, flavour, corner, root, pending_path, left_out, netlists
             problems.append(f"{flavour} {cell}: {grid_path} has no entry for it; run {grids.REFINE}")
             continue
         before = len(problems)
-        netlist_path, strap_path = unit_netlists(found, flavour, cell, grid, left_out, netlists, straps)
+        netlist_path, strap_path = unit_netlists(found, flavour, cell, grid, grid_path, left_out, netlists,
+                                                 straps)
         value = stamp.stamp(stamp.inputs((flavour, corner, cell), found, netlist_path, grid_path, strap_path,
                                          left_out.get(cell) if flavour == "extracted" else None))
         for file in files:

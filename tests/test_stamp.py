@@ -30,8 +30,8 @@ def stamps():
     for flavour, cell in json.loads(sys.argv[1]):
         grid_path = grids.library_grid("grids", units.library_name(flavour, "tt_025C_1v80"))
         grid = grids.read(grid_path, ("nldm", "em") if flavour == "extracted" else ("nldm",))
-        netlist_path, strap_path = unitcheck.unit_netlists(found, flavour, cell, grid, left_out, "build/extracted",
-                                                           "build/strap")
+        netlist_path, strap_path = unitcheck.unit_netlists(found, flavour, cell, grid, grid_path, left_out,
+                                                           "build/extracted", "build/strap")
         parts = stamp.inputs((flavour, "tt_025C_1v80", cell), found, netlist_path, grid_path, strap_path)
         values[f"{flavour} {cell}"] = stamp.stamp(parts)
     return values
