@@ -12,7 +12,7 @@ PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
 .PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report cell-report \
-	libraries stamps units assemble
+	libraries stamps units assemble latch-report
 
 CORNER := tt_025C_1v80
 # the build units of the CI sample, by flavour
@@ -94,6 +94,11 @@ refine: venv
 
 em-report: venv
 	python -m bremlim.emtable liberty/extracted/$(CORNER)/*.em.json --out reports/em_tables.md \
+		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
+
+# The latch's constraints, pulse width and stored-state leakage of the committed units against the kit
+latch-report: venv
+	python -m bremlim.latchreport --out reports/latch.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # Kit medians, worst arcs items and pin access of every cell, from the last signoff runs, with the

@@ -142,8 +142,13 @@ def direct(record_path, cell):
     record = records.read(record_path)
     netlist_path = strap_netlist(record, cell, folder)
     supplies = record["supplies"]
-    worst = 0.0
+    worst, played = 0.0, 0
     for arc in record["arcs"].values():
+        if arc["timing_type"] != "combinational":
+            print(f"# {arc['related_pin']}->{arc['output']} ({arc['timing_type']}) is not played back: the bench "
+                  f"toggles one input with the others held")
+            continue
+        played += 1
         for point in bench_points(arc):
             rate, ours, measured = run_point(cell, arc, point, header, netlist_path, folder, vdd, supplies)
             for figure in ("average", "rms", "peak"):
@@ -152,6 +157,8 @@ def direct(record_path, cell):
                 print(f"# {arc['related_pin']}->{arc['output']} slew {point['slew_s']:.4g} s load "
                       f"{point['load_f']:.4g} F at {rate:.4g} toggles/s: {figure} ours {ours[figure]:.5g} A, "
                       f"direct {measured[figure]:.5g} A, ratio {ratio:.3f}")
+    if not played:
+        raise BenchError(f"{record_path} holds no arc that the bench can play back")
     print(f"worst_ratio = {worst:.6f}")
     return 0
 

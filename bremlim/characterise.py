@@ -42,6 +42,8 @@ class Setup:
     thresholds: measure.Thresholds
     rails: tuple = ()
     reltol: str = "1e-4"
+    # the deck templates that shape the cell's grid
+    templates: tuple = ("arc.sp",)
 
 
 @dataclass
@@ -60,6 +62,11 @@ class Arc:
     steady: bool = False
     power_pin: str = None
     step_share: int = 20
+    timing_type: str = "combinational"
+    # deck and measurement of arcs that are not run as one input toggling, such as a latch's enable
+    render: object = None
+    measurer: object = None
+    latch: object = None
 
     @property
     def label(self):
@@ -227,13 +234,13 @@ def _run_points(requests):
         todo = [point for point in dict.fromkeys(points) if point not in arc.results]
         for start in range(0, len(todo), CHUNK):
             chunk = todo[start:start + CHUNK]
-            jobs.append((arc, chunk, arc_deck(arc, chunk)))
+            jobs.append((arc, chunk, (arc.render or arc_deck)(arc, chunk)))
     jobs.sort(key=lambda job: -deck_work(job[0], job[1]))
     outputs = spice.run_all([deck for _, _, deck in jobs])
     for (arc, chunk, deck), output in zip(jobs, outputs):
         for point, name in zip(chunk, deck.outputs):
             try:
-                arc.results[point] = measure_point(arc, output[name], *point)
+                arc.results[point] = (arc.measurer or measure_point)(arc, output[name], *point)
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{arc.label} at slew {point[0]:.4g} s, load {point[1]:.4g} F: {error}") from None
 
@@ -425,8 +432,8 @@ def sweep(arcs, limit, stages, log=print):
 
 
 def grid_key(setup):
-    """What shapes a cell's NLDM grid besides the code: its netlist and the deck template."""
-    return grids.netlist_key(setup.netlist, spice.DECKS / "arc.sp")
+    """What shapes a cell's NLDM grid besides the code: its netlist and its deck templates."""
+    return grids.netlist_key(setup.netlist, *(spice.DECKS / name for name in setup.templates))
 
 
 def committed(arcs, grid, path, limit, sample, stages, log=print):
@@ -569,7 +576,7 @@ def cell_setup(kit, header, shipped, cell, flavour, corner, netlist_path, proces
     return Setup(cell=cell, flavour=flavour, corner=corner, netlist=Path(netlist_path).resolve(),
                  ports=netlist.ports(netlist_path, cell), models=spice.model_block(kit.models, process),
                  temp=temp, vdd=vdd, supplies=supplies, thresholds=measure.Thresholds.from_header(header),
-                 rails=rails)
+                 rails=rails, templates=("arc.sp", "latch.sp") if "sequential" in shipped else ("arc.sp",))
 
 
 def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print):
@@ -577,11 +584,15 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
 
     grid is (section, path) of a committed grid file; without one every axis is extended and refined.
     """
+    from . import latch
+
     stages = Stages()
     stages.start("side states")
     arcs, by_cell = [], {}
+    latches = [setup for setup in setups if "sequential" in shipped_cells[setup.cell]]
     for setup in setups:
-        cell_arcs = make_arcs(setup, shipped_cells[setup.cell])
+        shipped = shipped_cells[setup.cell]
+        cell_arcs = latch.make_arcs(setup, shipped) if setup in latches else make_arcs(setup, shipped)
         by_cell[setup.cell] = cell_arcs
         arcs += cell_arcs
     pick_side_states(arcs)
@@ -595,6 +606,8 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
     # input pins toggling with the output held
     steady, leakage_jobs = [], []
     for setup in setups:
+        if setup in latches:
+            continue
         shipped = shipped_cells[setup.cell]
         functions = {name: pin["function"] for name, pin in shipped["pins"].items() if pin.get("direction") == "output"}
         first = by_cell[setup.cell][0]
@@ -611,10 +624,21 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
     for (setup, deck, states), output in zip(leakage_jobs, outputs[len(steady_jobs):]):
         leakage[setup.cell] = [(state, leakage_power(setup, output[name])) for state, name in zip(states, deck.outputs)]
 
+    # latches: their input pins, stored states and constraint searches
+    rest = {}
+    for setup in latches:
+        stages.start("latch input power, leakage and constraints")
+        rest[setup.cell] = latch.characterise_rest(by_cell[setup.cell], log=log)
+        steady_power.update(rest[setup.cell]["steady_power"])
+        leakage[setup.cell] = rest[setup.cell]["leakage"]
+
     models = {}
     for setup in setups:
         models[setup.cell] = assemble(setup, shipped_cells[setup.cell], by_cell[setup.cell],
-                                      steady_power, leakage[setup.cell], header)
+                                      steady_power, leakage[setup.cell], header,
+                                      rest[setup.cell]["capacitance"] if setup.cell in rest else {})
+        if setup.cell in rest:
+            latch.finish(models[setup.cell], by_cell[setup.cell], rest[setup.cell], header["time_unit"])
     stages.stop()
     return models, by_cell, stages.rows
 
@@ -627,7 +651,8 @@ def _capacitance_point(arc):
     return slew, arc.loads[0]
 
 
-def assemble(setup, shipped, arcs, steady_power, leakage, header):
+def assemble(setup, shipped, arcs, steady_power, leakage, header, capacitance=None):
+    """The cell model from its arcs; capacitance adds (pin, edge) input charge figures of other runs."""
     time_unit, cap_unit = header["time_unit"], header["capacitive_load_unit"]
     energy_unit = header["voltage_unit"] ** 2 * cap_unit
     power_unit = header["leakage_power_unit"]
@@ -641,7 +666,7 @@ def assemble(setup, shipped, arcs, steady_power, leakage, header):
         loads = [value / cap_unit for value in arc.loads]
         grid = [[arc.results[(slew, load)] for load in arc.loads] for slew in arc.slews]
         output.setdefault("timing", []).append({
-            "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": "combinational",
+            "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.timing_type,
             "index_1": slews, "index_2": loads,
             "tables": {name: [[_table_value(point, name) / time_unit for point in row] for row in grid]
                        for name in TIMING_TABLES},
@@ -657,6 +682,8 @@ def assemble(setup, shipped, arcs, steady_power, leakage, header):
             for key in (edge, "rise" if edge == "fall" else "fall"):
                 if figures[key]["input_rising"] == (edge == "rise"):
                     related.setdefault(f"{edge}_capacitance_all", []).append(figures[key]["input_capacitance"] / cap_unit)
+    for (name, edge), values in (capacitance or {}).items():
+        pins[name].setdefault(f"{edge}_capacitance_all", []).extend(value / cap_unit for value in values)
     for name, entry in pins.items():
         if entry.get("direction") != "input":
             continue
@@ -689,7 +716,7 @@ def assemble(setup, shipped, arcs, steady_power, leakage, header):
 def _record(arc):
     return {
         "related_pin": arc.related, "output": arc.output, "side": arc.side, "sense": arc.sense,
-        "slews_s": arc.slews, "loads_f": arc.loads,
+        "timing_type": arc.timing_type, "slews_s": arc.slews, "loads_f": arc.loads,
         "points": [{"slew_s": slew, "load_f": load, "ramp_s": point_timing(arc, slew, load)["ramp"],
                     **arc.results[(slew, load)]}
                    for slew in arc.slews for load in arc.loads],

@@ -81,7 +81,7 @@ def main(argv=None):
     run.add_argument("--corner", default=CORNER,
                      help=f"corner of the kit's shipped Liberty, which gives the header (default: {CORNER})")
     run.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL",
-                     help="cells to characterise (default: the five combinational cells)")
+                     help="cells to characterise (default: all six)")
     run.add_argument("--out", default=None, metavar="DIR",
                      help="folder for the unit files, one Liberty and its records a cell "
                           "(default: build/units/FLAVOUR/CORNER)")

@@ -529,8 +529,8 @@ def arc_record(em_arc):
     return {
         "summary": summary(em_arc),
         "related_pin": em_arc.arc.related, "output": em_arc.arc.output, "side": em_arc.arc.side,
-        "sense": em_arc.arc.sense, "slews_s": em_arc.slews, "loads_f": em_arc.loads,
-        "points": [point_entry(em_arc, point) for point in _grid(em_arc)],
+        "sense": em_arc.arc.sense, "timing_type": em_arc.arc.timing_type, "slews_s": em_arc.slews,
+        "loads_f": em_arc.loads, "points": [point_entry(em_arc, point) for point in _grid(em_arc)],
         "max_capacitance": em_arc.max_capacitance,
     }
 
@@ -555,7 +555,8 @@ def build_cells(kit, header, shipped_cells, setups, arcs_by_cell, limits, corner
     for setup in setups:
         pin = next(name for name, entry in shipped_cells[setup.cell]["pins"].items()
                    if entry.get("direction") == "output")
-        arcs = [arc for arc in arcs_by_cell[setup.cell] if arc.output == pin]
+        # A latch's current is taken from its data arc, whose toggles are its fastest.
+        arcs = [arc for arc in arcs_by_cell[setup.cell] if arc.output == pin and arc.timing_type == "combinational"]
         if access is None:
             first = strap.build(kit, setup.cell, pin, setup.netlist, folder)
             built = pick_access(kit, setup, pin, first, arcs, limits, corner_c, folder)

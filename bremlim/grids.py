@@ -85,6 +85,27 @@ def write(path, command, sections):
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
+def merged(path, sections, cells):
+    """New sections for the cells just refined, with every other cell's entries kept from the file."""
+    if not Path(path).is_file():
+        return sections
+    try:
+        old = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise GridError(f"{path}: {error}") from None
+    cells = set(cells)
+
+    def others(entries, key=lambda name: name):
+        return {name: value for name, value in entries.items() if key(name) not in cells}
+
+    result = {}
+    for name, section in sections.items():
+        kept = old.get(name, {})
+        result[name] = {part: {**others(kept.get(part, {}), key=lambda label: label.split()[0]), **entries}
+                        for part, entries in section.items()}
+    return result
+
+
 def axes(grid, label, cell, key, path):
     """An arc's committed slews and loads; stops when the arc is missing or its cell's inputs changed."""
     if grid["inputs"].get(cell) is None or label not in grid["arcs"]:

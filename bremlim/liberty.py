@@ -11,6 +11,7 @@ UNITS = {
 CAPACITANCE_UNITS = {1e-12: "pf", 1e-15: "ff"}
 CELL_ATTRIBUTES = ("cell_footprint", "is_isolation_cell")
 PIN_ATTRIBUTES = ("clock", "isolation_cell_data_pin", "isolation_cell_enable_pin", "power_down_function")
+CONSTRAINT_TYPES = ("setup_", "hold_", "min_pulse_width")
 
 
 class LibertyError(BremlimError, ValueError):
@@ -76,18 +77,35 @@ class Writer:
         self.close()
 
 
+def constraint(group):
+    return group["timing_type"].startswith(CONSTRAINT_TYPES)
+
+
 def _templates(models):
     delay, power, inputs = set(), set(), set()
     for model in models:
         for pin in model["pins"].values():
             for group in pin.get("timing", []):
-                delay.add((len(group["index_1"]), len(group["index_2"])))
+                if not constraint(group):
+                    delay.add((len(group["index_1"]), len(group["index_2"])))
             for group in pin.get("internal_power", []):
                 if "index_2" in group:
                     power.add((len(group["index_1"]), len(group["index_2"])))
                 else:
                     inputs.add(len(group["index_1"]))
     return sorted(delay), sorted(power), sorted(inputs)
+
+
+def _constraint_templates(models):
+    """(rows, columns) of every constraint table, columns None where it has one index."""
+    return sorted({(len(group["index_1"]), len(group.get("index_2", [])) or None)
+                   for model in models for pin in model["pins"].values()
+                   for group in pin.get("timing", []) if constraint(group)}, key=lambda shape: (shape[0], shape[1] or 0))
+
+
+def _constraint_template(group):
+    rows, columns = len(group["index_1"]), len(group.get("index_2", []))
+    return f"constraint_{rows}x{columns}" if columns else f"constraint_{rows}"
 
 
 def _em_templates(models):
@@ -152,6 +170,16 @@ def write(path, name, header, models, comment):
         out.line(f'index_1 ({_row(range(1, rows + 1))});')
         out.close()
 
+    for rows, columns in _constraint_templates(models):
+        out.open(f'lu_table_template ("{_constraint_template({"index_1": range(rows), "index_2": range(columns or 0)})}")')
+        out.line('variable_1 : "related_pin_transition";')
+        if columns:
+            out.line('variable_2 : "constrained_pin_transition";')
+        out.line(f'index_1 ({_row(range(1, rows + 1))});')
+        if columns:
+            out.line(f'index_2 ({_row(range(1, columns + 1))});')
+        out.close()
+
     for rows, columns in _em_templates(models):
         out.open(f'em_lut_template ("em_{rows}x{columns}")')
         out.line('variable_1 : "input_transition_time";')
@@ -180,6 +208,12 @@ def _cell(out, model):
         out.line(f"value : {number(state['value'])};")
         out.close()
     out.line(f"cell_leakage_power : {number(model['cell_leakage_power'])};")
+    if "latch" in model:
+        latch = model["latch"]
+        out.open("latch (" + ", ".join(f'"{name}"' for name in latch["names"]) + ")")
+        out.line(f'enable : "{latch["enable"]}";')
+        out.line(f'data_in : "{latch["data_in"]}";')
+        out.close()
     for pg in model["pg_pins"]:
         out.open(f'pg_pin ("{pg["name"]}")')
         out.line(f'pg_type : "{pg["pg_type"]}";')
@@ -208,13 +242,19 @@ def _pin(out, name, pin):
         if key in pin.get("attributes", {}):
             out.line(f"{key} : {_string(pin['attributes'][key])};")
     for group in pin.get("timing", []):
-        rows, columns = len(group["index_1"]), len(group["index_2"])
         out.open("timing ()")
         out.line(f'related_pin : "{group["related_pin"]}";')
-        out.line(f'timing_sense : "{group["timing_sense"]}";')
+        if "related_output_pin" in group:
+            out.line(f'related_output_pin : "{group["related_output_pin"]}";')
+        if "timing_sense" in group:
+            out.line(f'timing_sense : "{group["timing_sense"]}";')
         out.line(f'timing_type : "{group["timing_type"]}";')
+        if constraint(group):
+            template = _constraint_template(group)
+        else:
+            template = f"delay_{len(group['index_1'])}x{len(group['index_2'])}"
         for table, values in group["tables"].items():
-            out.table(table, f"delay_{rows}x{columns}", group["index_1"], values, group["index_2"])
+            out.table(table, template, group["index_1"], values, group.get("index_2"))
         out.close()
     for group in pin.get("internal_power", []):
         out.open("internal_power ()")

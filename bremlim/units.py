@@ -7,10 +7,9 @@ from pathlib import Path
 from . import characterise, em, emtable, grids, kit, liberty, magic, netlist, records, spice, stamp
 from .errors import BremlimError
 
-# the cells built today; the latch stands on the pending list until it is characterised
 CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
          "sky130_fd_sc_hd__lpflow_isobufsrc_16", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-         "sky130_fd_sc_hd__lpflow_clkinvkapwr_16")
+         "sky130_fd_sc_hd__lpflow_clkinvkapwr_16", "sky130_fd_sc_hd__lpflow_inputisolatch_1")
 FLAVOURS = ("plain", "extracted")
 CORNER = "tt_025C_1v80"
 KIT = "sky130A"
@@ -123,7 +122,7 @@ def characterise_units(arguments):
                                       for cell_arcs in arcs.values() for arc in cell_arcs}}}
         if em_section is not None:
             sections["em"] = em_section
-        grids.write(grid_path, "make refine", sections)
+        grids.write(grid_path, "make refine", grids.merged(grid_path, sections, arguments.cells))
         print(f"wrote {grid_path}")
 
     out = Path(arguments.out)

@@ -1,9 +1,10 @@
 Characterisation
 ================
 
-This note describes how bremlim turns ngspice runs into Liberty tables, as built today for the plain
-netlists of ``lpflow_inputiso1p_1`` and ``lpflow_isobufsrc_4`` at ``tt_025C_1v80``. The parts that are
-not built yet are listed in ``signoff/pending``, and the rules they must follow are at the end.
+This note describes how bremlim turns ngspice runs into Liberty tables for the six cells in both
+netlist flavours at ``tt_025C_1v80``. The combinational cells come first and the isolation latch has a
+section of its own. The parts that are not built yet are listed in ``signoff/pending``, and the rules
+they must follow are at the end.
 
 Decks
 -----
@@ -63,8 +64,9 @@ with the edges a few nanoseconds apart, is near zero, and separate runs of each 
 point gave 0.24 fJ. The difference is one of definition, and signoff's item passes.
 
 Pin capacitance is the input source's charge over the swing, at the grid point
-nearest 0.1 ns and the smallest load, the larger of the arcs the pin drives. Leakage is an operating
-point for every input state.
+nearest 0.1 ns and the smallest load, the larger of the arcs the pin drives (for the latch, of its arcs
+and of the runs that toggle the pin with Q held). Leakage is an operating point for every input state
+of a combinational cell. The latch's stored states are written first (section The isolation latch).
 
 Grid
 ----
@@ -143,17 +145,83 @@ window, and a run that fails this stops the build with the charge of each pin. T
 cell, so a deck that wired a KAPWR cell's pull-up to the VPWR source would fail
 (``tests/test_rails.py``). Energy is the sum over every power pin.
 
+The isolation latch
+-------------------
+
+``lpflow_inputisolatch_1`` is transparent while SLEEP_B is high, so Q follows D, and it stores when
+SLEEP_B falls. Its decks come from their own template (``bremlim/decks/latch.sp``), in which D and
+SLEEP_B are piecewise-linear sources whose corners every run moves with ``alterparam``. An edge is timed
+at its input threshold crossing, as in Liberty, and an input's waveform is the sum of its ramps clipped
+to the rails. A pulse shorter than its own edges therefore reaches only part of the swing, which is
+also how signoff builds it. Edges that only lead up to a measurement take 10 ps, the least slew of the
+kit's index, and each is followed by 1 ns of quiet time.
+
+Every run starts from the operating point with SLEEP_B high, where Q is decided by D, and writes the
+value it needs by moving D while the latch is open. Before each measured edge the run checks that Q lies
+within 10% of the supply of the rail its stored value puts it at. A run that fails this stops the build
+with the stored value and the voltage found (DR5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - D to Q (``combinational``)
+     - SLEEP_B held high, D toggled as in any arc, Q checked low before the rise and high before the fall.
+   * - SLEEP_B to Q (``rising_edge``)
+     - Two opening edges a run (DR16). SLEEP_B falls with Q at 1, D falls while the latch is closed, and
+       SLEEP_B rises (Q falls). Then SLEEP_B falls with Q at 0, D rises, and SLEEP_B rises again (Q rises).
+       Only the rising edges are timed, at the point's slew.
+   * - ``setup_falling`` of D
+     - The latch is open with Q at the old value, D moves at the constrained slew, and SLEEP_B falls at the
+       related slew, offset later. The cell works where Q ends at the new value and the D to Q delay is at
+       most ``violation_delay_degrade_pct`` (10%) above the delay at the far end of the search.
+   * - ``hold_falling`` of D
+     - SLEEP_B falls on the old value and D moves offset later. The cell works where Q stays within 10% of
+       the supply of its stored rail for the whole run (DR15). There is no output edge to time.
+   * - ``min_pulse_width`` of SLEEP_B
+     - The latch is closed on the old value, D moves, and SLEEP_B pulses high for the width at the related
+       slew on both edges. The cell works where Q ends within 10% of the supply of the new value and its
+       delay from the opening edge is at most ``violation_delay_degrade_pct`` above the delay of the
+       longest pulse. The table takes the larger of writing 0 and writing 1, and never less than the
+       ramp's own length.
+   * - internal power of D and SLEEP_B
+     - SLEEP_B toggled with D and Q low, and D toggled with the latch closed on Q low, each edge counted
+       over 10 ns as for the combinational cells. The ``when`` names Q.
+   * - leakage
+     - Each of the six stored states is written from the other value, the latch is closed where SLEEP_B is
+       low, D moves to its level, and the state is held for 1 ms with steps of up to 20 us. Q is checked
+       at its rail and the supply currents are read at the end. Each current must lie within 1% of its
+       value at 0.5 ms, and a powered supply must deliver it, or the run fails. In a plain run the VPWR
+       current was still about 30 times its final value 8 ns after the last edge, and moved by under
+       0.3% from 0.1 ms to 1 ms.
+
+A pulse shorter than its ramps never reaches the rail, and below half of them it does not cross the
+threshold at which a timing tool measures its width. Such a pulse can still write the latch (at 1.5 ns
+the plain netlist is written by a pulse whose top is 0.82 V), but its width means nothing to STA, so the
+written width is never less than the ramp. At 0.5 ns and 1.5 ns that floor is the figure, as in the kit.
+
+Each constraint is a bisection for the least offset at which the cell works, over every point of the
+shipped constraint index (3 related by 3 constrained slews, and 3 slews for the pulse). The interval runs
+from minus to plus both ramps and 1 ns (from 0 to twice the ramp and 2 ns for the pulse). Both ends are
+run first, the far end first so that setup has its reference delay, and a search whose ends do not fail
+and work as expected stops the build. Then 14 halvings leave under 1 ps of the widest interval, and the
+limit written is the working end. Every search's step runs together in shared decks of up to five runs,
+so the models load once per deck. Setup, hold and pulse are run at the smallest load of the D to Q grid.
+
+The EM table, ``max_capacitance`` and the per-layer record of Q come from the D to Q arc, on the strap
+netlist as for the other cells, so the table's ``related_pin`` is D. At the fastest slew the two arcs
+carry the same current within 0.5%, but at slow slews SLEEP_B reaches the output stage through two
+inverters and switches it faster. The design review found 9% to 12% more squared charge a toggle for
+SLEEP_B to Q at 1.5 ns and 23.6 fF, so a toggle driven by the enable may use up to 1.77 times less than
+the D table allows (at 0.5 fF). The table with ``related_pin`` SLEEP_B is not built yet and stands on the
+pending list. The ``direct`` bench plays back arcs that toggle one input only, so the SLEEP_B to Q
+current figures of both records are not played back either.
+
 Parts not built yet
 -------------------
 
-These rules come from the design review (DR14 to DR16 and DR19) and bind the parts when they are
-built.
+This rule comes from the design review (DR14) and binds the part when it is built.
 
 * Verdicts. The budget gives an input slew range for each pin, and the whole slew index where it gives
   none. The verdict takes the lowest EM rate in that range at the budgeted load.
-* Latch hold. Delay growth finds setup only. Hold is the earliest D change after which Q keeps its
-  stored value to the end of the run, within a stated disturbance limit.
-* Latch enable arcs. A run holds two rising SLEEP_B edges, with D changed while SLEEP_B is low and a
-  write phase before each, so that both Q edges are measured.
-* Latch leakage. Each stored state is written first and Q is checked at its rail before the supply
-  current is read.

@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -40,7 +40,7 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - In ``inputisolatch_1`` the SLEEP_B to Q arc with D at 1 starts from whatever Q the operating point settles on. If Q is already 1 there is no edge, and a start near mid-rail gives a false delay. Hold-state leakage and the setup and hold searches share the gap.
      - blocks a requirement
      - Each latch deck first writes the opposite value, then checks that Q sits at the expected rail before the measured edge and fails the run if it does not (bremlim architecture, section Measurements).
-     - Not built yet, since the latch is a later cell. Pending row ``bremlim:latch:write_phase``, with deck tests from both stored states and a test that a wrong stored state fails the run.
+     - ``tests/test_latch.py``: a run whose write phase leaves Q at the wrong rail fails from each stored value, naming the stored value and the voltage, and the rail check at 10% of the supply just inside and just past its limit. Every latch deck of ``make libraries`` runs the check.
    * - DR6
      - KLayout's default decomposition of the ``clkinvkapwr_16`` Y net leaves a li1 sliver 6.43 um long and 0.04 um wide. Taken as a bar along its length it puts about 2.1 kohm across the fingers' current path, or a cross-section a fifth of the rail's, and makes a false worst bar with a rate 5 to 25 times too low.
      - wrong results
@@ -90,12 +90,12 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - ``inputisolatch_1`` stores Q = 0 and D rises after SLEEP_B falls. When hold is met Q makes no edge, so a search on delay growth can only find where the new D is still captured, which is the setup limit. Written as hold it gives hold = -setup, and a D edge slightly later passes the written hold yet lets Q flip late or hang.
      - wrong results
      - Delay growth is used for setup only. Hold is searched as the earliest D change after which Q keeps its stored value to the end of the run, within a stated disturbance limit.
-     - Not built yet (latch). Pending row ``bremlim:latch:hold``.
+     - ``tests/test_latch.py``: a real hold search of ``inputisolatch_1`` (D falling, 10 ps slews) ends below zero where Q never leaves its rail, and the setup search at the same point ends above zero; a second run works at each limit and fails 5 ps short of it; the hold judge just inside and just past the 10% disturbance limit.
    * - DR16
      - Each run of an arc holds one rising and one falling input edge. For ``inputisolatch_1`` SLEEP_B to Q (a ``rising_edge`` arc with both ``cell_rise`` and ``cell_fall``) the falling enable edge closes the latch and Q does not move, so the second half has no output crossing, the run fails and the arc drops out. A Q rise and a Q fall need opposite D values, and a 50 ps start leaves no room for the write phase of DR5.
      - blocks a requirement
      - Latch enable arcs get two rising SLEEP_B edges per run with D changed while SLEEP_B is low and a write phase before each, and only the rising edges are measured.
-     - Not built yet (latch). Pending row ``bremlim:latch:enable_arc``, with a test that both Q edges are found.
+     - ``tests/test_latch.py`` (both opening edges are measured in one run, and a run with a wrong stored value fails), and signoff's ``arcs`` check of the SLEEP_B to Q tables in both libraries.
    * - DR17
      - Trying every legal via position (DR13) means 48 on-grid positions over the six pins, not six. Running the full strap grid at each one costs about 40,000 strap runs (96 CPU minutes) and takes CI past 60 minutes on 2 cores. On ``clkinvkapwr_16`` Y, 19 of the 21 rectangles that can hold a cut have no on-grid position, so the track grid alone misses most of the pin.
      - blocks a requirement
@@ -110,7 +110,7 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - Leakage is an operating point per input state, but with SLEEP_B low the operating point does not decide the stored Q of ``inputisolatch_1``. The kit gives 0.00348 and 0.01017 nW for the two stored values at D low, so one state of each pair is wrong by about three times, or far more where Q settles between the rails.
      - wrong results
      - Each stored state is set up by a short write phase (or ``.ic`` on the storage nodes), Q is checked at its rail, and the supply current is read at the end.
-     - Not built yet (latch). Pending row ``bremlim:latch:leakage_states``.
+     - Built with a write phase from the other value and a 1 ms hold, with Q checked at its rail at the end. ``tests/test_latch.py`` runs the two stored values at D low and a state that is never written, which must fail. Report "The isolation latch against the kit" gives every state beside the kit's.
    * - DR20
      - Sizing both halves of a record from the first edge's transition cuts the slower edge short. At ``isobufsrc_4`` SLEEP to X, 0.01 ns and 0.2545 pF the fall takes 0.304 ns and the rise 1.481 ns, so a half sized from the fall leaves about 1.8% of the rise's peak current flowing at its end, loses charge and takes a tail current for leakage.
      - wrong results
@@ -251,3 +251,33 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - degrades
      - Only the modules that ``units.py`` imports, directly or through others, are hashed. ``cli.py``, the benches, the reports, the pending list, ``assemble.py`` and ``unitcheck.py`` are not.
      - ``tests/test_stamp.py`` (an edit of ``bench.py`` leaves every stamp, an edit of ``em.py`` moves every extracted stamp).
+   * - DR48
+     - ``min_pulse_width`` passed any pulse after which Q ends at the new value, from a width of zero. At 1.5 ns the search gave 1.135 ns (writing 0), a pulse whose top is 0.82 V and never crosses the 0.9 V threshold, so STA cannot time it, and Q came 1.34 ns after the opening edge against 0.282 ns after a full pulse.
+     - wrong results
+     - The written width is never less than the ramp's own length (at 0.5 ns and 1.5 ns that floor is the figure, as in the kit), and a pass now also needs Q's delay from the opening edge within ``violation_delay_degrade_pct`` of the longest pulse's.
+     - ``tests/test_latch.py`` (the wider of the two written values in either order, the ramp's floor, and the judge's delay limit), and signoff's ``pulse`` item in both runs.
+   * - DR49
+     - The EM table of Q comes from D to Q as the latch's fastest toggles, which holds at 0.01 ns only. At 1.5 ns and 23.6 fF SLEEP_B to Q carries 9% (rise) and 12% (fall) more squared charge a toggle, and at 0.5 fF a toggle driven by SLEEP_B may use 1.77 times less than the D table allows.
+     - wrong results
+     - None in this change. The table is written with ``related_pin`` D, as the issue asks, the note on characterisation states where it does not serve, and the table of SLEEP_B stands on the pending list.
+     - Pending row ``bremlim:em:latch_enable_table``.
+   * - DR50
+     - Where the cell still works 30% short of a written setup or hold (setup of D falling at 1.5 and 0.01 ns works at 27.1 ps against 38.8 ps written, hold near zero has little margin, and 0.7 times a negative hold is a later data edge), signoff's ``arcs`` check could find the limit too loose.
+     - blocks a requirement, if signoff judged so
+     - None needed. Signoff's point short of the limit is the written value less the largest of 30% of its size, a tenth of a delay, 5% of the ramp and 2 ps, so it is always an earlier data edge, and it asks there for a disturbance or a push-out of more than 1%, which our 10% criteria exceed.
+     - signoff's ``setup``, ``hold`` and ``pulse`` items of the latch pass in both runs (for example, plain hold of D rising at 0.5 and 0.01 ns: 163 ps written, works at 171.2 ps, disturbed at 114.1 ps).
+   * - DR51
+     - With the trapezoidal method the 1 ms leakage hold rang after the 10 ps write edges (Q by 0.05 V about its rail, VPWR by 12.7 uA) and the rail check alone still passed.
+     - wrong results
+     - The latch deck integrates with gear, as every deck does, and a leakage run now fails unless each supply current lies within 1% of its value at half the hold and a powered supply delivers it.
+     - ``tests/test_latch.py`` (a current just inside and just past 1% in both directions, and a supply taking current).
+   * - DR52
+     - At ngspice's default gmin the latch's six states leak 17.5 to 18.2 pA, at gmin 1e-15 4.1 to 4.6 pA, so gmin sets the figure and hides the kit's threefold difference between the two stored values.
+     - degrades
+     - None in this change. Leakage is taken at signoff's configured gmin for every cell (bremlim architecture, section Measurements), which signoff's items compare with; report "The isolation latch against the kit" gives our ratio and the VPWR current beside the kit's.
+     - Report "The isolation latch against the kit", section Leakage of each stored state.
+   * - DR53
+     - The architecture's model include set leaves ``corner_factor``, ``process_mc_factor`` and ``mismatch_factor`` undefined, and ngspice stops on it.
+     - blocks a requirement
+     - Already as built: ``bremlim/decks/models.sp`` sets the three to 1 ahead of the includes.
+     - Every deck of ``make libraries``.

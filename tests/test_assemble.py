@@ -106,11 +106,11 @@ def committed_units(flavour):
 @pytest.mark.parametrize("flavour", ["plain", "extracted"])
 def test_committed_units_assemble_in_any_order(tmp_path, flavour):
     paths = committed_units(flavour)
-    assert len(paths) == 5
+    assert len(paths) == len(assemble.ALL_CELLS)
     first = assemble.assemble(paths, "liberty")
     assert assemble.assemble(paths[::-1], "liberty") == first
     target, count = assemble.library(ROOT / "liberty", tmp_path, flavour, CORNER, ROOT / "signoff" / "pending")
-    assert count == 5 and target.read_text() == assemble.assemble(paths, (ROOT / "liberty" / flavour / CORNER).as_posix())
+    assert count == len(assemble.ALL_CELLS) and target.read_text() == assemble.assemble(paths, (ROOT / "liberty" / flavour / CORNER).as_posix())
     assert target.read_bytes() == assemble.library(ROOT / "liberty", tmp_path / "again", flavour, CORNER,
                                                    ROOT / "signoff" / "pending")[0].read_bytes()
 
@@ -127,7 +127,7 @@ def test_a_missing_unit_not_on_the_pending_list_stops_it(tmp_path):
     pending.write_text((ROOT / "signoff" / "pending").read_text() +
                        f"lpflow_plain:liberty:{missing}/{CORNER}/present  left out for this test\n")
     target, count = assemble.library(tmp_path / "units", tmp_path / "out", "plain", CORNER, pending)
-    assert count == 4 and missing not in target.read_text()
+    assert count == len(committed_units("plain")) - 1 and missing not in target.read_text()
 
 
 def test_every_plain_direct_bench_finds_its_record(tmp_path):
@@ -137,7 +137,7 @@ def test_every_plain_direct_bench_finds_its_record(tmp_path):
     sample = {line.split()[1] for line in (ROOT / "grids" / "ci_sample").read_text().splitlines()
               if line.startswith("plain ")}
     outside = [bench for bench in benches if bench["cell"] not in sample]
-    assert len(outside) == 4
+    assert len(outside) == len(assemble.ALL_CELLS) - len(sample)
     for bench in benches:
         record = bench["command"].split()[-2]
         assert record.startswith("build/lib/plain/")

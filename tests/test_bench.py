@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from bremlim import bench, spice
+from bremlim import bench, records, spice
 
 RATE = 1e8
 
@@ -108,6 +108,39 @@ def test_direct_garbled_vdd(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1v8")
 
     assert bench.main(["direct", str(record), "case_buf"]) != 0
+
+
+def direct_record(tmp_path, monkeypatch, types):
+    """A record of one arc a timing type, every point the same, in signoff's environment."""
+    arcs = {f"case A{number}->X": {"related_pin": f"A{number}", "output": "X", "side": {}, "timing_type": kind,
+                                   "slews_s": [1e-11], "loads_f": [1e-13],
+                                   "points": records.table([point(1e-3, 2e-3)], None)}
+            for number, kind in enumerate(types)}
+    record = tmp_path / "case_buf.current.json"
+    record.write_text(json.dumps({"supplies": {"VPWR": 1.8, "VGND": 0.0}, "arcs": arcs}))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "case_buf.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return record
+
+
+def test_direct_plays_back_combinational_arcs_only(tmp_path, monkeypatch, capsys):
+    played = []
+    monkeypatch.setattr(bench, "bench_points", lambda arc: arc["points"])
+    monkeypatch.setattr(bench, "run_point", lambda cell, arc, *rest: (
+        played.append(arc["related_pin"]) or (RATE, {"average": 1.0, "rms": 1.0, "peak": 1.0},
+                                             {"average": 1.0, "rms": 1.0, "peak": 1.0})))
+    record = direct_record(tmp_path, monkeypatch, ["rising_edge", "combinational"])
+    assert bench.main(["direct", str(record), "case_buf"]) == 0
+    assert played == ["A1"]
+    assert "A0->X (rising_edge) is not played back" in capsys.readouterr().out
+
+
+def test_direct_with_no_arc_to_play_back_fails(tmp_path, monkeypatch, capsys):
+    record = direct_record(tmp_path, monkeypatch, ["rising_edge"])
+    assert bench.main(["direct", str(record), "case_buf"]) != 0
+    assert "holds no arc that the bench can play back" in capsys.readouterr().err
 
 
 def test_usage():

@@ -125,7 +125,7 @@ def test_every_option_gives_its_default(capsys, monkeypatch):
         "--extraction {c,rc,rc_output}": cli.netlist.EXTRACTION,
         "--netlists DIR": "build/extracted",
         "--corner CORNER": "tt_025C_1v80",
-        "--cells CELL [CELL ...]": "the five combinational cells",
+        "--cells CELL [CELL ...]": "all six",
         "--out DIR": "build/units/FLAVOUR/CORNER",
         "--grid FILE": "grids/LIBRARY.json",
         "--refine": "run the file",

@@ -106,6 +106,33 @@ def test_grid_file_round_trip(tmp_path):
     assert grids.read(tmp_path / "grid.json")["nldm"] == section([arc])
 
 
+def test_refining_some_cells_keeps_the_others(tmp_path):
+    path = tmp_path / "grid.json"
+    axes = {"slews_s": [1e-11, 1.5e-9], "loads_f": [5e-16, 1e-13]}
+    old = {"nldm": {"inputs": {"cell_a": "1111", "cell_b": "2222"},
+                    "arcs": {"cell_a A->X": axes, "cell_b A->Y": axes}},
+           "em": {"inputs": {"cell_a": "3333", "cell_b": "4444"}, "arcs": {"cell_a A->X": axes, "cell_b A->Y": axes},
+                  "access": {"cell_a": {"position_nm": [1, 2]}, "cell_b": {"position_nm": [3, 4]}}}}
+    grids.write(path, "a test", old)
+    wider = {"slews_s": [1e-11, 0.5e-9, 1.5e-9], "loads_f": [5e-16, 1e-13]}
+    new = {"nldm": {"inputs": {"cell_b": "5555"}, "arcs": {"cell_b A->Y": wider, "cell_b B->Y": wider}},
+           "em": {"inputs": {"cell_b": "6666"}, "arcs": {"cell_b A->Y": wider},
+                  "access": {"cell_b": {"position_nm": [7, 8]}}}}
+    grids.write(path, "a test", grids.merged(path, new, ["cell_b"]))
+    found = grids.read(path, ("nldm", "em"))
+    assert found["nldm"]["inputs"] == {"cell_a": "1111", "cell_b": "5555"}
+    assert found["nldm"]["arcs"] == {"cell_a A->X": axes, "cell_b A->Y": wider, "cell_b B->Y": wider}
+    assert found["em"]["access"]["cell_a"]["position_nm"] == (1, 2)
+    assert found["em"]["access"]["cell_b"]["position_nm"] == (7, 8)
+
+
+def test_refining_into_a_garbled_grid_file_fails(tmp_path):
+    path = tmp_path / "grid.json"
+    path.write_text("{ nldm")
+    with pytest.raises(GridError, match="grid.json"):
+        grids.merged(path, {"nldm": {"inputs": {}, "arcs": {}}}, ["cell_b"])
+
+
 def test_netlist_key_skips_comments_only(tmp_path):
     first = tmp_path / "a.spice"
     first.write_text("* from /a\nr1 a b 1\n")
@@ -126,6 +153,22 @@ def test_grid_key_follows_the_deck_template(tmp_path, monkeypatch):
     (decks / "arc.sp").write_text((spice.DECKS / "arc.sp").read_text().replace("trtol=1", "trtol=7"))
     monkeypatch.setattr(spice, "DECKS", decks)
     assert characterise.grid_key(setup) != key
+
+
+def test_a_latch_grid_key_follows_its_own_template(tmp_path, monkeypatch):
+    from dataclasses import replace
+
+    from bremlim import spice
+
+    setup = replace(setup_in(tmp_path), templates=("arc.sp", "latch.sp"))
+    key = characterise.grid_key(setup)
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "arc.sp").write_text((spice.DECKS / "arc.sp").read_text())
+    (decks / "latch.sp").write_text((spice.DECKS / "latch.sp").read_text().replace("trtol=1", "trtol=7"))
+    monkeypatch.setattr(spice, "DECKS", decks)
+    assert characterise.grid_key(setup) != key
+    assert characterise.grid_key(replace(setup, templates=("arc.sp",))) == characterise.grid_key(setup_in(tmp_path))
 
 
 @pytest.mark.parametrize("text, expected", [

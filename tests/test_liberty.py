@@ -137,6 +137,17 @@ EM_LOADS = [0.0005, 0.00075, 0.001125, 0.0016875]
 EM_RATES = [[20.0, 14.0, 9.5, 6.1], [21.0, 15.0, 10.0, 6.6], [25.0, 17.5, 11.0, 7.3]]
 
 
+def read_by_opensta_and_yosys(tmp_path, path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "Warning" not in log and "Error" not in log, log
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "Warning" not in log and "ERROR" not in log, log
+
+
 def em_model():
     model = copy.deepcopy(MODEL)
     pin = model["pins"]["X"]
@@ -150,14 +161,7 @@ def test_em_groups_read_by_opensta_and_yosys_without_a_warning(tmp_path):
     path = write(tmp_path, model=em_model())
     text = path.read_text()
     assert 'em_lut_template ("em_3x4")' in text and "em_max_toggle_rate (\"em_3x4\")" in text
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\n")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and "Warning" not in log and "Error" not in log, log
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and "Warning" not in log and "ERROR" not in log, log
+    read_by_opensta_and_yosys(tmp_path, path)
 
 
 @pytest.mark.parametrize("slew,load,expected", [
@@ -184,7 +188,7 @@ def test_committed_units_are_headed_as_generated(flavour):
     from pathlib import Path
 
     paths = sorted((Path(__file__).parents[1] / "liberty" / flavour / "tt_025C_1v80").glob("*.lib"))
-    assert len(paths) == 5
+    assert len(paths) == 6
     for path in paths:
         lines = path.read_text().splitlines()
         name = f"bremlim_lpflow_{flavour}__tt_025C_1v80"
@@ -193,3 +197,50 @@ def test_committed_units_are_headed_as_generated(flavour):
         assert any(line.startswith(" * Every figure rests on the kit's device models in libs.tech/combined,")
                    for line in lines[4:lines.index(" */")])
         assert parse_liberty("\n".join(lines)).args[0] == name
+
+
+# latch groups
+
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]
+SETUP_RISE = [[0.005, 0.12, 0.22], [-0.17, -0.06, 0.03], [-0.34, -0.25, -0.17]]
+SETUP_FALL = [[0.17, 0.44, 0.61], [0.22, 0.36, 0.58], [0.15, 0.29, 0.51]]
+
+
+def latch_model():
+    model = copy.deepcopy(MODEL)
+    model["name"] = "case_latch"
+    model["latch"] = {"names": ["IQ", "IQ_N"], "enable": "G", "data_in": "A"}
+    model["pins"]["G"] = {"direction": "input", "capacitance": 0.0017, "rise_capacitance": 0.0018,
+                          "fall_capacitance": 0.0016, "related_power_pin": "VPWR", "related_ground_pin": "VGND",
+                          "attributes": {"clock": "true"},
+                          "timing": [{"related_pin": "G", "related_output_pin": "X", "timing_type": "min_pulse_width",
+                                      "index_1": CONSTRAINT_SLEWS, "tables": {"rise_constraint": [0.17, 0.5, 1.4]}}]}
+    model["pins"]["A"]["timing"] = [
+        {"related_pin": "G", "timing_type": kind, "index_1": CONSTRAINT_SLEWS, "index_2": CONSTRAINT_SLEWS,
+         "tables": {"rise_constraint": SETUP_RISE, "fall_constraint": SETUP_FALL}}
+        for kind in ("setup_falling", "hold_falling")]
+    output = model["pins"]["X"]
+    output["function"] = "IQ"
+    enable = copy.deepcopy(output["timing"][0])
+    enable.update(related_pin="G", timing_sense="non_unate", timing_type="rising_edge")
+    output["timing"].append(enable)
+    return model
+
+
+def test_latch_groups_read_by_opensta_and_yosys_without_a_warning(tmp_path):
+    assert shutil.which("sta") and shutil.which("yosys"), "sta and yosys must be on PATH"
+    path = write(tmp_path, model=latch_model())
+    library = parse_liberty(path.read_text())
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert templates["constraint_3x3"]["variable_1"] == "related_pin_transition"
+    assert templates["constraint_3x3"]["variable_2"] == "constrained_pin_transition"
+    assert templates["constraint_3"]["variable_1"] == "related_pin_transition"
+    cell = library.get_groups("cell")[0]
+    latch = cell.get_groups("latch")[0]
+    assert latch.args == ["IQ", "IQ_N"] and latch["enable"] == "G" and latch["data_in"] == "A"
+    data = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "A")
+    setup = next(group for group in data.get_groups("timing") if group["timing_type"] == "setup_falling")
+    # rows are the related pin's slew, columns the constrained pin's
+    assert setup.get_group("rise_constraint").get_array("values").tolist() == SETUP_RISE
+    assert "timing_sense" not in str(setup)
+    read_by_opensta_and_yosys(tmp_path, path)

@@ -142,9 +142,9 @@ def test_a_unit_missing_with_no_pending_row_is_named(tmp_path, found):
 
 def test_a_sampled_unit_with_no_grid_entry_is_named(tmp_path):
     sample = tmp_path / "ci_sample"
-    sample.write_text("plain sky130_fd_sc_hd__lpflow_inputiso1p_1\nextracted sky130_fd_sc_hd__lpflow_inputisolatch_1\n")
+    sample.write_text("plain sky130_fd_sc_hd__lpflow_inputiso1p_1\nextracted case_latch_1\n")
     problems = unitcheck.check_sample(sample, ROOT / "liberty", CORNER, grids.read_left_out(ROOT / "grids" / "em_left_out"))
-    assert problems and all("inputisolatch_1" in problem for problem in problems)
+    assert problems and all("case_latch_1" in problem for problem in problems)
     assert any("no entry in the grid file" in problem for problem in problems)
 
 
