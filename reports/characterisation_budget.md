@@ -89,6 +89,39 @@ On all eight cores, `.ci/run` on another clean clone of 0b69240, this one with `
 
 The two-core run is 19 minutes shorter than the architecture's total of 50.5 minutes and 27 minutes shorter than the last run that built every unit (58 min 53 s), and it misses the goal of 30 minutes by under two. The EM grid of the sample costs 5 minutes where the whole EM grid cost 22.7. The bound of 60 minutes leaves about 28 minutes for the latch, which may take them in all: its extracted unit in the sample (guessed at 5 minutes), its benches and `arcs` items in both signoff runs, and its tests.
 
+## The latch on two cores
+
+The latch joined the libraries and the sample in commit 811506b: its extracted unit is rebuilt in full on
+every landing, with its constraint searches, its EM grid and midpoint sample, and signoff judges its
+arcs, constraints and benches in both runs. `.ci/run` on a clean clone of 811506b, with CI=true, an
+empty HOME and `taskset -c 0,1` (two ngspice workers), with `../shared` beside it, passed in 41 min 22 s
+(2,482 s). Both signoff runs ended SIGNOFF OPEN on the listed rows only. The figures below are the ones
+the run printed.
+
+| Step | Decks | Grid points | ngspice CPU (s) | Wall (s) |
+| --- | --- | --- | --- | --- |
+| pytest (910 passed, 7 xfailed) | | | | 470 |
+| plain `inputiso1p_1`, grid, midpoints, input power and leakage | 59 | 464 | 94.9 | 58.8 |
+| extracted sample, NLDM grid | 36 | 274 | 120.2 | 67.9 |
+| extracted sample, NLDM midpoints | 87 | 679 | 268.5 | 146.0 |
+| extracted sample, input power and leakage | 4 | 22 | 3.5 | 2.3 |
+| extracted latch, input power, leakage and 42 constraint searches | 165 | 692 | 427.3 | 256.0 |
+| extracted sample, EM grid (four arcs) | 174 | 1,389 | 528.6 | 346.1 |
+| extracted sample, EM midpoint sample | 52 | 402 | 190.3 | 130.1 |
+| extracted sample, `max_capacitance` bisection | 30 | 161 | 109.6 | 72.1 |
+| extracted sample in all | 552 | 3,631 | 1,655.8 | 1,041.6 |
+
+signoff printed, for the plain run, 47 s for `logic`, 72 s for `arcs` and 84 s for the benches, and for
+the extracted run 71 s for `logic`, 206 s for `arcs`, 450 s for the benches and 181 s for the planted
+faults.
+
+Against the run of 0b69240 the latch added 9 min 45 s: 4.3 minutes of constraint searches, 1.9 minutes
+of its EM grid, midpoint sample and `max_capacitance`, 1.5 minutes of its NLDM grid and midpoints, 3.3
+minutes of signoff (logic, arcs, benches and faults of both runs) and 1 minute of pytest, less about two
+minutes that the other steps ran faster. The run is 19 minutes inside the bound of 60 and 11 minutes over the goal of
+30. Its largest parts are the EM grid of the sample (5.8 minutes), pytest (7.8 minutes) and the extracted
+benches (7.5 minutes).
+
 ## make libraries on a clean clone
 
 `make venv libraries` on a clean clone of commit 0b69240, with an empty HOME and `taskset -c 2-7` (six ngspice workers, while the two-core `.ci/run` above used cores 0 and 1), took 47 min (2,819 s) from an empty cache and wrote every unit file byte for byte equal to the committed one, so `git status` in the clone showed no change. It checked every NLDM midpoint of both flavours and every EM midpoint, and none missed its bound.
