@@ -12,7 +12,7 @@ PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
 .PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report cell-report \
-	libraries stamps units assemble latch-report
+	libraries stamps units assemble latch-report settling-report
 
 CORNER := tt_025C_1v80
 # the build units of the CI sample, by flavour
@@ -100,6 +100,12 @@ em-report: venv
 latch-report: venv
 	python -m bremlim.latchreport --out reports/latch.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
+
+# The energy each edge still draws past its window, from the committed units' current records
+settling-report: venv
+	python -m bremlim.settling liberty/plain/$(CORNER)/*.current.json liberty/extracted/$(CORNER)/*.current.json \
+		--out reports/energy_settling.md \
+		--run "make libraries at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # Kit medians, worst arcs items and pin access of every cell, from the last signoff runs, with the
 # isobufsrc_16 netlists run against the kit's tables.

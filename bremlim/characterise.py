@@ -1,6 +1,7 @@
 """Timing, power, capacitance and output current of combinational cells over the slew and load grid."""
 
 import itertools
+import math
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -132,8 +133,12 @@ def _signals(arc):
     return f"v({_node(arc.related)}) v({_node(arc.output)}) i(vsense) i(vin) {supplies}"
 
 
-def arc_deck(arc, points, side=None, extra=()):
-    """One deck for the points of an arc; extra names further vectors to write with each point."""
+def arc_deck(arc, points, side=None, extra=(), falling_first=False):
+    """One deck for the points of an arc; extra names further vectors to write with each point.
+
+    falling_first starts the input high and stops each run where its second edge would begin, so that the
+    falling edge starts from the DC operating point of its own start state.
+    """
     setup = arc.setup
     side = arc.side if side is None else side
     signals = " ".join([_signals(arc), *extra])
@@ -141,6 +146,7 @@ def arc_deck(arc, points, side=None, extra=()):
     for number, (slew, load) in enumerate(points):
         timing = point_timing(arc, slew, load)
         name = f"point{number:03d}.dat"
+        stop = timing["second"] if falling_first else timing["stop"]
         lines += [
             f"* slew {slew:.12e} load {load:.12e}",
             f"alterparam ramp={timing['ramp']:.12e}",
@@ -148,19 +154,22 @@ def arc_deck(arc, points, side=None, extra=()):
             f"alterparam tfirst={timing['first']:.12e}",
             f"alterparam tsecond={timing['second']:.12e}",
             "reset",
-            f"tran {timing['step']:.12e} {timing['stop']:.12e} 0 {timing['step']:.12e}",
+            f"tran {timing['step']:.12e} {stop:.12e} 0 {timing['step']:.12e}",
             f"wrdata {name} {signals}",
             "destroy all",
         ]
         outputs.append(name)
+    levels = ("0", f"{setup.vdd:g}")
+    v_start, v_end = levels[::-1] if falling_first else levels
     text = spice.render(
         "arc.sp", cell=setup.cell, related=arc.related, output=arc.output, flavour=setup.flavour,
         corner=setup.corner, models=setup.models, netlist=str(setup.netlist),
         temp=f"{setup.temp:g}", reltol=setup.reltol, supplies=source_lines(setup.supplies),
-        related_node=_node(arc.related), v_start="0", v_end=f"{setup.vdd:g}",
+        related_node=_node(arc.related), v_start=v_start, v_end=v_end,
         side=side_lines(side, setup.vdd), ports=port_nodes(setup.ports, arc.output),
         output_node=_node(arc.output), points="\n".join(lines))
-    return spice.Deck(text=text, outputs=tuple(outputs), name=f"{setup.cell}_{arc.related}")
+    name = f"{setup.cell}_{arc.related}" + ("_falling_first" if falling_first else "")
+    return spice.Deck(text=text, outputs=tuple(outputs), name=name)
 
 
 # measurement of one run
@@ -173,23 +182,28 @@ def _window_slice(data, start, stop):
     return {name: values[first:last] for name, values in data.items()}
 
 
-def _halves(arc, data, slew, load):
-    """Each half record with its input edge, the ramp start, and the supply current and leakage."""
+def _halves(arc, data, slew, load, falling_first=False):
+    """Each half record with its input edge, the ramp start, and the supply current and leakage.
+
+    A falling-first run has one half, its input falling at the first edge."""
     setup = arc.setup
     timing = point_timing(arc, slew, load)
     powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
     data = dict(data, supply=sum(-data[f"i(v_{_node(pin)})"] for pin in powered))
-    for input_rising, start, stop, edge in ((True, 0.0, timing["second"], timing["first"]),
-                                            (False, timing["second"], timing["stop"], timing["second"])):
+    halves = ((True, 0.0, timing["second"], timing["first"]),
+              (False, timing["second"], timing["stop"], timing["second"]))
+    if falling_first:
+        halves = ((False, 0.0, timing["second"], timing["first"]),)
+    for input_rising, start, stop, edge in halves:
         part = _window_slice(data, start, stop)
         tail = part["time"] >= stop - 0.05 * (stop - start)
         yield input_rising, start, edge, part, float(np.mean(part["supply"][tail]))
 
 
-def measure_point(arc, data, slew, load):
+def measure_point(arc, data, slew, load, falling_first=False):
     setup = arc.setup
     figures = {}
-    for input_rising, start, edge, part, leakage in _halves(arc, data, slew, load):
+    for input_rising, start, edge, part, leakage in _halves(arc, data, slew, load, falling_first):
         time = part["time"]
         output_rising = input_rising == (arc.sense == "positive_unate")
         vin, vout, current = part[f"v({_node(arc.related)})"], part[f"v({_node(arc.output)})"], part["i(vsense)"]
@@ -212,6 +226,42 @@ def measure_point(arc, data, slew, load):
             "input_rising": input_rising,
         }
     return figures
+
+
+# energy from the steady state
+
+# Liberty's internal power under a `when` is the energy of an edge from the state that `when` names, the
+# state whose leakage_power the library writes from its DC operating point. The rise-first run of an arc
+# starts there, but its falling edge follows the rise by half a run, while a node that only subthreshold
+# conduction moves may still be far from its DC level: in isobufsrc_16 with A low, the node between the
+# A and SLEEP pull-ups has not come back to the supply when SLEEP falls. So the falling edge's energy
+# comes from a second run that starts with the input high at its DC operating point and stops where the
+# rise-first run's second edge would begin. Its delay, slew and current figures stay those of the
+# rise-first run, which the grid and the EM tables were refined on.
+def falling_first_energy(arcs):
+    """Take the energy of the falling input edge at every grid point of each arc that arc_deck runs from a
+    run that starts at the DC operating point of that edge's start state."""
+    jobs = []
+    for arc in arcs:
+        if arc.render is not None:
+            continue
+        points = _grid(arc)
+        for start in range(0, len(points), CHUNK):
+            chunk = points[start:start + CHUNK]
+            jobs.append((arc, chunk, arc_deck(arc, chunk, falling_first=True)))
+    jobs.sort(key=lambda job: -deck_work(job[0], job[1]))
+    outputs = spice.run_all([deck for _, _, deck in jobs])
+    for (arc, chunk, deck), output in zip(jobs, outputs):
+        for point, name in zip(chunk, deck.outputs):
+            try:
+                figures = (arc.measurer or measure_point)(arc, output[name], *point, falling_first=True)
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{arc.label} falling first at slew {point[0]:.4g} s, load {point[1]:.4g} F: "
+                                        f"{error}") from None
+            (edge, found), = figures.items()
+            if found["input_rising"]:
+                raise CharacteriseError(f"{arc.label}: the falling-first run at {point} measured a rising input")
+            arc.results[point][edge]["energy"] = found["energy"]
 
 
 def _table_value(figures, name):
@@ -517,19 +567,126 @@ def steady_decks(setup, shipped, function_of, slews, load):
     return requests
 
 
-def measure_steady(arc, data, slew):
-    """Supply energy of each input edge while the output holds, over STEADY_SPAN from its ramp start."""
+def measure_steady(arc, data, slew, falling_first=False):
+    """Supply energy of each input edge while the output holds, over STEADY_SPAN from its ramp start.
+
+    A falling-first run gives the falling edge alone, from its DC operating point."""
     setup = arc.setup
     timing = point_timing(arc, slew, arc.loads[0])
     powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
     supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
     figures = {}
-    for input_rising, edge in ((True, timing["first"]), (False, timing["second"])):
+    edges = ((False, timing["first"]),) if falling_first else ((True, timing["first"]), (False, timing["second"]))
+    for input_rising, edge in edges:
         before = (max(data["time"][0], edge - STEADY_LEAKAGE_SPAN), edge)
         leakage = measure.signed_charge(data["time"], supply, before) / (before[1] - before[0])
         figures["rise" if input_rising else "fall"] = measure.energy(
             data["time"], supply, setup.vdd, (edge, edge + STEADY_SPAN), leakage_current=leakage)
     return figures
+
+
+# energy past the window
+
+# An output edge's energy is counted from the start of its input ramp until the output current stays
+# under a thousandth of its peak (measure.transition_window), an input edge's with the output held over
+# STEADY_SPAN from its ramp start. A node that only subthreshold conduction moves goes on drawing supply
+# current past either window. At the first slew and the least load of each energy table, a run from the
+# same start state goes on for SETTLING_SPAN at steps of up to SETTLING_STEP (ngspice's error control
+# still shortens them through the edge), and the supply energy past the window above the run's final
+# supply current is recorded with its share of the written edge.
+SETTLING_SPAN = 10e-3
+SETTLING_STEP = 20e-6
+# A run counts as settled where its supply current over the second half moves by less than would carry
+# this share of the edge's energy over that half.
+SETTLED_SHARE = 0.01
+
+
+def settling_deck(arc, point, falling_first):
+    """One run of an arc's first edge from its DC operating point, held for SETTLING_SPAN."""
+    setup = arc.setup
+    slew, load = point
+    timing = point_timing(arc, slew, load)
+    levels = ("0", f"{setup.vdd:g}")
+    v_start, v_end = levels[::-1] if falling_first else levels
+    lines = [f"* slew {slew:.12e} load {load:.12e}, settling",
+             f"alterparam ramp={timing['ramp']:.12e}",
+             f"alterparam load={load:.12e}",
+             f"alterparam tfirst={timing['first']:.12e}",
+             f"alterparam tsecond={2 * SETTLING_SPAN:.12e}",
+             "reset",
+             f"tran {SETTLING_STEP:.12e} {SETTLING_SPAN:.12e} 0 {SETTLING_STEP:.12e}",
+             f"wrdata settling.dat {_signals(arc)}",
+             "destroy all"]
+    text = spice.render(
+        "arc.sp", cell=setup.cell, related=arc.related, output=arc.output, flavour=setup.flavour,
+        corner=setup.corner, models=setup.models, netlist=str(setup.netlist),
+        temp=f"{setup.temp:g}", reltol=setup.reltol, supplies=source_lines(setup.supplies),
+        related_node=_node(arc.related), v_start=v_start, v_end=v_end,
+        side=side_lines(arc.side, setup.vdd), ports=port_nodes(setup.ports, arc.output),
+        output_node=_node(arc.output), points="\n".join(lines))
+    name = f"{setup.cell}_{arc.related}_settling" + ("_falling_first" if falling_first else "")
+    return spice.Deck(text=text, outputs=("settling.dat",), name=name)
+
+
+def tail_energy(time, supply, vdd, start, window, energy, what):
+    """Supply energy past window (from the edge's ramp start at start) above the final supply current.
+
+    energy is the written energy of the edge; the run must have settled to SETTLED_SHARE of it."""
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    end = float(time[-1])
+    if not np.all(np.isfinite(supply)) or start + window[1] >= end:
+        raise CharacteriseError(f"{what}: the settling run is garbled or ends inside the window")
+    final = float(supply[-1])
+    middle = float(np.interp(end / 2, time, supply))
+    moving = abs(middle - final) * vdd * end / 2
+    if moving > SETTLED_SHARE * abs(energy):
+        raise CharacteriseError(f"{what}: the supply current still moves from {middle:.4g} A to {final:.4g} A over "
+                                f"the second half of {end:.3g} s, {moving:.3g} J against an edge of {abs(energy):.3g} J")
+    tail = measure.signed_charge(time, supply - final, (start + window[1], end)) * vdd
+    return tail
+
+
+def settling_row(pin, output, when, edge, point, window, energy, tail):
+    return {"pin": pin, "output": output, "when": when, "edge": edge, "slew_s": point[0], "load_f": point[1],
+            "window_s": list(window), "energy_j": energy, "tail_j": tail,
+            "share": abs(tail) / abs(energy) if energy else math.inf}
+
+
+def settling(arcs, steady, steady_power):
+    """The energy past the window of each edge of every arc that arc_deck runs and of each input pin with
+    the output held, at the first slew and the least load, as settling_row records by cell."""
+    jobs = []
+    for arc in arcs:
+        if arc.render is not None:
+            continue
+        point = (arc.slews[0], arc.loads[0])
+        jobs += [(arc, point, falling_first) for falling_first in (False, True)]
+    for arc in steady:
+        jobs += [(arc, (arc.slews[0], arc.loads[0]), falling_first) for falling_first in (False, True)]
+    outputs = spice.run_all([settling_deck(*job) for job in jobs])
+    rows = {}
+    for (arc, point, falling_first), output in zip(jobs, outputs):
+        setup = arc.setup
+        data = output["settling.dat"]
+        powered = [pin for pin, volts in setup.supplies.items() if volts > 0]
+        supply = sum(-data[f"i(v_{_node(pin)})"] for pin in powered)
+        start = point_timing(arc, *point)["first"]
+        input_edge = "fall" if falling_first else "rise"
+        what = f"{arc.label} settling of the input {input_edge} at slew {point[0]:.4g} s, load {point[1]:.4g} F"
+        if arc.steady:
+            energy = steady_power[(setup.cell, arc.related)][1][0][input_edge]
+            window = (0.0, STEADY_SPAN)
+            row = settling_row(arc.related, None, logic.when(arc.side), input_edge, point, window, energy,
+                               tail_energy(data["time"], supply, setup.vdd, start, window, energy, what))
+        else:
+            output_rising = (not falling_first) == (arc.sense == "positive_unate")
+            edge = "rise" if output_rising else "fall"
+            figures = arc.results[point][edge]
+            energy, window = figures["energy"], figures["window"]
+            row = settling_row(arc.related, arc.output, logic.when(arc.side), edge, point, window, energy,
+                               tail_energy(data["time"], supply, setup.vdd, start, window, energy, what))
+        rows.setdefault(setup.cell, []).append(row)
+    return rows
 
 
 def leakage_deck(setup, inputs, output):
@@ -601,6 +758,8 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
         sweep(arcs, limit, stages, log=log)
     else:
         committed(arcs, *grid, limit, sample, stages, log=log)
+    stages.start("falling edges from the steady state")
+    falling_first_energy(arcs)
     stages.start("input power and leakage")
 
     # input pins toggling with the output held
@@ -614,15 +773,24 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
         steady += steady_decks(setup, shipped, functions, first.slews, first.loads[0])
         inputs = [name for name, pin in shipped["pins"].items() if pin.get("direction") == "input"]
         leakage_jobs.append((setup, *leakage_deck(setup, inputs, next(iter(functions)))))
-    steady_jobs = [(arc, arc_deck(arc, [(slew, arc.loads[0]) for slew in arc.slews])) for arc in steady]
-    outputs = spice.run_all([deck for _, deck in steady_jobs] + [deck for _, deck, _ in leakage_jobs])
+    # each edge from the DC operating point of its start state: the rise from a rise-first run, the fall
+    # from a falling-first one
+    steady_jobs = [(arc, falling_first, arc_deck(arc, [(slew, arc.loads[0]) for slew in arc.slews],
+                                                 falling_first=falling_first))
+                   for arc in steady for falling_first in (False, True)]
+    outputs = spice.run_all([deck for _, _, deck in steady_jobs] + [deck for _, deck, _ in leakage_jobs])
     steady_power = {}
-    for (arc, deck), output in zip(steady_jobs, outputs):
-        steady_power[(arc.setup.cell, arc.related)] = (arc.side, [measure_steady(arc, output[name], slew)
-                                                                  for name, slew in zip(deck.outputs, arc.slews)])
+    for (arc, falling_first, deck), output in zip(steady_jobs, outputs):
+        figures = [measure_steady(arc, output[name], slew, falling_first) for name, slew in zip(deck.outputs, arc.slews)]
+        energies = steady_power.setdefault((arc.setup.cell, arc.related), (arc.side, [{} for _ in arc.slews]))[1]
+        for energy, found in zip(energies, figures):
+            energy.update({"rise": found["rise"]} if not falling_first else {"fall": found["fall"]})
     leakage = {}
     for (setup, deck, states), output in zip(leakage_jobs, outputs[len(steady_jobs):]):
         leakage[setup.cell] = [(state, leakage_power(setup, output[name])) for state, name in zip(states, deck.outputs)]
+
+    stages.start("energy past the window")
+    tails = settling(arcs, steady, steady_power)
 
     # latches: their input pins, stored states and constraint searches
     rest = {}
@@ -631,12 +799,15 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
         rest[setup.cell] = latch.characterise_rest(by_cell[setup.cell], log=log)
         steady_power.update(rest[setup.cell]["steady_power"])
         leakage[setup.cell] = rest[setup.cell]["leakage"]
+        tails[setup.cell] = tails.get(setup.cell, []) + rest[setup.cell]["settling"]
 
     models = {}
     for setup in setups:
         models[setup.cell] = assemble(setup, shipped_cells[setup.cell], by_cell[setup.cell],
                                       steady_power, leakage[setup.cell], header,
                                       rest[setup.cell]["capacitance"] if setup.cell in rest else {})
+        models[setup.cell]["record"]["settling"] = {"span_s": SETTLING_SPAN, "step_s": SETTLING_STEP,
+                                                    "edges": tails.get(setup.cell, [])}
         if setup.cell in rest:
             latch.finish(models[setup.cell], by_cell[setup.cell], rest[setup.cell], header["time_unit"])
     stages.stop()

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import characterise, measure, spice
+from . import characterise, logic, measure, spice
 from .errors import BremlimError
 
 # Q must lie within this share of the supply of its rail before a measured edge and where a run is judged.
@@ -153,6 +153,13 @@ def deck(setup, latch, kind, runs):
         text = " ".join(f"0 {{{level}}}" if number == 0 else f"{{{time}}} {{{level}}}"
                         for number, (time, level) in enumerate(names))
         stimulus.append(f"v_{characterise._node(pin)} {characterise._node(pin)} 0 pwl({text})")
+    guided = "guide" in runs[0].marks
+    if any(("guide" in run.marks) != guided for run in runs):
+        raise LatchError(f"{setup.cell} {kind}: the runs of one deck must all have a step guide or none")
+    if guided:
+        parameters.append(".param guide_t=1n")
+        text = " ".join(f"{{guide_t+{number}*{GUIDE_STEP:g}}} 0" for number in range(GUIDE_CORNERS))
+        stimulus += [f"v_guide guide 0 pwl(0 0 {text})", "r_guide guide 0 1"]
     supplies = " ".join(f"i(v_{characterise._node(pin)})" for pin in setup.supplies)
     signals = (f"v({characterise._node(latch.data)}) v({characterise._node(latch.enable)}) "
                f"v({characterise._node(latch.output)}) i(vsense) i(v_{characterise._node(latch.data)}) "
@@ -167,6 +174,8 @@ def deck(setup, latch, kind, runs):
                 if index:
                     lines.append(f"alterparam {_parameter(pin, 't', index)}={time:.12e}")
                 lines.append(f"alterparam {_parameter(pin, 'v', index)}={share * setup.vdd:.12e}")
+        if guided:
+            lines.append(f"alterparam guide_t={run.marks['guide']:.12e}")
         lines += [f"alterparam load={run.load:.12e}", "reset",
                   f"tran {run.step:.12e} {run.stop:.12e} 0 {run.step:.12e}",
                   f"wrdata {name} {signals}", "destroy all"]
@@ -299,14 +308,15 @@ def measure_enable(arc, data, slew, load):
     return figures
 
 
-def measure_transparent(arc, data, slew, load):
+def measure_transparent(arc, data, slew, load, falling_first=False):
     """The data to output arc with the latch open, after checking that Q starts each edge at its rail."""
     timing = characterise.point_timing(arc, slew, load)
     node = characterise._node(arc.output)
-    for at, stored in ((timing["first"], 0), (timing["second"], 1)):
+    starts = ((timing["first"], 1),) if falling_first else ((timing["first"], 0), (timing["second"], 1))
+    for at, stored in starts:
         check_rail(f"{arc.label} at slew {slew:.4g} s, load {load:.4g} F", data["time"], data[f"v({node})"], at,
                    stored, arc.setup.vdd)
-    return characterise.measure_point(arc, data, slew, load)
+    return characterise.measure_point(arc, data, slew, load, falling_first)
 
 
 def make_arcs(setup, shipped):
@@ -543,7 +553,9 @@ def search_record(search):
 # input pins with Q held, and stored-state leakage
 
 def steady_run(arc, pin, slew):
-    """The pin toggled while Q holds 0: the enable with the data low, or the data with the latch closed."""
+    """The pin toggled while Q holds 0: the enable with the data low, or the data with the latch closed.
+
+    These runs give the pin's charge; its energy comes from held runs."""
     latch, thresholds = arc.latch, arc.setup.thresholds
     quick = measure.ramp_duration(QUICK_SLEW, thresholds, True)
     length = measure.ramp_duration(slew, thresholds, True)
@@ -567,25 +579,17 @@ def steady_run(arc, pin, slew):
 
 
 def measure_steady(arc, pin, data, run):
-    """Energy of each edge over STEADY_SPAN, less the supply current of the span before, and the pin's charge."""
+    """The pin's charge on each edge while Q holds; the energy comes from held runs (held_energy)."""
     setup = arc.setup
     node = characterise._node
     time = data["time"]
     check_rail(f"{setup.cell} {pin} with Q held", time, data[f"v({node(arc.latch.output)})"], time[-1], 0, setup.vdd)
-    powered = [name for name, volts in setup.supplies.items() if volts > 0]
-    supply = sum(-data[f"i(v_{node(name)})"] for name in powered)
     figures = {}
     for edge, start in run.marks.items():
-        before = (start - characterise.STEADY_LEAKAGE_SPAN, start)
-        leakage = measure.signed_charge(time, supply, before) / (before[1] - before[0])
         current = -data[f"i(v_{node(pin)})"]
         window = measure.transition_window(time[time < start + characterise.STEADY_SPAN],
                                            current[time < start + characterise.STEADY_SPAN], start)
-        figures[edge] = {
-            "energy": measure.energy(time, supply, setup.vdd, (start, start + characterise.STEADY_SPAN),
-                                     leakage_current=leakage),
-            "input_capacitance": measure.pin_capacitance(time, current, setup.vdd, window),
-        }
+        figures[edge] = {"input_capacitance": measure.pin_capacitance(time, current, setup.vdd, window)}
     return figures
 
 
@@ -642,6 +646,86 @@ def leakage_currents(arc, run, data):
     return currents
 
 
+# energy from the held state
+
+# An edge's energy is that of an edge from the state its `when` names, held as long as the stored states
+# whose leakage_power the library writes (LEAKAGE_HOLD), so that nodes that only subthreshold conduction
+# moves, such as the one between the data transistors and the closed pass gate, have settled as they
+# have where leakage is read. A latch's stored states have no single DC operating point to start from.
+# The hold takes LEAKAGE_STEP steps, and ngspice's error control shortens them through the edge once it
+# has begun. Its first steps into the ramp come out too long after such a hold, which took 4% off one
+# edge of isobufsrc_16, so a step guide, a source of GUIDE_CORNERS corners GUIDE_STEP apart from the ramp
+# start, sets them. With the hold cut to 5 ns, the six guided runs at the first slew and least load
+# (plain netlist) lay within 0.35% of the same runs at steps of 0.2 ps.
+GUIDE_STEP = 1e-12
+GUIDE_CORNERS = 50
+
+def held_edge_run(arc, state, pin, rising, slew, load, span):
+    """The state written and held for LEAKAGE_HOLD, then one edge of pin, and span and SETTLE after its ramp
+    start.
+
+    state maps the data, the enable and the output to their levels."""
+    latch, thresholds = arc.latch, arc.setup.thresholds
+    if state[pin] != (0 if rising else 1):
+        raise LatchError(f"{arc.setup.cell}: {pin} cannot {'rise' if rising else 'fall'} from {state[pin]}")
+    run = leakage_run(arc, state[latch.data], state[latch.enable], state[latch.output])
+    length = measure.ramp_duration(slew, thresholds, rising)
+    edge = Edge(pin, LEAKAGE_HOLD + (thresholds.input_rise if rising else 1 - thresholds.input_fall) * length,
+                rising, slew)
+    start = ramp(edge, thresholds)[0]
+    return replace(run, edges=run.edges + [edge], load=load, stop=start + span + SETTLE,
+                   marks={"state": run.marks["state"], "start": start, "guide": start})
+
+
+def held_energy(arc, run, data, window, charges_load):
+    """Supply energy of a held run's edge over window (from its ramp start), less the held state's supply
+    current over STEADY_LEAKAGE_SPAN before it, and half the load's CV^2 where charges_load is set."""
+    setup, latch = arc.setup, arc.latch
+    node = characterise._node
+    state, start = run.marks["state"], run.marks["start"]
+    check_rail(f"{setup.cell} held {state}", data["time"], data[f"v({node(latch.output)})"], start,
+               state[latch.output], setup.vdd)
+    powered = [name for name, volts in setup.supplies.items() if volts > 0]
+    supply = sum(-data[f"i(v_{node(name)})"] for name in powered)
+    before = (start - characterise.STEADY_LEAKAGE_SPAN, start)
+    leakage = measure.signed_charge(data["time"], supply, before) / (before[1] - before[0])
+    return measure.energy(data["time"], supply, setup.vdd, (start + window[0], start + window[1]),
+                          leakage_current=leakage, load_capacitance=run.load / 2, charges_load=charges_load)
+
+
+def held_runs(arc, enable_arc, held):
+    """The held runs for the input pins with Q held (each slew, both edges) and for both output edges of the
+    enable arc at each of its grid points, with what each one measures."""
+    latch = arc.latch
+    runs = []
+    for pin, others in held.items():
+        for slew in arc.slews:
+            for rising in (True, False):
+                state = {**others, pin: 0 if rising else 1}
+                run = held_edge_run(arc, state, pin, rising, slew, arc.loads[0], characterise.STEADY_SPAN)
+                runs.append((("steady", pin, slew, "rise" if rising else "fall"), run,
+                             (0.0, characterise.STEADY_SPAN), False))
+    # the opening edge with Q storing the other value of the data, as in the enable arc's own runs
+    for point in characterise._grid(enable_arc):
+        for output_edge, stored in (("fall", 1), ("rise", 0)):
+            window = enable_arc.results[point][output_edge]["window"]
+            state = {latch.data: 1 - stored, latch.enable: 0, latch.output: stored}
+            run = held_edge_run(enable_arc, state, latch.enable, True, *point, window[1])
+            runs.append((("enable", point, output_edge), run, tuple(window), True))
+    return runs
+
+
+def settling_runs(arc, enable_arc, energy_runs):
+    """The held runs at the first slew (and the least load) again, each going on for SETTLING_SPAN after its
+    edge, with their keys and windows."""
+    first = {"steady": arc.slews[0], "enable": (enable_arc.slews[0], enable_arc.loads[0])}
+    runs = []
+    for key, run, window, _ in energy_runs:
+        if (key[2] if key[0] == "steady" else key[1]) == first[key[0]]:
+            runs.append((key, replace(run, stop=run.marks["start"] + characterise.SETTLING_SPAN), window))
+    return runs
+
+
 # the whole cell
 
 def characterise_rest(arcs, log=print):
@@ -658,12 +742,43 @@ def characterise_rest(arcs, log=print):
     runs = [run for pin in held for run in steady[pin]] + states
     records = run_decks(setup, latch, "held", runs, chunk=len(arc.slews))
 
+    # every energy from its start state held as long as a leakage state
+    enable_arc = next(found for found in arcs if found.timing_type == "rising_edge")
+    energy_runs = held_runs(arc, enable_arc, held)
+    energy_records = run_decks(setup, latch, "held_energy", [run for _, run, _, _ in energy_runs],
+                               chunk=len(arc.slews))
+    energies = {}
+    for (key, run, window, charges_load), data in zip(energy_runs, energy_records):
+        energies[key] = held_energy(enable_arc if key[0] == "enable" else arc, run, data, window, charges_load)
+    for point in characterise._grid(enable_arc):
+        for output_edge in ("rise", "fall"):
+            enable_arc.results[point][output_edge]["energy"] = energies[("enable", point, output_edge)]
+
+    # the energy past each window, at the first slew and the least load
+    tails = settling_runs(arc, enable_arc, energy_runs)
+    tail_records = run_decks(setup, latch, "settling", [run for _, run, _ in tails], chunk=len(tails))
+    settling = []
+    node = characterise._node
+    for (key, run, window), data in zip(tails, tail_records):
+        powered = [name for name, volts in setup.supplies.items() if volts > 0]
+        supply = sum(-data[f"i(v_{node(name)})"] for name in powered)
+        what = f"{setup.cell} settling of {key}"
+        if key[0] == "steady":
+            _, pin, slew, edge = key
+            point, when, output = (slew, arc.loads[0]), logic.when(held[pin]), None
+        else:
+            _, point, edge = key
+            pin, when, output = latch.enable, "", latch.output
+        tail = characterise.tail_energy(data["time"], supply, setup.vdd, run.marks["start"], window,
+                                        energies[key], what)
+        settling.append(characterise.settling_row(pin, output, when, edge, point, window, energies[key], tail))
+
     steady_power, capacitance = {}, {}
     for number, pin in enumerate(held):
         figures = [measure_steady(arc, pin, data, run)
                    for run, data in zip(steady[pin], records[number * len(arc.slews):(number + 1) * len(arc.slews)])]
-        steady_power[(setup.cell, pin)] = (held[pin], [{edge: point[edge]["energy"] for edge in ("rise", "fall")}
-                                                       for point in figures])
+        steady_power[(setup.cell, pin)] = (held[pin], [{edge: energies[("steady", pin, slew, edge)]
+                                                        for edge in ("rise", "fall")} for slew in arc.slews])
         slew = characterise._capacitance_point(arc)[0]
         point = figures[arc.slews.index(slew)]
         for edge in ("rise", "fall"):
@@ -677,7 +792,7 @@ def characterise_rest(arcs, log=print):
     log(f"  {arc.setup.cell}: {len(searches)} constraint searches of {SEARCH_STEPS} steps")
     run_searches(arc, searches)
     return {"steady_power": steady_power, "capacitance": capacitance, "leakage": leakage, "searches": searches,
-            "currents": currents}
+            "currents": currents, "settling": settling}
 
 
 def finish(model, arcs, rest, time_unit):

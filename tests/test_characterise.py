@@ -184,7 +184,7 @@ CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 CORNER = "tt_025C_1v80"
 
 
-def test_charge_per_toggle(tmp_path, monkeypatch):
+def _a_to_x(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
     found = kit.find_kit("sky130A")
     shipped_path = found.liberty(CORNER)
@@ -194,7 +194,26 @@ def test_charge_per_toggle(tmp_path, monkeypatch):
     conditions = header["operating_conditions"]
     setup = characterise.cell_setup(found, header, shipped, CELL, "plain", CORNER, path, "tt",
                                     conditions["temperature"], conditions["voltage"])
-    arc = next(arc for arc in characterise.make_arcs(setup, shipped) if arc.related == "A" and arc.output == "X")
+    return next(arc for arc in characterise.make_arcs(setup, shipped) if arc.related == "A" and arc.output == "X")
+
+
+def test_falling_first_run_gives_the_fall_from_its_dc_state(tmp_path, monkeypatch):
+    arc = _a_to_x(tmp_path, monkeypatch)
+    slew, load = arc.slews[0], arc.loads[-1]
+    deck = characterise.arc_deck(arc, [(slew, load)], falling_first=True)
+    assert "pwl(0 1.8 {tfirst} 1.8 {tfirst+ramp} 0 " in deck.text
+    data = spice.run(deck)[deck.outputs[0]]
+    # the run stops where the rise-first run's second edge begins
+    assert data["time"][-1] == pytest.approx(characterise.point_timing(arc, slew, load)["second"])
+    figures = characterise.measure_point(arc, data, slew, load, falling_first=True)
+    assert list(figures) == ["fall"] and figures["fall"]["input_rising"] is False
+    # the falling output returns about half of C V^2, as in the rise-first run's second half
+    assert figures["fall"]["energy"] == pytest.approx(-load * arc.setup.vdd ** 2 / 2, rel=0.15)
+
+
+def test_charge_per_toggle(tmp_path, monkeypatch):
+    arc = _a_to_x(tmp_path, monkeypatch)
+    setup = arc.setup
 
     slew, load = arc.slews[0], arc.loads[-1]
     deck = characterise.arc_deck(arc, [(slew, load)])

@@ -1,4 +1,4 @@
-"""Input pin energy of the written library against one long run with fixed windows."""
+"""Input pin energy of the written library against runs that hold each start state for a millisecond."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,8 +24,6 @@ class Case:
     when: str
     leakage: tuple = (5e-12, 80e-12)
     flavour: str = "plain"
-    # largest time step; ngspice still shortens it through each edge
-    step: str = "1p"
 
 
 CASES = {
@@ -34,31 +32,37 @@ CASES = {
     "isobufsrc_16_sleep": Case("sky130_fd_sc_hd__lpflow_isobufsrc_16", "SLEEP", "X", {"A": 0}, "!A",
                                 (50e-12, 400e-12)),
     "isobufsrc_16_sleep_extracted": Case("sky130_fd_sc_hd__lpflow_isobufsrc_16", "SLEEP", "X", {"A": 0}, "!A",
-                                          (50e-12, 400e-12), "extracted", "5p"),
+                                          (50e-12, 400e-12), "extracted"),
 }
 
 # The first slew index (ns) at the least load, the point that signoff's energy item reports too
 SLEW = 0.01
 
-# Each edge gets a 10 ns window, and leakage is the mean supply power over the 2 ns before the edge
-RISE_AT = 5e-9
-FALL_AT = 20e-9
+# Each edge follows its start state held for a millisecond at steps of up to 20 us, as long as the latch's
+# stored states are held, and gets the library's 10 ns window. Leakage is each source's current where the
+# edge begins, after the hold.
+HOLD = 1e-3
+STEP = 20e-6
 WINDOW = 10e-9
-LEAKAGE_SPAN = 2e-9
+GUIDE_STEP = 1e-12
+GUIDE_CORNERS = 50
 
 # 5% is the project's bound for a figure against a direct run. A swapped edge is off by about 200% and
-# a factor of 2 by 50% or 100%, while this run moves by under 0.2% with a 5 ps step or gear integration.
+# a factor of 2 by 50% or 100%.
 TOLERANCE = 0.05
+# signoff's rough items (capacitance, leakage and rise plus fall energy) hold within this factor
+ROUGH_FACTOR = 1.35
 
 # pJ, from the written units 1V and 1pf
 ENERGY_UNIT = 1e-12
 
 # Listed misses, each with its row on signoff/pending. In isobufsrc_4 the rise of A leaves a_27_297# to
-# settle by subthreshold conduction, so the supply energy of that edge grows for microseconds (6.12 fJ
-# over 10 ns, 6.49 fJ over 1 us) and no fixed window holds it. The library counts the stated 10 ns.
+# settle by subthreshold conduction, so the supply energy of that edge grows for microseconds, and in
+# isobufsrc_16 the fall of SLEEP from its DC state goes on discharging a node for as long; no fixed
+# window holds either. The library counts the stated 10 ns.
 MISSES = {
-    ("window", "isobufsrc_4", "rise"): "bremlim:power:slow_settling, 0.078 fJ still in the last 5 ns",
-    ("window", "isobufsrc_4", "fall"): "bremlim:power:slow_settling, 7.2 nW of the rise's tail before the fall",
+    ("window", "isobufsrc_4", "rise"): "bremlim:power:slow_settling, energy still arriving in the last 5 ns",
+    ("window", "isobufsrc_16_sleep", "fall"): "bremlim:power:slow_settling, 1.2% of the edge in the last 5 ns",
 }
 
 
@@ -106,53 +110,74 @@ def written(case):
     return {"load": load, **energies}
 
 
-@pytest.fixture(scope="module")
-def simulated(case, written, tmp_path_factory):
+def held_edge(case, written, edge, folder):
+    """One run of the edge after its start state is held for HOLD, with each source's figures."""
     found = kit.find_kit()
     shipped = found.liberty(CORNER)
     header = kit.read_header(shipped)
     vdd = header["operating_conditions"]["voltage"]
     pg_pins = kit.read_cell(shipped, case.cell)["pg_pins"]
     supplies = {pg["name"]: header["voltage_map"][pg["voltage_name"]] for pg in pg_pins}
-    powered = [pin for pin, volts in supplies.items() if volts > 0]
 
-    # full-swing ramp of each edge from the slew thresholds and derate
-    ramps = {}
-    for edge in ("rise", "fall"):
-        lower = header[f"slew_lower_threshold_pct_{edge}"] / 100
-        upper = header[f"slew_upper_threshold_pct_{edge}"] / 100
-        ramps[edge] = SLEW * header["time_unit"] * header["slew_derate_from_library"] / (upper - lower)
+    # full-swing ramp from the slew thresholds and derate
+    lower = header[f"slew_lower_threshold_pct_{edge}"] / 100
+    upper = header[f"slew_upper_threshold_pct_{edge}"] / 100
+    ramp = SLEW * header["time_unit"] * header["slew_derate_from_library"] / (upper - lower)
 
     if case.flavour == "plain":
         source = found.cell_spice
     else:
-        source = netlist.extracted(found, case.cell, tmp_path_factory.mktemp("extracted"), netlist.EXTRACTION)
+        source = netlist.extracted(found, case.cell, folder, netlist.EXTRACTION)
     ports = netlist.ports(source, case.cell)
+    sources = [f"v_{_node(pin)}" for pin in supplies] + ["vin"]
+    measures, rows = [], []
+    for number, name in enumerate(sources):
+        measures += [f"meas tran {name}_before find i({name}) at={HOLD:.12e}",
+                     f"meas tran {name}_charge integ i({name}) from={HOLD:.12e} to={HOLD + WINDOW:.12e}",
+                     f"meas tran {name}_late integ i({name}) from={HOLD + WINDOW / 2:.12e} to={HOLD + WINDOW:.12e}"]
+        rows += [f"let before[{number}] = {name}_before", f"let charge[{number}] = {name}_charge",
+                 f"let late[{number}] = {name}_late"]
+    levels = ("0", f"{vdd:g}") if edge == "rise" else (f"{vdd:g}", "0")
     text = Template(DECK.read_text()).substitute(
         cell=case.cell, related=case.pin, models=spice.model_block(found.models, CORNER.split("_")[0]),
-        netlist=source, step=case.step, temp=f"{header['operating_conditions']['temperature']:g}",
+        netlist=source, hold=f"{HOLD:g}", step=f"{STEP:g}", temp=f"{header['operating_conditions']['temperature']:g}",
         supplies="\n".join(f"v_{_node(pin)} {_node(pin)} 0 {volts:g}" for pin, volts in supplies.items()),
-        related_node=_node(case.pin), vdd=f"{vdd:g}",
-        rise=f"{RISE_AT:.12e}", rise_end=f"{RISE_AT + ramps['rise']:.12e}",
-        fall=f"{FALL_AT:.12e}", fall_end=f"{FALL_AT + ramps['fall']:.12e}",
+        related_node=_node(case.pin), v_start=levels[0], v_end=levels[1],
+        edge=f"{HOLD:.12e}", edge_end=f"{HOLD + ramp:.12e}",
         side="\n".join(f"v_{_node(pin)} {_node(pin)} 0 {vdd * level:g}" for pin, level in case.side.items()),
         ports=" ".join(_node(port) for port in ports), output_node=_node(case.output),
-        load=f"{written['load']:.12e}", stop=f"{FALL_AT + WINDOW + 1e-9:.12e}",
-        power="-(" + " + ".join(f"v({_node(pin)})*i(v_{_node(pin)})" for pin in powered) + ")",
-        rise_leakage=f"{RISE_AT - LEAKAGE_SPAN:.12e}", rise_window=f"{RISE_AT + WINDOW:.12e}",
-        fall_leakage=f"{FALL_AT - LEAKAGE_SPAN:.12e}", fall_window=f"{FALL_AT + WINDOW:.12e}",
-        rise_late=f"{RISE_AT + WINDOW / 2:.12e}", fall_late=f"{FALL_AT + WINDOW / 2:.12e}")
-    deck = spice.Deck(text=text, outputs=("energy.dat",), name=f"{case.cell}_{case.pin}_energy")
+        load=f"{written['load']:.12e}", stop=f"{HOLD + WINDOW + 1e-9:.12e}",
+        measures="\n".join(measures), count=len(sources), rows="\n".join(rows),
+        guide=" ".join(f"{HOLD + number * GUIDE_STEP:.12e} 0" for number in range(GUIDE_CORNERS)))
+    deck = spice.Deck(text=text, outputs=("energy.dat",), name=f"{case.cell}_{case.pin}_{edge}_held")
     data = spice.run(deck)["energy.dat"]
+    assert len(data["before"]) == len(sources)
+    # ngspice's current flows into the source's positive node, so a supply delivers its negative
+    figures = {name: {key: -float(data[key][number]) for key in ("before", "charge", "late")}
+               for number, name in enumerate(sources)}
+    volts = {f"v_{_node(pin)}": volts for pin, volts in supplies.items()}
+    return figures, volts
 
-    assert len(data["edge"]) == 2
-    figures = {}
-    for row, edge in enumerate(("rise", "fall")):
-        leakage, supply, late = (float(data[name][row]) for name in ("leakage", "supply", "late"))
-        figures[edge] = supply - leakage * WINDOW
-        figures[f"{edge}_late"] = late - leakage * WINDOW / 2
-        figures[f"{edge}_leakage"] = leakage
-    return figures
+
+def edge_energy(figures, volts, key="charge", span=WINDOW):
+    """Energy from every supply over the span, less each one's own current before the edge."""
+    return sum(volts[name] * (figures[name][key] - figures[name]["before"] * span) for name in volts)
+
+
+@pytest.fixture(scope="module")
+def simulated(case, written, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    result = {}
+    for edge in ("rise", "fall"):
+        figures, volts = held_edge(case, written, edge, folder)
+        result[edge] = edge_energy(figures, volts)
+        result[f"{edge}_late"] = edge_energy(figures, volts, "late", WINDOW / 2)
+        result[f"{edge}_leakage"] = sum(volts[name] * figures[name]["before"] for name in volts)
+        # the charge every source and the input delivers over the window, net of its current before the
+        # edge, adds up to what the load keeps: none with the output held
+        net = {name: values["charge"] - values["before"] * WINDOW for name, values in figures.items()}
+        result[f"{edge}_balance"] = (sum(net.values()), max(abs(value) for value in net.values()))
+    return result
 
 
 def relative_error(written_energy, simulated_energy):
@@ -168,30 +193,37 @@ def test_window_holds_the_edge(case, simulated, edge):
     assert abs(simulated[f"{edge}_late"]) < 1e-3 * abs(simulated[edge])
 
 
+@pytest.mark.parametrize("case, edge", points("balance"), indirect=["case"])
+def test_each_supply_is_integrated_on_its_own(simulated, edge):
+    total, largest = simulated[f"{edge}_balance"]
+    assert abs(total) < 0.01 * largest
+
+
 @pytest.mark.parametrize("case, edge", points("energy"), indirect=["case"])
 def test_edge_energy(case, written, simulated, edge):
     error = relative_error(written[edge], simulated[edge])
     assert error <= TOLERANCE, (f"{case.cell} {edge}_power of {case.pin} is {written[edge] * 1e15:.4f} fJ, "
-                                f"the long run gives {simulated[edge] * 1e15:.4f} fJ ({error:.1%})")
-
-
-@pytest.mark.parametrize("case", ["isobufsrc_16_sleep", "isobufsrc_16_sleep_extracted"], indirect=True)
-def test_sleep_cycle_of_isobufsrc_16_returns_its_charge(written, simulated):
-    # SLEEP's gate charge leaves VPB on one edge and comes back on the other, so a whole cycle draws
-    # under 1% of one edge's energy from the supplies, in the table and in the long run alike.
-    cycle = simulated["rise"] + simulated["fall"]
-    assert abs(cycle) < 0.01 * abs(simulated["rise"])
-    assert abs(written["rise"] + written["fall"] - cycle) < 0.01 * abs(simulated["rise"])
+                                f"the held run gives {simulated[edge] * 1e15:.4f} fJ ({error:.1%})")
 
 
 @pytest.mark.parametrize("case", list(CASES), indirect=True)
-@pytest.mark.parametrize("fault", ["swapped", "doubled", "halved"])
+def test_rise_plus_fall_within_the_rough_factor(written, simulated):
+    table = written["rise"] + written["fall"]
+    run = simulated["rise"] + simulated["fall"]
+    assert table * run > 0 and max(table / run, run / table) <= ROUGH_FACTOR
+
+
+@pytest.mark.parametrize("case", list(CASES), indirect=True)
+@pytest.mark.parametrize("fault", ["swapped", "doubled", "rise_halved", "fall_halved"])
 def test_faulty_tables_are_caught(written, simulated, fault):
     rise, fall = written["rise"], written["fall"]
     if fault == "swapped":
         rise, fall = fall, rise
+    elif fault == "doubled":
+        rise, fall = rise * 2, fall * 2
+    elif fault == "rise_halved":
+        rise = rise / 2
     else:
-        scale = 2 if fault == "doubled" else 0.5
-        rise, fall = rise * scale, fall * scale
+        fall = fall / 2
     errors = [relative_error(rise, simulated["rise"]), relative_error(fall, simulated["fall"])]
-    assert min(errors) > TOLERANCE
+    assert max(errors) > TOLERANCE

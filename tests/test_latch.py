@@ -274,3 +274,34 @@ def test_leakage_of_a_state_not_written_fails(arcs):
     data = latch.run_decks(transparent.setup, transparent.latch, "leakage", [run])[0]
     with pytest.raises(LatchError, match="stored value 1"):
         latch.leakage_power(transparent, run, data)
+
+
+# energy from the held state
+
+def test_an_edge_from_the_level_it_ends_at_fails(arcs):
+    transparent = arcs[0]
+    with pytest.raises(LatchError, match="cannot rise from 1"):
+        latch.held_edge_run(transparent, {"D": 1, "SLEEP_B": 0, "Q": 0}, "D", True, 1e-11, 5e-16, 1e-8)
+
+
+def test_held_runs_carry_a_step_guide_at_their_edge(arcs):
+    transparent = arcs[0]
+    run = latch.held_edge_run(transparent, {"D": 0, "SLEEP_B": 0, "Q": 0}, "D", True, 1e-11, 5e-16, 1e-8)
+    assert run.marks["guide"] == run.marks["start"] > latch.LEAKAGE_HOLD - 1e-10
+    deck = latch.deck(transparent.setup, transparent.latch, "held", [run])
+    assert f"alterparam guide_t={run.marks['start']:.12e}" in deck.text
+    assert deck.text.count("*1e-12} 0") == latch.GUIDE_CORNERS
+    unguided = latch.leakage_run(transparent, 0, 0, 0)
+    with pytest.raises(LatchError, match="step guide"):
+        latch.deck(transparent.setup, transparent.latch, "held", [run, replace(unguided, edges=run.edges)])
+
+
+def test_held_energy_of_a_stored_state_at_the_wrong_rail_fails(arcs):
+    transparent = arcs[0]
+    run = latch.held_edge_run(transparent, {"D": 0, "SLEEP_B": 0, "Q": 0}, "D", True, 1e-11, 5e-16, 1e-8)
+    # the record of a run whose Q sits at 1 V where the state stores 0
+    time = np.linspace(0.0, run.stop, 50)
+    data = {"time": time, "v(q)": np.full_like(time, 1.0), "i(v_vpwr)": np.zeros_like(time),
+            "i(v_vpb)": np.zeros_like(time), "i(v_vgnd)": np.zeros_like(time), "i(v_vnb)": np.zeros_like(time)}
+    with pytest.raises(LatchError, match="stored value 0"):
+        latch.held_energy(transparent, run, data, (0.0, 1e-8), False)
