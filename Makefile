@@ -12,7 +12,7 @@ PEER := build/peer/release/bremlim-peer
 CASES := $(wildcard tests/cases/strap_*.json) tests/cases/skin_met1_wide.json
 
 .PHONY: venv sample test signoff peer peer-report extraction-choice strap strap-report refine em-report cell-report \
-	libraries stamps units assemble latch-report
+	libraries stamps units assemble latch-report crease-report
 
 CORNER := tt_025C_1v80
 # the build units of the CI sample, by flavour
@@ -94,6 +94,11 @@ refine: venv
 
 em-report: venv
 	python -m bremlim.emtable liberty/extracted/$(CORNER)/*.em.json --out reports/em_tables.md \
+		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
+
+# Fresh strap runs of 15 slews by 15 loads through one crease of the clkinvkapwr_16 EM table
+crease-report: venv
+	OPENBLAS_NUM_THREADS=1 python -m bremlim.crease --out reports/em_crease.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # The latch's constraints, pulse width and stored-state leakage of the committed units against the kit

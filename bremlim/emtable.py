@@ -120,6 +120,7 @@ class Run:
     key: str
     filaments: list | None = None
     pin: em.PinRate | None = None
+    terms: dict | None = None
 
 
 @dataclass
@@ -263,8 +264,21 @@ def judge_run(cell, run, keep=False):
     run.filaments = filament_conductors(cell, run)
     windows = tuple(run.figures[edge]["window"][1] - run.figures[edge]["window"][0] for edge in ("rise", "fall"))
     run.pin = em.pin_rate(run.bars + run.filaments, cell.limits, cell.corner_c, windows)
+    run.terms = term_rates(cell, run.bars + run.filaments)
     if not keep:
         run.ports = None
+
+
+def term_rates(cell, conductors):
+    """The least average and the least RMS rate of each bar and cut over its filaments, by (bar, side)."""
+    judged = cell.limits.at(cell.corner_c)
+    rates = {}
+    for conductor in conductors:
+        rate = em.conductor_rate(conductor, judged.layer(conductor.layer))
+        for side in SIDES:
+            key = (conductor.name.split("#")[0], side)
+            rates[key] = min(rates.get(key, math.inf), getattr(rate, side))
+    return rates
 
 
 # grid
@@ -315,7 +329,156 @@ def refinement(em_arc, bound=MIDPOINT_BOUND):
     miss = midpoint_misses(em_arc.slews, em_arc.loads, em_arc.rates(), measured)
     em_arc.misses = sorted(((value, point) for point, value in miss.items() if value > bound), reverse=True)
     em_arc.worst_miss = max(miss.values())
-    return characterise.additions(em_arc, miss, bound)
+    return crease_additions(em_arc, miss, bound)
+
+
+# creases
+
+# The EM rate is the least of smooth terms, one for each conductor (its filaments aside) and limit side,
+# so it bends where the binding term changes. A tensor grid cannot follow such a crease across a cell,
+# and halving the interval only halves the miss, so where the ends of a missed interval are bound by
+# different terms the point added is where those two terms cross. Each term goes about as a power of
+# slew and load, so the crossing is taken where the log of their ratio, linear in log slew and log load,
+# changes sign, and none is taken where a third term lies below both there. A crease that wanders across
+# the rows of one interval asks for several crossings, which are taken from the lowest up, each at
+# least CROSSING_MARGIN of the interval (in log) from an end and from the last one taken and at least
+# LEAST_RATIO from any of them. The midpoint is still added unless a crossing lies within MIDPOINT_REACH
+# of it, since a crossing near an end leaves the rest of the interval's curvature unhalved.
+SIDES = ("average", "rms")
+CROSSING_MARGIN = 0.1
+LEAST_RATIO = 1.01
+MIDPOINT_REACH = 0.25
+# a third term binds at a crossing where it lies below the two by more than this share
+TERM_TIE = 1e-6
+
+
+def binding_term(run):
+    """The conductor that binds a run, its filament index left out, and the side of its limit."""
+    return run.pin.conductor.split("#")[0], run.pin.binding
+
+
+def crossing_fraction(start, end):
+    """How far along an interval a log ratio of two terms changes sign, or None where it does not, or
+    does so within CROSSING_MARGIN of an end."""
+    if not (start < 0 < end or end < 0 < start):
+        return None
+    fraction = start / (start - end)
+    return fraction if CROSSING_MARGIN <= fraction <= 1 - CROSSING_MARGIN else None
+
+
+def _logs(runs):
+    """The log of every average and RMS term that is finite and positive at each of the runs."""
+    common = set.intersection(*(set(run.terms) for run in runs))
+    found = {}
+    for term in sorted(common):
+        values = [run.terms[term] for run in runs]
+        if term[1] in SIDES and all(0 < value < math.inf for value in values):
+            found[term] = [math.log(value) for value in values]
+    return found
+
+
+def _envelope_crossing(logs, first, second):
+    """Where first and second cross along a line whose ends give each term's log, or None where they do
+    not, or where a third term lies below them there."""
+    if first not in logs or second not in logs:
+        return None
+    fraction = crossing_fraction(logs[first][0] - logs[second][0], logs[first][1] - logs[second][1])
+    if fraction is None:
+        return None
+    level = logs[first][0] + fraction * (logs[first][1] - logs[first][0])
+    for term, (start, end) in logs.items():
+        if term not in (first, second) and start + fraction * (end - start) < level + math.log(1 - TERM_TIE):
+            return None
+    return fraction
+
+
+def edge_crossing(low, high):
+    """Fraction of the way (in log) from run low to run high where the term binding low gives way to the
+    one binding high; None where one term binds both."""
+    first, second = binding_term(low), binding_term(high)
+    if first == second:
+        return None
+    return _envelope_crossing(_logs((low, high)), first, second)
+
+
+def cell_crossings(corners):
+    """Fractions (in log) along slew and along load where the crease through a grid cell crosses its
+    middle lines.
+
+    corners are the runs at (low slew, low load), (high slew, low load), (low slew, high load) and (high
+    slew, high load). The two terms are those binding the first corner and the first corner that another
+    term binds, and each term's log is taken as bilinear over the cell. None where one term binds all four.
+    """
+    terms = [binding_term(run) for run in corners]
+    other = next((term for term in terms if term != terms[0]), None)
+    if other is None:
+        return None
+    logs = _logs(corners)
+    along_slew = {term: [(values[0] + values[2]) / 2, (values[1] + values[3]) / 2] for term, values in logs.items()}
+    along_load = {term: [(values[0] + values[1]) / 2, (values[2] + values[3]) / 2] for term, values in logs.items()}
+    return _envelope_crossing(along_slew, terms[0], other), _envelope_crossing(along_load, terms[0], other)
+
+
+def _between(low, high, fraction):
+    return math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
+
+
+def interval_points(low, high, middle, fractions, midpoint):
+    """The points one interval gets: crossings taken from the lowest fraction up, and the midpoint where
+    midpoint is set and no crossing lies within MIDPOINT_REACH of it."""
+    taken = []
+    for fraction in sorted(fractions):
+        value = _between(low, high, fraction)
+        if min(value / low, high / value) < LEAST_RATIO:
+            continue
+        if taken and (fraction - taken[-1][0] < CROSSING_MARGIN or value / taken[-1][1] < LEAST_RATIO):
+            continue
+        taken.append((fraction, value))
+    reach = math.log(middle / low) / math.log(high / low)
+    points = [value for _, value in taken]
+    if midpoint and not any(abs(fraction - reach) <= MIDPOINT_REACH for fraction, _ in taken):
+        points.append(middle)
+    return points
+
+
+def crease_additions(em_arc, miss, bound):
+    """Slews and loads to add: the midpoints that characterise.additions picks, with the crossings of the
+    binding terms in every interval that a missed point's crease crosses. A missed cell centre whose
+    corners are bound by different terms adds its crossing on both axes."""
+    along_slew, along_load, centres = characterise.checkpoints(em_arc)
+    midpoints = dict(zip(("slew", "load"), characterise.additions(em_arc, miss, bound)))
+    fractions = {"slew": {}, "load": {}}
+    runs = em_arc.runs
+    for point in sorted(point for point in miss if miss[point] > bound):
+        slew, load = point
+        if point in centres:
+            (slew_low, slew_high), (load_low, load_high) = (characterise._neighbours(em_arc.slews, slew),
+                                                            characterise._neighbours(em_arc.loads, load))
+            found = cell_crossings([runs[(slew_low, load_low)], runs[(slew_high, load_low)],
+                                    runs[(slew_low, load_high)], runs[(slew_high, load_high)]])
+            for axis, middle, fraction in zip(("slew", "load"), point, found or (None, None)):
+                if fraction is not None:
+                    fractions[axis].setdefault(middle, []).append(fraction)
+        elif point in along_slew:
+            low, high = characterise._neighbours(em_arc.slews, slew)
+            fraction = edge_crossing(runs[(low, load)], runs[(high, load)])
+            if fraction is not None:
+                fractions["slew"].setdefault(slew, []).append(fraction)
+        else:
+            low, high = characterise._neighbours(em_arc.loads, load)
+            fraction = edge_crossing(runs[(slew, low)], runs[(slew, high)])
+            if fraction is not None:
+                fractions["load"].setdefault(load, []).append(fraction)
+
+    found = []
+    for axis, index in (("slew", em_arc.slews), ("load", em_arc.loads)):
+        values = set()
+        for middle in sorted(set(midpoints[axis]) | set(fractions[axis])):
+            low, high = characterise._neighbours(index, middle)
+            values.update(interval_points(low, high, middle, fractions[axis].get(middle, []),
+                                          middle in midpoints[axis]))
+        found.append(sorted(values))
+    return found[0], found[1]
 
 
 def refine(em_arcs, log=print, passes=REFINEMENTS):

@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code. DR54 to DR58 came from a review of crossing insertion in the EM refinement (the specification, the note on EM limits and the crease functions of ``emtable.py`` with their test), which ran the refinement on made-up surfaces with numpy and no ngspice.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -281,3 +281,28 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - blocks a requirement
      - Already as built: ``bremlim/decks/models.sp`` sets the three to 1 ahead of the includes.
      - Every deck of ``make libraries``.
+   * - DR54
+     - A crossing replaced the midpoint of its interval in every row, so a crossing near one end left the curvature of the rest unhalved. On one load interval from 1 to 2.5 with terms C^-1.2 and C^-0.5 meeting at 0.06 of it, midpoint halving ended at 1.93% and crossings at 2.88%, and a copy of the ``clkinvkapwr_16`` case failed ``make refine``.
+     - blocks a requirement
+     - The midpoint is still added unless a crossing lies within a quarter of the interval of it.
+     - ``tests/test_em_crease.py`` (a crossing near an end keeps the midpoint, one near the middle replaces it).
+   * - DR55
+     - Every missed row added its own crossing 5% of an interval apart, a whole column each, so a grid grew to 2,638 runs where halving took 1,125 at the same 1.65% worst miss.
+     - degrades
+     - Crossings are at least 10% of the interval (in log) from an end and from each other.
+     - ``tests/test_em_crease.py`` (close crossings, the margin just inside and just past at both ends).
+   * - DR56
+     - A centre added its crossing on both axes even where its miss came from curvature along the other, and pass 3 added 1.807365 fF beside 1.808136 fF.
+     - degrades
+     - No point is added within 1% in ratio of an end of its interval or of a crossing already taken.
+     - ``tests/test_em_crease.py`` (no point within 1% of an end).
+   * - DR57
+     - Where a third term binds between the two that bind the ends (log slopes -0.2, -1 and -3 over 1 to 2.5), the crossing of the outer two lay where the third binds, on no crease, and the miss after three passes was 10.1% against 1.6% for halving.
+     - degrades
+     - No crossing is taken where a third term lies below both at the crossing (by more than a share of 1e-6); the midpoint is added instead.
+     - ``tests/test_em_crease.py`` (a third term at the crossing, and the same term moved away).
+   * - DR58
+     - The crossings of one interval were taken greedily in order of miss, so a miss changed by 1e-15 changed the grid (one load at 1.26576 against two at 1.23114 and 1.30134).
+     - degrades
+     - The crossings of an interval are taken from the lowest fraction up, whatever the order of the misses.
+     - ``tests/test_em_crease.py`` (close crossings given in two orders).

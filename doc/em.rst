@@ -103,8 +103,33 @@ after its third pass, and names the arcs. A cell whose EM table cannot be
 brought within the bound is named with its measured miss in
 ``grids/em_left_out``. Its EM table and ``max_capacitance`` are then left out
 of the library and its strap is not run, the library header says so, and the
-cell stands on the pending list. Today that is ``clkinvkapwr_16``, whose A to
-Y rate still missed by 3.2% at 79 ps and 1.83 fF after three passes. The full check costs about three
+cell stands on the pending list. No cell is left out today.
+
+The rate is the least of many smooth terms, one for each conductor (its
+filaments aside) and limit side, so it bends where the binding term changes.
+In ``clkinvkapwr_16`` the RMS term of ``li1_16_0`` and the average and RMS
+terms of ``li1_19_1`` take turns near 1.8 fF, along a crease that wanders
+across the slew rows, and the rate bends by 3% to 7% across it. A tensor grid
+cannot follow such a crease, and halving an interval only halves the miss.
+Where the two ends of a missed interval, or the four corners of a missed
+cell's centre, are bound by different terms, refinement therefore adds the
+point where those two terms cross instead of the midpoint: every run records
+each term's rate, the terms go about as a power of slew and load, and the
+crossing is where the log of their ratio, taken as linear in log slew and log
+load between the ends, changes sign. No crossing is taken where a third term
+lies below both there, since the crease is then another one. A centre adds
+its crossing on both axes. Several rows of one interval may ask for different
+crossings. They are taken from the lowest up, each at least 10% of the
+interval (in log) from an end and from the last one taken and at least 1%
+away in ratio, so the pick does not depend on which row missed most. The
+midpoint is still added unless a crossing lies within a quarter of the
+interval of it, because a crossing near an end leaves the curvature of the
+rest unhalved. ``tests/test_em_crease.py`` holds the method on a made-up
+surface with a diagonal crease, where three passes of midpoints still miss
+by 3.2% and crossings come within 1.8%, and on the cases of the design review
+(DR54 to DR58).
+
+The full check costs about three
 runs per grid point, which CI on two cores cannot pay for every cell (see the
 budget in the report "Characterisation budget").
 

@@ -154,7 +154,8 @@ def test_grid_section_holds_axes_and_keys(tmp_path):
 
 class Judged:
     def __init__(self, rate):
-        self.pin = type("Pin", (), {"rate": rate})
+        self.pin = type("Pin", (), {"rate": rate, "conductor": "li1_a#0", "binding": "rms"})
+        self.terms = {("li1_a", "rms"): rate}
 
 
 def fake_arc(centre_miss):
