@@ -18,7 +18,7 @@ from .errors import BremlimError, one_line
 # interpolation within about 4% at a midpoint, and the midpoint check holds it to 2%.
 LOAD_STEP = 1.5
 MIDPOINT_BOUND = 0.02
-REFINEMENTS = 3
+REFINEMENTS = 4
 EXTENSION_STEPS = 8
 
 # bisection stops once the bracket's loads are within this ratio, or after this many runs

@@ -86,7 +86,7 @@ The rate falls a little faster than 1 / C (about as C^-1.2 where RMS binds),
 so a 1.5 times step misses linear interpolation at its midpoint by up to 6%,
 and most load steps above 10 fF need a point in between. ``make refine``
 runs every midpoint (along each axis and each cell's centre) on a fresh strap
-run, adds a slew or load where one misses by more than 2%, repeats up to three
+run, adds a slew or load where one misses by more than 2%, repeats up to four
 passes and writes the axes to the library's committed grid file
 ``grids/bremlim_lpflow_extracted__tt_025C_1v80.json`` beside the NLDM axes
 (note "Characterisation", section Grid). Every other build runs exactly that
@@ -99,7 +99,7 @@ way, and so does one whose cell has a different strap netlist or limit file:
 the grid file holds a hash of each cell's strap netlist (its comment lines
 left out) and of the limit file. A change of the code alone is caught by the
 stamp of each unit instead (note "Characterisation", section Build units). ``make refine`` writes no file while an EM midpoint still misses
-after its third pass, and names the arcs. A cell whose EM table cannot be
+after its fourth pass, and names the arcs. A cell whose EM table cannot be
 brought within the bound is named with its measured miss in
 ``grids/em_left_out``. Its EM table and ``max_capacitance`` are then left out
 of the library and its strap is not run, the library header says so, and the
@@ -127,7 +127,13 @@ interval of it, because a crossing near an end leaves the curvature of the
 rest unhalved. ``tests/test_em_crease.py`` holds the method on a made-up
 surface with a diagonal crease, where three passes of midpoints still miss
 by 3.2% and crossings come within 1.8%, and on the cases of the design review
-(DR54 to DR58).
+(DR54 to DR58). On ``clkinvkapwr_16`` (extracted), the
+``make refine`` of this method ran four passes, which added 7, 14, 3 and 1
+slews and 26, 25, 2 and 1 loads, and ended at a grid of 35 slews by 77 loads
+whose worst midpoint misses by 2.00%, within the bound; three passes had left
+2.1% at 89.6 ps and 1.904 fF. The crease wanders across the slew rows, so
+nearly every row asks for a load of its own, and the grid holds 2,695 points
+where the other EM arcs hold 245 to 665.
 
 The full check costs about three
 runs per grid point, which CI on two cores cannot pay for every cell (see the
