@@ -133,32 +133,22 @@ def _signals(arc):
     return f"v({_node(arc.related)}) v({_node(arc.output)}) i(vsense) i(vin) {supplies}"
 
 
-def arc_deck(arc, points, side=None, extra=(), falling_first=False):
-    """One deck for the points of an arc; extra names further vectors to write with each point.
-
-    falling_first starts the input high and stops each run where its second edge would begin, so that the
-    falling edge starts from the DC operating point of its own start state.
-    """
-    setup = arc.setup
-    side = arc.side if side is None else side
-    signals = " ".join([_signals(arc), *extra])
-    lines, outputs = [], []
-    for number, (slew, load) in enumerate(points):
-        timing = point_timing(arc, slew, load)
-        name = f"point{number:03d}.dat"
-        stop = timing["second"] if falling_first else timing["stop"]
-        lines += [
-            f"* slew {slew:.12e} load {load:.12e}",
+def run_lines(comment, timing, load, second, stop, step, name, signals):
+    """The control lines of one run of arc.sp: its parameters, the transient and the record it writes."""
+    return [comment,
             f"alterparam ramp={timing['ramp']:.12e}",
             f"alterparam load={load:.12e}",
             f"alterparam tfirst={timing['first']:.12e}",
-            f"alterparam tsecond={timing['second']:.12e}",
+            f"alterparam tsecond={second:.12e}",
             "reset",
-            f"tran {timing['step']:.12e} {stop:.12e} 0 {timing['step']:.12e}",
+            f"tran {step:.12e} {stop:.12e} 0 {step:.12e}",
             f"wrdata {name} {signals}",
-            "destroy all",
-        ]
-        outputs.append(name)
+            "destroy all"]
+
+
+def render_arc(arc, side, lines, falling_first, name):
+    """arc.sp for an arc with the given control lines; falling_first starts the input high."""
+    setup = arc.setup
     levels = ("0", f"{setup.vdd:g}")
     v_start, v_end = levels[::-1] if falling_first else levels
     text = spice.render(
@@ -168,7 +158,27 @@ def arc_deck(arc, points, side=None, extra=(), falling_first=False):
         related_node=_node(arc.related), v_start=v_start, v_end=v_end,
         side=side_lines(side, setup.vdd), ports=port_nodes(setup.ports, arc.output),
         output_node=_node(arc.output), points="\n".join(lines))
-    name = f"{setup.cell}_{arc.related}" + ("_falling_first" if falling_first else "")
+    return text, name + ("_falling_first" if falling_first else "")
+
+
+def arc_deck(arc, points, side=None, extra=(), falling_first=False):
+    """One deck for the points of an arc; extra names further vectors to write with each point.
+
+    falling_first starts the input high and stops each run where its second edge would begin, so that the
+    falling edge starts from the DC operating point of its own start state.
+    """
+    setup = arc.setup
+    signals = " ".join([_signals(arc), *extra])
+    lines, outputs = [], []
+    for number, (slew, load) in enumerate(points):
+        timing = point_timing(arc, slew, load)
+        name = f"point{number:03d}.dat"
+        stop = timing["second"] if falling_first else timing["stop"]
+        lines += run_lines(f"* slew {slew:.12e} load {load:.12e}", timing, load, timing["second"], stop,
+                           timing["step"], name, signals)
+        outputs.append(name)
+    text, name = render_arc(arc, arc.side if side is None else side, lines, falling_first,
+                            f"{setup.cell}_{arc.related}")
     return spice.Deck(text=text, outputs=tuple(outputs), name=name)
 
 
@@ -603,28 +613,10 @@ SETTLED_SHARE = 0.01
 
 def settling_deck(arc, point, falling_first):
     """One run of an arc's first edge from its DC operating point, held for SETTLING_SPAN."""
-    setup = arc.setup
     slew, load = point
-    timing = point_timing(arc, slew, load)
-    levels = ("0", f"{setup.vdd:g}")
-    v_start, v_end = levels[::-1] if falling_first else levels
-    lines = [f"* slew {slew:.12e} load {load:.12e}, settling",
-             f"alterparam ramp={timing['ramp']:.12e}",
-             f"alterparam load={load:.12e}",
-             f"alterparam tfirst={timing['first']:.12e}",
-             f"alterparam tsecond={2 * SETTLING_SPAN:.12e}",
-             "reset",
-             f"tran {SETTLING_STEP:.12e} {SETTLING_SPAN:.12e} 0 {SETTLING_STEP:.12e}",
-             f"wrdata settling.dat {_signals(arc)}",
-             "destroy all"]
-    text = spice.render(
-        "arc.sp", cell=setup.cell, related=arc.related, output=arc.output, flavour=setup.flavour,
-        corner=setup.corner, models=setup.models, netlist=str(setup.netlist),
-        temp=f"{setup.temp:g}", reltol=setup.reltol, supplies=source_lines(setup.supplies),
-        related_node=_node(arc.related), v_start=v_start, v_end=v_end,
-        side=side_lines(arc.side, setup.vdd), ports=port_nodes(setup.ports, arc.output),
-        output_node=_node(arc.output), points="\n".join(lines))
-    name = f"{setup.cell}_{arc.related}_settling" + ("_falling_first" if falling_first else "")
+    lines = run_lines(f"* slew {slew:.12e} load {load:.12e}, settling", point_timing(arc, slew, load), load,
+                      2 * SETTLING_SPAN, SETTLING_SPAN, SETTLING_STEP, "settling.dat", _signals(arc))
+    text, name = render_arc(arc, arc.side, lines, falling_first, f"{arc.setup.cell}_{arc.related}_settling")
     return spice.Deck(text=text, outputs=("settling.dat",), name=name)
 
 

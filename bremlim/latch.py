@@ -655,8 +655,9 @@ def leakage_currents(arc, run, data):
 # The hold takes LEAKAGE_STEP steps, and ngspice's error control shortens them through the edge once it
 # has begun. Its first steps into the ramp come out too long after such a hold, which took 4% off one
 # edge of isobufsrc_16, so a step guide, a source of GUIDE_CORNERS corners GUIDE_STEP apart from the ramp
-# start, sets them. With the hold cut to 5 ns, the six guided runs at the first slew and least load
-# (plain netlist) lay within 0.35% of the same runs at steps of 0.2 ps.
+# start, sets them. The guided run of SLEEP_B falling with D low after the hold, a state with a single
+# operating point, lay within 0.25% of a run from that operating point at steps of 0.2 ps (plain netlist,
+# first slew, least load).
 GUIDE_STEP = 1e-12
 GUIDE_CORNERS = 50
 

@@ -52,21 +52,60 @@ An input edge that leaves the output still (the input pin's ``internal_power``) 
 to end its window. Its energy is the supply charge times vdd over 10 ns from the start of the input
 ramp, less the mean supply current of the 2 ns before the edge, and the library header says so. The
 input current dies out within tens of picoseconds, but the supply current runs on while internal nodes
-settle, which cut the first version of this figure short by up to 16%. The figure is held per edge
-against one long run of a different form (``tests/test_input_energy.py``). After A rises in
-``isobufsrc_4`` a node settles by subthreshold conduction for microseconds, so that edge's energy still
-grows past 10 ns (6.12 fJ over 10 ns in that test's run, and 6.49 fJ when the same deck was run with
-a 1 us window), and this stands on the pending list. Signoff's rough energy item sums separate runs of
-each edge from the operating point. In ``inputiso1p_1`` a node between the two series PMOS floats
-while A and SLEEP are high and recharges only over about a millisecond, so an edge started from the
-operating point charges it in full. Signoff reported 0.22 fJ for the sum of the A edges where ours,
-with the edges a few nanoseconds apart, is near zero, and separate runs of each edge from the operating
-point gave 0.24 fJ. The difference is one of definition, and signoff's item passes.
+settle, which cut the first version of this figure short by up to 16%.
 
 Pin capacitance is the input source's charge over the swing, at the grid point
 nearest 0.1 ns and the smallest load, the larger of the arcs the pin drives (for the latch, of its arcs
 and of the runs that toggle the pin with Q held). Leakage is an operating point for every input state
 of a combinational cell. The latch's stored states are written first (section The isolation latch).
+
+Energy from the steady state
+----------------------------
+
+Liberty's internal power under a ``when`` is the energy of an edge from the state that ``when`` names,
+the state whose ``leakage_power`` the library writes. Every energy figure therefore starts from the
+steady state of its start state:
+
+- For a combinational cell, and for the latch's D to Q arc with the latch open, that is the DC operating
+  point, as for the leakage states. The run of each grid point that raises the input first gives the
+  rising input edge from it. The falling input edge gets a second run that starts with the input high at
+  its DC operating point and stops where the first run's second edge would begin; only its energy is
+  taken, and delay, slew and output current stay those of the first run, on which the grids and the EM
+  tables were refined. In ``isobufsrc_16`` with A low, the node between the A and SLEEP pull-ups floats
+  while SLEEP is high and settles at the supply over milliseconds; in the first run SLEEP falls 12 ns
+  after it rose, long before that, so the old table gave +20.54 fJ for the fall of SLEEP where the run
+  from the DC state gives +32.38 fJ (plain, 10 ps, 0.5 fF).
+- The latch's stored states have no single operating point. Each edge of SLEEP_B to Q and each edge of
+  D and SLEEP_B with Q held starts from its state written and held for 1 ms, as long as the leakage
+  states are held, at steps of up to 20 us. After such a hold ngspice's first steps into the ramp come
+  out too long (4% off one edge of ``isobufsrc_16`` in a trial run), so a step guide of 50 corners 1 ps
+  apart from the ramp start sets them. SLEEP_B falling with D low starts from a state with a single
+  operating point, and its guided run after the hold lay within 0.25% of a run from that operating
+  point at steps of 0.2 ps (plain netlist, first slew, least load). The window of SLEEP_B to Q is the
+  one the arc's own run found.
+
+Every energy is the charge of each supply at a positive voltage (VPWR or KAPWR, and VPB) times its
+voltage, and every deck integrates with ngspice's gear method and ``trtol=1``: the trapezoidal rule
+rings from step to step once a hold has made the steps long.
+
+The windows are those above: from the input ramp until the output current stays below 0.1% of its peak
+for an output edge, 10 ns for an input edge with the output held. An edge's own current is over within
+them, and a cell toggled at 100 MHz has its next edge 10 ns later. Some nodes settle by subthreshold
+conduction for microseconds to milliseconds and go on drawing supply current past any window a clock
+period allows. At the first slew and the least load of each energy table, a second run from the same
+start state goes on for 10 ms after the edge (steps of up to 20 us), must have settled (over its second
+half the supply current moves by less than would carry 1% of the edge's energy), and the supply energy
+past the window above its final current is recorded in the unit's current record (``settling``). The
+report "Energy past the window" (``make settling-report``) lists every one, and a tail of more than 5%
+of its edge, both in magnitude, stands on the pending row ``bremlim:power:slow_settling`` with its
+cell, pin and edge. The figure stays in the library: it is the energy of the stated window.
+
+Each input pin's two edges are held within 5% against runs of another form, which hold the start state
+for 1 ms, integrate VPWR, VPB, VGND and VNB each on its own and take each one's own current at the edge
+as its leakage (``tests/test_input_energy.py``), and the sum of the two edges within a factor of 1.35
+of the same runs' sum. The two edges of one output arc, which signoff judges only as their sum
+(``isobufsrc_4`` X from SLEEP, first slew and least load), are held the same way over the windows of the
+arc's record. A table with the edges swapped, with both doubled or with one edge halved fails that test.
 
 Grid
 ----
@@ -187,7 +226,8 @@ with the stored value and the voltage found (DR5).
        ramp's own length.
    * - internal power of D and SLEEP_B
      - SLEEP_B toggled with D and Q low, and D toggled with the latch closed on Q low, each edge counted
-       over 10 ns as for the combinational cells. The ``when`` names Q.
+       over 10 ns as for the combinational cells, from its start state held for 1 ms (section Energy from
+       the steady state). The pin's charge comes from runs with a 1 ns settle. The ``when`` names Q.
    * - leakage
      - Each of the six stored states is written from the other value, the latch is closed where SLEEP_B is
        low, D moves to its level, and the state is held for 1 ms with steps of up to 20 us. Q is checked

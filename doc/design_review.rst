@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code. DR54 to DR58 came from a review of crossing insertion in the EM refinement (the specification, the note on EM limits and the crease functions of ``emtable.py`` with their test), which ran the refinement on made-up surfaces with numpy and no ngspice.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code. DR54 to DR58 came from a review of crossing insertion in the EM refinement (the specification, the note on EM limits and the crease functions of ``emtable.py`` with their test), which ran the refinement on made-up surfaces with numpy and no ngspice. DR59 and DR60 are the two repairs of the issue "Energy from the steady state, and EM tables through their creases" themselves, found by runs made outside the project. DR61 to DR68 came from a review of the energy from the steady state (the specification and the note's sections Measurements and Energy from the steady state only), which ran ngspice on the kit SPICE of ``isobufsrc_16``, ``isobufsrc_4``, ``inputiso1p_1``, ``clkinvkapwr_16`` and ``inputisolatch_1`` and OpenSTA on a made-up library, and read no project code.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -306,3 +306,53 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - degrades
      - The crossings of an interval are taken from the lowest fraction up, whatever the order of the misses.
      - ``tests/test_em_crease.py`` (close crossings given in two orders).
+   * - DR59
+     - The EM rate of ``clkinvkapwr_16`` (extracted) is the least of smooth terms, and near 79 ps and 1.83 fF the binding conductor and limit side switch from ``li1_16_0`` RMS to ``li1_19_1`` average along a diagonal crease that a tensor grid cannot follow. Three passes of midpoint halving left 3.2%, and the cell was left out of the extracted library.
+     - blocks a requirement
+     - Crossing insertion (DR54 to DR58), with up to four passes. ``make refine`` of the cell ended at 35 slews by 77 loads with a worst midpoint of 2.00%, and the cell is back in the library with its EM table, ``max_capacitance``, record and benches.
+     - ``tests/test_em_crease.py`` (the made-up crease: midpoints still miss after three passes, crossings come within 2%); ``make libraries``, which checks every EM midpoint of every cell; the dense check of 15 slews by 15 loads through one crease junction in the report "EM table through a crease" (``make crease-report``).
+   * - DR60
+     - The energy of a falling input edge came from the second half of a run whose input had risen half a run earlier, so a node that only subthreshold conduction moves had not reached the state that the ``when`` and its leakage describe. ``isobufsrc_16`` SLEEP with A low: fall +20.54 fJ against +30.75 fJ from signoff's run of each edge from its DC state, rise plus fall 0.006 fJ against 10.23 fJ (plain, 10 ps, 0.5 fF).
+     - blocks a requirement
+     - Every energy starts from the steady state of its start state: a falling-first run from the DC operating point for combinational cells and the latch's open arc, and the state held for 1 ms with a step guide for the latch's stored states (note "Characterisation", section Energy from the steady state). The energy past each window is measured and listed.
+     - ``tests/test_input_energy.py`` (each edge within 5% of a run that holds the start state for 1 ms and integrates each supply on its own; swapped, doubled and half edges fail; rise plus fall within a factor of 1.35); ``tests/test_characterise.py`` (the falling-first run); ``tests/test_settling.py``; signoff's rough energy items in both runs.
+   * - DR61
+     - The note did not say which supplies an energy integrates. ``clkinvkapwr_16`` draws from KAPWR alone and VPWR carries none of its charge (a VPWR-only Y rise came out at -32.4 fJ against +134.6 fJ from KAPWR at 20 fF), and in ``isobufsrc_16`` 30.0 of the 32.4 fJ of SLEEP's fall flows through VPB.
+     - blocks a requirement
+     - Already as built: every energy sums each supply at a positive voltage (VPWR or KAPWR, and VPB). The note now says so.
+     - ``tests/test_input_energy.py`` (``clkinvkapwr_16`` Y from A, each edge against a held run that integrates each of the cell's supplies, KAPWR among them).
+   * - DR62
+     - The note named no integration method. After a 1 ms hold at 20 us steps the trapezoidal rule gave -346 fJ for SLEEP's fall on ``isobufsrc_16`` where gear gave +30.8 fJ, and the supply current rang by 1.38 uA in a 10 ms run.
+     - blocks a requirement
+     - Already as built: every deck uses gear with ``trtol=1``, the test's held runs too. The note now says so.
+     - The settling rule of each long run (a current still moving fails the build).
+   * - DR63
+     - The step guide was validated with the hold cut to 5 ns, where the first steps into the ramp are short anyway (0.1% there), while after the full hold an unguided run lost 4%.
+     - degrades
+     - Validated after the full hold: SLEEP_B falling with D low, a latch state with a single operating point, lay within 0.25% of a run from that operating point at 0.2 ps steps; the held run of ``isobufsrc_16`` SLEEP's fall within 0.2% of the table from the DC state.
+     - ``tests/test_input_energy.py``; the run of the latch recorded in the comment of ``latch.py`` and the note.
+   * - DR64
+     - The reviewer's held reference for SLEEP's fall on ``isobufsrc_16`` gave 30.84 fJ against the table's 32.38 fJ (4.8%, inside the 5% tolerance by little), with the node at 1.773 V after a 1 ms hold.
+     - degrades
+     - The test's held run starts at the DC operating point, integrates with ``trtol=1`` and a step guide, and gave 32.31 fJ (0.2% from the table).
+     - ``tests/test_input_energy.py`` (its error is printed when it fails).
+   * - DR65
+     - A factor of 1.35 on the sum of two edges of opposite sign contradicts 5% on each edge: ``isobufsrc_4`` SLEEP (-11.92 and +12.95 fJ) with 4% on each edge in opposite directions puts the sum 1.95 times off.
+     - degrades
+     - Kept: the factor is signoff's rough item, which the issue asks the table to meet, and the test applies it to the pins it holds, whose sums are not near zero except ``inputiso1p_1`` A (-0.52 and +0.78 fJ). A pin that misses it would stand as a listed miss.
+     - ``tests/test_input_energy.py`` (the sum against the held runs' sum).
+   * - DR66
+     - The tail rule did not say how signs count: ``inputiso1p_1`` A rise has a tail of +0.112 fJ on an edge of -0.52 fJ.
+     - cosmetic
+     - Shares are taken in magnitude, as built, and the note says so.
+     - ``tests/test_settling.py`` (negative edge, negative tail, both negative).
+   * - DR67
+     - An output edge's window ends with the output current, while internal nodes go on drawing supply current: ``isobufsrc_4`` SLEEP to X fall at 10 ps misses 0.76 fJ of a -2.58 fJ edge in the first 10 ns, and the tail runs on for microseconds.
+     - degrades
+     - Kept: the tail is measured at the first slew and least load of every table, and each one past 5% stands on ``bremlim:power:slow_settling``. A 10 ns window for output edges would make every NLDM run several times longer for the fast cells, and much of the tail lies past 10 ns anyway (``isobufsrc_16`` A to X fall, plain, 10 ps, 0.5 fF: of the 9.0 fJ that arrives after 0.2 ns, 3.6 fJ arrives after 1 ns and 2.1 fJ after 10 ns, in the settling run of ``make libraries``).
+     - The report "Energy past the window".
+   * - DR68
+     - Nothing held the split of an output pin's energy between its edges: signoff judges the sum, and OpenSTA took the pairs (+0.05, -0.03) and (+0.01, +0.01) pJ alike, so a swapped ``rise_power`` and ``fall_power`` passed every check.
+     - blocks a requirement
+     - One output arc per supply kind is held edge by edge against a held run over the windows of its record.
+     - ``tests/test_input_energy.py`` (``isobufsrc_4`` X from SLEEP and ``clkinvkapwr_16`` Y from A; swapped and half edges fail).

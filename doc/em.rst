@@ -133,7 +133,7 @@ slews and 26, 25, 2 and 1 loads, and ended at a grid of 35 slews by 77 loads
 whose worst midpoint misses by 2.00%, within the bound; three passes had left
 2.1% at 89.6 ps and 1.904 fF. The crease wanders across the slew rows, so
 nearly every row asks for a load of its own, and the grid holds 2,695 points
-where the other EM arcs hold 245 to 665.
+where the other EM arcs hold 217 to 665.
 
 The full check costs about three
 runs per grid point, which CI on two cores cannot pay for every cell (see the

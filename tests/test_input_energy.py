@@ -4,10 +4,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import kit, netlist, spice
+from bremlim import kit, netlist, records, spice
 
 ROOT = Path(__file__).parents[1]
 DECK = Path(__file__).parent / "cases" / "input_energy.sp"
@@ -56,13 +57,14 @@ ROUGH_FACTOR = 1.35
 # pJ, from the written units 1V and 1pf
 ENERGY_UNIT = 1e-12
 
-# Listed misses, each with its row on signoff/pending. In isobufsrc_4 the rise of A leaves a_27_297# to
-# settle by subthreshold conduction, so the supply energy of that edge grows for microseconds, and in
-# isobufsrc_16 the fall of SLEEP from its DC state goes on discharging a node for as long; no fixed
-# window holds either. The library counts the stated 10 ns.
+# Listed misses, each with its row on signoff/pending. Some edges go on drawing supply energy past the
+# 10 ns window while a node settles by subthreshold conduction for microseconds (the report "Energy past
+# the window" measures each one), so no fixed window holds them. The library counts the stated 10 ns.
 MISSES = {
     ("window", "isobufsrc_4", "rise"): "bremlim:power:slow_settling, energy still arriving in the last 5 ns",
     ("window", "isobufsrc_16_sleep", "fall"): "bremlim:power:slow_settling, 1.2% of the edge in the last 5 ns",
+    ("window", "isobufsrc_16_sleep_extracted", "fall"): "bremlim:power:slow_settling, 1.6% of the edge in the last 5 ns",
+    ("window", "inputiso1p_1", "fall"): "bremlim:power:slow_settling, 1.1% of the edge in the last 5 ns",
 }
 
 
@@ -110,8 +112,9 @@ def written(case):
     return {"load": load, **energies}
 
 
-def held_edge(case, written, edge, folder):
-    """One run of the edge after its start state is held for HOLD, with each source's figures."""
+def held_edge(case, load, edge, folder, window=(0.0, WINDOW)):
+    """One run of the input edge after its start state is held for HOLD, with each source's current at the
+    edge and its charges over window (from the ramp start) and over the window's second half."""
     found = kit.find_kit()
     shipped = found.liberty(CORNER)
     header = kit.read_header(shipped)
@@ -129,14 +132,8 @@ def held_edge(case, written, edge, folder):
     else:
         source = netlist.extracted(found, case.cell, folder, netlist.EXTRACTION)
     ports = netlist.ports(source, case.cell)
-    sources = [f"v_{_node(pin)}" for pin in supplies] + ["vin"]
-    measures, rows = [], []
-    for number, name in enumerate(sources):
-        measures += [f"meas tran {name}_before find i({name}) at={HOLD:.12e}",
-                     f"meas tran {name}_charge integ i({name}) from={HOLD:.12e} to={HOLD + WINDOW:.12e}",
-                     f"meas tran {name}_late integ i({name}) from={HOLD + WINDOW / 2:.12e} to={HOLD + WINDOW:.12e}"]
-        rows += [f"let before[{number}] = {name}_before", f"let charge[{number}] = {name}_charge",
-                 f"let late[{number}] = {name}_late"]
+    # the side inputs' sources carry the charge an edge couples into their gates
+    sources = [f"v_{_node(pin)}" for pin in [*supplies, *case.side]] + ["vin"]
     levels = ("0", f"{vdd:g}") if edge == "rise" else (f"{vdd:g}", "0")
     text = Template(DECK.read_text()).substitute(
         cell=case.cell, related=case.pin, models=spice.model_block(found.models, CORNER.split("_")[0]),
@@ -146,17 +143,27 @@ def held_edge(case, written, edge, folder):
         edge=f"{HOLD:.12e}", edge_end=f"{HOLD + ramp:.12e}",
         side="\n".join(f"v_{_node(pin)} {_node(pin)} 0 {vdd * level:g}" for pin, level in case.side.items()),
         ports=" ".join(_node(port) for port in ports), output_node=_node(case.output),
-        load=f"{written['load']:.12e}", stop=f"{HOLD + WINDOW + 1e-9:.12e}",
-        measures="\n".join(measures), count=len(sources), rows="\n".join(rows),
+        load=f"{load:.12e}", stop=f"{HOLD + window[1] + 1e-9:.12e}",
+        currents=" ".join(f"i({name})" for name in sources),
         guide=" ".join(f"{HOLD + number * GUIDE_STEP:.12e} 0" for number in range(GUIDE_CORNERS)))
     deck = spice.Deck(text=text, outputs=("energy.dat",), name=f"{case.cell}_{case.pin}_{edge}_held")
     data = spice.run(deck)["energy.dat"]
-    assert len(data["before"]) == len(sources)
+    start, end = HOLD + window[0], HOLD + window[1]
     # ngspice's current flows into the source's positive node, so a supply delivers its negative
-    figures = {name: {key: -float(data[key][number]) for key in ("before", "charge", "late")}
-               for number, name in enumerate(sources)}
+    figures = {name: {"before": -float(np.interp(HOLD, data["time"], data[f"i({name})"])),
+                      "charge": -integral(data["time"], data[f"i({name})"], start, end),
+                      "late": -integral(data["time"], data[f"i({name})"], (start + end) / 2, end)}
+               for name in sources}
     volts = {f"v_{_node(pin)}": volts for pin, volts in supplies.items()}
     return figures, volts
+
+
+def integral(time, current, start, end):
+    """The trapezoidal integral of current from start to end, with both ends interpolated."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
 
 
 def edge_energy(figures, volts, key="charge", span=WINDOW):
@@ -169,12 +176,12 @@ def simulated(case, written, tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     result = {}
     for edge in ("rise", "fall"):
-        figures, volts = held_edge(case, written, edge, folder)
+        figures, volts = held_edge(case, written["load"], edge, folder)
         result[edge] = edge_energy(figures, volts)
         result[f"{edge}_late"] = edge_energy(figures, volts, "late", WINDOW / 2)
         result[f"{edge}_leakage"] = sum(volts[name] * figures[name]["before"] for name in volts)
-        # the charge every source and the input delivers over the window, net of its current before the
-        # edge, adds up to what the load keeps: none with the output held
+        # the charge every supply, side input and the input deliver over the window, net of each one's
+        # current before the edge, adds up to what the load keeps: none with the output held
         net = {name: values["charge"] - values["before"] * WINDOW for name, values in figures.items()}
         result[f"{edge}_balance"] = (sum(net.values()), max(abs(value) for value in net.values()))
     return result
@@ -213,17 +220,96 @@ def test_rise_plus_fall_within_the_rough_factor(written, simulated):
     assert table * run > 0 and max(table / run, run / table) <= ROUGH_FACTOR
 
 
+def planted(written, fault):
+    """The two edges of a written table with a fault planted in them."""
+    rise, fall = written["rise"], written["fall"]
+    return {"swapped": (fall, rise), "doubled": (rise * 2, fall * 2), "rise_halved": (rise / 2, fall),
+            "fall_halved": (rise, fall / 2)}[fault]
+
+
+def caught(written, simulated, fault):
+    rise, fall = planted(written, fault)
+    return max(relative_error(rise, simulated["rise"]), relative_error(fall, simulated["fall"])) > TOLERANCE
+
+
 @pytest.mark.parametrize("case", list(CASES), indirect=True)
 @pytest.mark.parametrize("fault", ["swapped", "doubled", "rise_halved", "fall_halved"])
 def test_faulty_tables_are_caught(written, simulated, fault):
-    rise, fall = written["rise"], written["fall"]
-    if fault == "swapped":
-        rise, fall = fall, rise
-    elif fault == "doubled":
-        rise, fall = rise * 2, fall * 2
-    elif fault == "rise_halved":
-        rise = rise / 2
-    else:
-        fall = fall / 2
-    errors = [relative_error(rise, simulated["rise"]), relative_error(fall, simulated["fall"])]
-    assert max(errors) > TOLERANCE
+    assert caught(written, simulated, fault)
+
+
+# An output pin's rise_power and fall_power, which signoff judges only as their sum
+
+@dataclass(frozen=True)
+class OutputCase:
+    cell: str
+    pin: str
+    output: str
+    side: dict
+    sense: str
+
+
+# clkinvkapwr_16 draws from KAPWR, and VPWR carries none of its charge
+OUTPUT_CASES = {
+    "isobufsrc_4_sleep_to_x": OutputCase("sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP", "X", {"A": 1},
+                                         "negative_unate"),
+    "clkinvkapwr_16_a_to_y": OutputCase("sky130_fd_sc_hd__lpflow_clkinvkapwr_16", "A", "Y", {}, "negative_unate"),
+}
+
+
+@pytest.fixture(scope="module")
+def output_case(request):
+    return OUTPUT_CASES[request.param]
+
+
+@pytest.fixture(scope="module")
+def output_written(output_case):
+    """Each output edge's energy and window at the first slew and the least load, from the unit."""
+    case = output_case
+    library = parse_liberty((UNITS / "plain" / CORNER / f"{case.cell}.lib").read_text())
+    cell = _group(library, "cell", case.cell)
+    power = next(group for group in _group(cell, "pin", case.output).get_groups("internal_power")
+                 if group["related_pin"] == case.pin)
+    record = records.read(UNITS / "plain" / CORNER / f"{case.cell}.current.json")
+    arc = record["arcs"][f"{case.cell} {case.pin}->{case.output}"]
+    point = min(arc["points"], key=lambda item: (item["slew_s"], item["load_f"]))
+    found = {"load": point["load_f"]}
+    for edge in ("rise", "fall"):
+        table = power.get_group(f"{edge}_power")
+        assert float(table.get_array("index_1")[0][0]) * 1e-9 == pytest.approx(point["slew_s"])
+        assert float(table.get_array("index_2")[0][0]) * 1e-12 == pytest.approx(point["load_f"])
+        found[edge] = float(table.get_array("values")[0][0]) * ENERGY_UNIT
+        found[f"{edge}_window"] = tuple(point[edge]["window"])
+    assert point["slew_s"] == pytest.approx(SLEW * 1e-9)
+    return found
+
+
+@pytest.fixture(scope="module")
+def output_simulated(output_case, output_written, tmp_path_factory):
+    case = output_case
+    result = {}
+    for edge in ("rise", "fall"):
+        # the input edge that makes this output edge
+        input_edge = edge if case.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+        window = output_written[f"{edge}_window"]
+        held = Case(case.cell, case.pin, case.output, case.side, "")
+        figures, volts = held_edge(held, output_written["load"], input_edge, tmp_path_factory.mktemp("output"), window)
+        # Half of C V^2 comes off each output edge, as the library splits it
+        vdd = max(volts.values())
+        result[edge] = edge_energy(figures, volts, span=window[1] - window[0]) - output_written["load"] * vdd ** 2 / 2
+    return result
+
+
+@pytest.mark.parametrize("output_case", list(OUTPUT_CASES), indirect=True)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_output_edge_energy(output_case, output_written, output_simulated, edge):
+    error = relative_error(output_written[edge], output_simulated[edge])
+    assert error <= TOLERANCE, (f"{output_case.cell} {output_case.output} {edge}_power from {output_case.pin} is "
+                                f"{output_written[edge] * 1e15:.4f} fJ, the held run gives "
+                                f"{output_simulated[edge] * 1e15:.4f} fJ ({error:.1%})")
+
+
+@pytest.mark.parametrize("output_case", list(OUTPUT_CASES), indirect=True)
+@pytest.mark.parametrize("fault", ["swapped", "rise_halved", "fall_halved"])
+def test_faulty_output_tables_are_caught(output_written, output_simulated, fault):
+    assert caught(output_written, output_simulated, fault)

@@ -69,6 +69,14 @@ def row(share, cell="sky130_fd_sc_hd__lpflow_isobufsrc_16", pin="SLEEP", edge="r
             "share": share}
 
 
+@pytest.mark.parametrize("energy, tail", [(-2e-14, 1.1e-15), (2e-14, -1.1e-15), (-2e-14, -1.1e-15)],
+                         ids=["negative-edge", "negative-tail", "both-negative"])
+def test_a_share_is_taken_in_magnitude(energy, tail):
+    found = characterise.settling_row("A", None, "SLEEP", "rise", (1e-11, 5e-16), (0.0, 1e-8), energy, tail)
+    assert found["share"] == pytest.approx(0.055)
+    assert settling.over_bound([dict(found, cell="sky130_fd_sc_hd__lpflow_isobufsrc_4", flavour="plain")])
+
+
 def test_a_tail_just_past_the_bound_is_named():
     found = [row(0.0501, pin="A"), row(0.05, pin="SLEEP")]
     assert [settling.label(entry) for entry in settling.over_bound(found)] == ["isobufsrc_16 A rise"]

@@ -31,20 +31,9 @@ set wr_vecnames
 option numdgt=12
 tran ${step} ${stop} 0 ${step}
 
-* each source's current where the edge begins, its charge over the window after the edge
-* and over the window's second half
-${measures}
-
-* one row per source, in the order of the deck's sources
-let source = vector(${count})
-let before = vector(${count})
-let charge = vector(${count})
-let late = vector(${count})
-${rows}
-setscale before source
-setscale charge source
-setscale late source
-wrdata energy.dat before charge late
+* every source's current, integrated by the test: ngspice's meas gave no charge over a window of 100 ps
+* that starts at 1 ms
+wrdata energy.dat ${currents}
 quit
 .endc
 .end

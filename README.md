@@ -56,7 +56,7 @@ Every option's help gives its default. `characterise` prints, for each arc, the 
 
 Every build runs exactly the points of the library's committed grid file, `grids/LIBRARY.json`, and checks midpoints for the units named in `grids/ci_sample` (`--midpoints all`: every midpoint of every unit). A cell or arc missing from the file, a netlist that changed since it was made, a load axis that no longer reaches `default_max_transition` or a checked midpoint past its bound stops the build with one line that names `make refine`, which extends and refines every axis of every cell and flavour afresh, picks each output's pin access and rewrites the files (note "Characterisation", section Grid). Every error that a user's input, a deck or a run can cause is printed as one line, with no traceback, and the command exits non-zero.
 
-The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the position the grid file gives (the legal position of lowest allowed toggle rate, note "Output strap"), runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records, and `make latch-report` the report "The isolation latch against the kit" from the latch's committed units and the kit's Liberty. The benches are run by signoff; outside it they stop with a message.
+The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the position the grid file gives (the legal position of lowest allowed toggle rate, note "Output strap"), runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records, and `make latch-report` the report "The isolation latch against the kit" from the latch's committed units and the kit's Liberty. `make settling-report` rewrites the report "Energy past the window" from the units' current records: the energy each edge still draws past its window, at the first slew and the least load of each energy table. `make crease-report` rewrites the report of the dense check of `clkinvkapwr_16`'s EM table through one crease junction against fresh runs. The benches are run by signoff; outside it they stop with a message.
 
 `strap` writes `build/screen/CELL.spice` for each cell at the via position of the DC screen, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
 
