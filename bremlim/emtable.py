@@ -718,7 +718,8 @@ def build_cells(kit, header, shipped_cells, setups, arcs_by_cell, limits, corner
     for setup in setups:
         pin = next(name for name, entry in shipped_cells[setup.cell]["pins"].items()
                    if entry.get("direction") == "output")
-        # A latch's current is taken from its data arc, whose toggles are its fastest.
+        # A latch's current is taken from its data arc alone. At slow slews its enable arc carries more
+        # squared charge a toggle (design review DR49); that stands on the pending list.
         arcs = [arc for arc in arcs_by_cell[setup.cell] if arc.output == pin and arc.timing_type == "combinational"]
         if access is None:
             first = strap.build(kit, setup.cell, pin, setup.netlist, folder)

@@ -2,7 +2,7 @@
 
 bremlim derives timing, power and output-current models and electromigration (EM) and load limits for the sky130 low-power cells from our own ngspice runs, the EM limits traced to current density in the output metal. Each cell is simulated over a grid of input slew and output load, the waveforms are measured with the thresholds of the kit's shipped Liberty header, and the result is written as Liberty. The kit's Liberty is read for its header and as the reference our tables are compared against. No table is copied from it. Two netlist flavours are characterised: the kit's SPICE as shipped (plain) and our own Magic extraction of the kit layout (extracted). The output strap of each cell is read from the kit GDS, solved by our own PEEC filament solver, which is held against the fasterhenry crate, and written as a SPICE subcircuit for the EM runs (notes "Filament solver" and "Output strap" under `doc/`).
 
-Every figure rests on the kit's device models in `libs.tech/combined`, the set that signoff simulates with, and each library's header says so. Both libraries hold all six cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8`, `lpflow_clkinvkapwr_16` and `lpflow_inputisolatch_1`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The isolation latch is written with the kit's groups: a `latch` group with SLEEP_B as its enable, the D to Q `combinational` arc, the SLEEP_B to Q `rising_edge` arc, `setup_falling` and `hold_falling` of D against SLEEP_B, `min_pulse_width` of SLEEP_B and the leakage of each stored state, each from runs that write the stored value first and check Q at its rail (note "Characterisation", section The isolation latch, and report "The isolation latch against the kit"). The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it; the latch's come from its D to Q arc. `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each judge the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables and the latch's constraints against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), with their `lock` and `rebuilt` checks. `rebuilt` holds each file of the build units that CI rebuilds (`grids/ci_sample`) to its committed copy, and `make stamps` shows that every other committed unit is what today's code and inputs would write. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also has its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. The EM table of `clkinvkapwr_16` is left out, because its midpoints still miss the 2% bound after `make refine`. What is not met or not built yet stands with its reason on `signoff/pending`, which `make test` prints, and the last lines of the two signoff runs say whether anything else failed. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
+Every figure rests on the kit's device models in `libs.tech/combined`, the set that signoff simulates with, and each library's header says so. Both libraries hold all six cells at `tt_025C_1v80` (`sky130_fd_sc_hd__lpflow_inputiso1p_1`, `lpflow_isobufsrc_4`, `lpflow_isobufsrc_16`, `lpflow_clkbufkapwr_8`, `lpflow_clkinvkapwr_16` and `lpflow_inputisolatch_1`), and neither is signed off yet. The two KAPWR cells pull their output up from KAPWR, written as a `backup_power` pg_pin and the output's `related_power_pin`, and every rising output is checked to draw its charge from that pin. The isolation latch is written with the kit's groups: a `latch` group with SLEEP_B as its enable, the D to Q `combinational` arc, the SLEEP_B to Q `rising_edge` arc, `setup_falling` and `hold_falling` of D against SLEEP_B, `min_pulse_width` of SLEEP_B and the leakage of each stored state, each from runs that write the stored value first and check Q at its rail (note "Characterisation", section The isolation latch, and report "The isolation latch against the kit"). The extracted library also holds, for each output pin and related pin, an `em_max_toggle_rate` table on its own `em_lut_template` and the pin's `max_capacitance`, from strap runs of each cell's output (note "EM limits" under `doc/`), with a per-layer record `CELL.em.json` beside it; the latch's come from its D to Q arc. `signoff run signoff/lpflow_plain.toml` and `signoff run signoff/lpflow_extracted.toml` each judge the reading of the Liberty by OpenSTA and Yosys with its pins, tables and senses, the logic, the delay and slew tables and the latch's constraints against ngspice (`arcs`), the median against the kit's tables (`reference`) and our benches (`spec`), with their `lock` and `rebuilt` checks. `rebuilt` holds each file of the build units that CI rebuilds (`grids/ci_sample`) to its committed copy, and `make stamps` shows that every other committed unit is what today's code and inputs would write. The extracted run's benches are `direct`, the output current per toggle against a periodic run of the strap netlist, and `strap`, the strap netlist toggled at the written EM rate. The extracted run also has its `faults` check, in which four planted patches must be caught: the strap's width halved, EM limits in mA read as A, the greatest rate taken as a pin's worst layer, and each edge's peak current taken for its charge. The EM rate of `clkinvkapwr_16` bends along a diagonal crease where its binding conductor changes, and its EM grid of 35 slews by 77 loads was refined by adding the crossings of the binding terms (note "EM limits"). Every energy starts from the steady state of its start state, and the energy each edge still draws past its window is measured (note "Characterisation", section Energy from the steady state). What is not met or not built yet stands with its reason on `signoff/pending`, which `make test` prints, and the last lines of the two signoff runs say whether anything else failed. The filament solver agrees with fasterhenry within 2% on every case (report "Filament solver against fasterhenry").
 
 ## Set-up
 
@@ -56,7 +56,7 @@ Every option's help gives its default. `characterise` prints, for each arc, the 
 
 Every build runs exactly the points of the library's committed grid file, `grids/LIBRARY.json`, and checks midpoints for the units named in `grids/ci_sample` (`--midpoints all`: every midpoint of every unit). A cell or arc missing from the file, a netlist that changed since it was made, a load axis that no longer reaches `default_max_transition` or a checked midpoint past its bound stops the build with one line that names `make refine`, which extends and refines every axis of every cell and flavour afresh, picks each output's pin access and rewrites the files (note "Characterisation", section Grid). Every error that a user's input, a deck or a run can cause is printed as one line, with no traceback, and the command exits non-zero.
 
-The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the position the grid file gives (the legal position of lowest allowed toggle rate, note "Output strap"), runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records, and `make latch-report` the report "The isolation latch against the kit" from the latch's committed units and the kit's Liberty. `make settling-report` rewrites the report "Energy past the window" from the units' current records: the energy each edge still draws past its window, at the first slew and the least load of each energy table. `make crease-report` rewrites the report of the dense check of `clkinvkapwr_16`'s EM table through one crease junction against fresh runs. The benches are run by signoff; outside it they stop with a message.
+The extracted flavour then builds the output strap of each cell into `build/strap/`, with the pin access via at the position the grid file gives (the legal position of lowest allowed toggle rate, note "Output strap"), runs the EM grid of the committed file on the strap netlists, finds `max_capacitance` by bisection and writes the EM groups and `CELL.em.json`. The cells named in `grids/em_left_out` get no EM table and no `max_capacitance`, and stand on `signoff/pending` with their measured miss. `make em-report` rewrites the report "EM tables of the extracted library" from the records, `bremlim.cellreport` the report "The five combinational cells" from signoff's runs and the records, and `make latch-report` the report "The isolation latch against the kit" from the latch's committed units and the kit's Liberty. `make settling-report` rewrites the report "Energy past the window" from the units' current records: the energy each edge still draws past its window, at the first slew and the least load of each energy table. `make crease-report` rewrites the report "EM table through a crease", a dense check of `clkinvkapwr_16`'s EM table through one crease junction against fresh strap runs. The benches are run by signoff; outside it they stop with a message.
 
 `strap` writes `build/screen/CELL.spice` for each cell at the via position of the DC screen, and with `--compare` prints each drain's DC resistance to the pin access from our bars, from a 2-D solve of the same li1 and from Magic; `make strap-report` rewrites the report "Strap resistance against Magic and a 2-D solve". `bremlim.datasheet` draws an error histogram per arc from signoff's `models/reference.CORNER.csv`.
 
