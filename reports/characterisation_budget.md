@@ -122,6 +122,50 @@ minutes that the other steps ran faster. The run is 19 minutes inside the bound 
 30. Its largest parts are the EM grid of the sample (5.8 minutes), pytest (7.8 minutes) and the extracted
 benches (7.5 minutes).
 
+## Steady-state energy and the crease on two cores
+
+Commit 9c5b258 adds to every unit build a falling-first run at each NLDM grid point, a 10 ms settling
+run at the first slew and least load of each energy table, and the latch's held runs (each start state
+held for 1 ms). The extracted signoff run benches `clkinvkapwr_16` again. `.ci/run` on a clean clone of
+9c5b258, with CI=true, an empty HOME and `taskset -c 0,1` (two ngspice workers), with `../shared`
+beside it, passed in 41 min 31 s (2,491 s). Both signoff runs ended SIGNOFF PASS. The figures below are
+the ones the run printed.
+
+| Step | Decks | Grid points | ngspice CPU (s) | Wall (s) |
+| --- | --- | --- | --- | --- |
+| pytest (975 passed, 9 xfailed) | | | | 427 |
+| plain `inputiso1p_1` in all | 85 | 616 | 117.1 | 71.0 |
+| of which falling edges from the steady state | 16 | 126 | 20.0 | 12.1 |
+| of which energy past the window | 8 | 8 | 4.0 | 2.5 |
+| extracted sample, NLDM grid | 36 | 274 | 127.9 | 72.1 |
+| extracted sample, NLDM midpoints | 87 | 679 | 306.7 | 164.2 |
+| extracted sample, falling edges from the steady state | 29 | 225 | 49.9 | 27.6 |
+| extracted sample, input power and leakage | 6 | 38 | 4.4 | 2.7 |
+| extracted sample, energy past the window | 12 | 12 | 8.8 | 5.3 |
+| extracted latch, input power, held energies, leakage and 42 constraint searches | 188 | 824 | 459.9 | 258.0 |
+| extracted sample, EM grid (four arcs) | 174 | 1,389 | 543.9 | 355.0 |
+| extracted sample, EM midpoint sample | 52 | 402 | 169.0 | 109.0 |
+| extracted sample, `max_capacitance` bisection | 30 | 161 | 101.5 | 64.9 |
+| extracted sample in all | 618 | 4,016 | 1,778.9 | 1,077.1 |
+
+signoff printed, for the plain run, 35 s for `logic`, 58 s for `arcs` and 70 s for the benches, and for
+the extracted run 70 s for `logic`, 402 s for `arcs`, 487 s for the benches (two more with
+`clkinvkapwr_16`) and 157 s for the planted faults. The run did not show which items of the extracted
+`arcs` check took the 196 s more than in the run of 811506b.
+
+Against the run of 811506b the run took 9 s more. The new runs cost 47 s of wall time in the two
+characterisations (falling edges 39.7 s, settling 7.8 s); the latch's step took 258 s against 256 s
+before, with its held runs added, and the extracted benches took 37 s more. The run is 18.5 minutes inside the bound of 60 and 11.5
+minutes over the goal of 30.
+
+`make libraries` after the change, on cores 2 to 7 of this machine while other jobs shared them, ran the
+new decks of both flavours: the plain build's 113 falling-first decks (42 of them in the cache from trial
+runs) took 198 s of ngspice CPU, and the
+extracted build, whose `clkinvkapwr_16` EM grid of 35 slews by 77 loads ran in other chunks than in its
+`make refine` and so mostly missed the cache, took 10,291 s of ngspice CPU and 48 minutes of wall time.
+Rebuilt with every deck taken from the cache, the extracted build took 13.6 minutes on eight cores
+without a single ngspice run.
+
 ## make libraries on a clean clone
 
 `make venv libraries` on a clean clone of commit 0b69240, with an empty HOME and `taskset -c 2-7` (six ngspice workers, while the two-core `.ci/run` above used cores 0 and 1), took 47 min (2,819 s) from an empty cache and wrote every unit file byte for byte equal to the committed one, so `git status` in the clone showed no change. It checked every NLDM midpoint of both flavours and every EM midpoint, and none missed its bound.
