@@ -30,10 +30,9 @@ $(VENV)/installed: pyproject.toml
 sample: units assemble
 
 units: venv
-	python -m bremlim characterise --flavour plain --corner $(CORNER) --cells $(SAMPLE_PLAIN) \
-		--out build/units/plain/$(CORNER)
+	python -m bremlim characterise --flavour plain --corner $(CORNER) --cells $(SAMPLE_PLAIN) --out build/units
 	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner $(CORNER) \
-		--cells $(SAMPLE_EXTRACTED) --out build/units/extracted/$(CORNER)
+		--cells $(SAMPLE_EXTRACTED) --out build/units
 
 assemble: venv
 	python -m bremlim assemble
@@ -41,9 +40,9 @@ assemble: venv
 # Every unit on the committed grids with every NLDM and EM midpoint checked, written over the
 # committed unit files in liberty/.
 libraries: venv
-	python -m bremlim characterise --flavour plain --corner $(CORNER) --midpoints all --out liberty/plain/$(CORNER)
+	python -m bremlim characterise --flavour plain --corner $(CORNER) --midpoints all --out liberty
 	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner $(CORNER) --midpoints all \
-		--out liberty/extracted/$(CORNER)
+		--out liberty
 
 stamps: venv
 	OPENBLAS_NUM_THREADS=1 python -m bremlim stamps
@@ -66,7 +65,7 @@ extraction-choice: venv
 	for mode in $(MODES); do \
 		python -m bremlim characterise --flavour extracted --extraction $$mode --refine \
 			--grid build/choice/grid_$$mode.json --straps build/strap/$$mode \
-			--netlists build/extracted/$$mode --out build/choice/$$mode/extracted/$(CORNER) || exit 1; \
+			--netlists build/extracted/$$mode --out build/choice/$$mode || exit 1; \
 		python -m bremlim assemble --units build/choice/$$mode --flavours extracted \
 			--out build/lib/extracted_$$mode || exit 1; \
 		printf '%s\n' 'include = "signoff/lpflow_extracted.limits.toml"' '[library]' \
@@ -74,7 +73,7 @@ extraction-choice: venv
 			"lib = [\"build/lib/extracted_$$mode/extracted/bremlim_lpflow_extracted__tt_025C_1v80.lib\"]" \
 			> build/choice/lpflow_extracted_$$mode.toml; \
 		signoff run build/choice/lpflow_extracted_$$mode.toml; \
-		python -m bremlim.datasheet build/signoff/lpflow_extracted_$$mode/models/reference.tt_025C_1v80.csv \
+		python -m bremlim.reports.histograms build/signoff/lpflow_extracted_$$mode/models/reference.tt_025C_1v80.csv \
 			--out build/histograms/extracted_$$mode --label "extracted, $$mode" || exit 1; \
 	done
 
@@ -83,7 +82,7 @@ strap: venv
 
 strap-report: venv
 	python -m bremlim strap --compare --record build/screen/figures.json
-	python -m bremlim.strap build/screen/figures.json --out reports/strap_resistance.md \
+	python -m bremlim.reports.strap build/screen/figures.json --out reports/strap_resistance.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # Every NLDM and EM midpoint against a fresh run, refined to the bounds; writes the
@@ -93,29 +92,29 @@ refine: venv
 	OPENBLAS_NUM_THREADS=1 python -m bremlim characterise --flavour extracted --corner $(CORNER) --refine
 
 em-report: venv
-	python -m bremlim.emtable liberty/extracted/$(CORNER)/*.em.json --out reports/em_tables.md \
+	python -m bremlim.reports.em liberty/extracted/$(CORNER)/*.em.json --out reports/em_tables.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # Fresh strap runs of 15 slews by 15 loads through one crease of the clkinvkapwr_16 EM table
 crease-report: venv
-	OPENBLAS_NUM_THREADS=1 python -m bremlim.crease --out reports/em_crease.md \
+	OPENBLAS_NUM_THREADS=1 python -m bremlim.reports.crease --out reports/em_crease.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # The latch's constraints, pulse width and stored-state leakage of the committed units against the kit
 latch-report: venv
-	python -m bremlim.latchreport --out reports/latch.md \
+	python -m bremlim.reports.latch --out reports/latch.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # The energy each edge still draws past its window, from the committed units' current records
 settling-report: venv
-	python -m bremlim.settling liberty/plain/$(CORNER)/*.current.json liberty/extracted/$(CORNER)/*.current.json \
+	python -m bremlim.reports.settling liberty/plain/$(CORNER)/*.current.json liberty/extracted/$(CORNER)/*.current.json \
 		--out reports/energy_settling.md \
 		--run "make libraries at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
 # Kit medians, worst arcs items and pin access of every cell, from the last signoff runs, with the
 # isobufsrc_16 netlists run against the kit's tables.
 cell-report: venv
-	python -m bremlim.cellreport --plain build/signoff/lpflow_plain --extracted build/signoff/lpflow_extracted \
+	python -m bremlim.reports.cells --plain build/signoff/lpflow_plain --extracted build/signoff/lpflow_extracted \
 		--records liberty/extracted/$(CORNER)/*.em.json --gap build/gap --out reports/cells.md \
 		--run "commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), $$(nproc) cores"
 
@@ -123,14 +122,14 @@ signoff: venv
 	signoff run signoff/lpflow_plain.toml
 	signoff run signoff/lpflow_extracted.toml
 	for flavour in plain extracted; do \
-		python -m bremlim.datasheet build/signoff/lpflow_$$flavour/models/reference.tt_025C_1v80.csv \
+		python -m bremlim.reports.histograms build/signoff/lpflow_$$flavour/models/reference.tt_025C_1v80.csv \
 			--out build/histograms/$$flavour --label $$flavour || exit 1; \
 	done
 
 test: venv peer
 	OPENBLAS_NUM_THREADS=1 python -m bremlim.peec.compare $(CASES)
-	pytest -q tests
+	OPENBLAS_NUM_THREADS=1 pytest -q -n auto --dist loadgroup tests
 	$(MAKE) stamps
 	$(MAKE) sample
 	$(MAKE) signoff
-	python -m bremlim.pending signoff/pending
+	python -m bremlim.build.pending signoff/pending

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, netlist, records, spice
-from .table import interpolate
+from .inputs import netlist
+from .sim import records, spice
+from .timing import arcs
+from .sim.table import interpolate
 from .errors import BremlimError, one_line
 
 PERIODS = 10
@@ -85,10 +87,10 @@ def run_point(cell, arc, point, header, netlist_path, folder, vdd, supplies):
     text = spice.render(
         "direct.sp", cell=cell, related=arc["related_pin"], output=output, slew=f"{point['slew_s']:.6g}",
         load=f"{point['load_f']:.12e}", rate=f"{rate:.6g}", header=header, netlist=netlist_path,
-        supplies=characterise.source_lines(supplies), half=f"{half:.6g}", related_node=arc["related_pin"].lower(),
+        supplies=arcs.source_lines(supplies), half=f"{half:.6g}", related_node=arc["related_pin"].lower(),
         vdd=f"{vdd:g}", delay=f"{start:.12e}", ramp=f"{ramp:.12e}", width=f"{half - ramp:.12e}",
-        period=f"{2 * half:.12e}", side=characterise.side_lines(arc["side"], vdd),
-        ports=characterise.port_nodes(netlist.ports(netlist_path, cell), output),
+        period=f"{2 * half:.12e}", side=arcs.side_lines(arc["side"], vdd),
+        ports=arcs.port_nodes(netlist.ports(netlist_path, cell), output),
         output_node=output.lower(), step=f"{step(point):.12e}",
         start=f"{start:.12e}", stop=f"{stop:.12e}", end=f"{stop + half / 2:.12e}")
     name = f"{arc['related_pin']}_{point['slew_s']:.3e}_{point['load_f']:.3e}"
@@ -112,7 +114,8 @@ def strap_netlist(record, cell, folder):
 
     A record without a strap was made on signoff's netlist itself.
     """
-    from . import kit, layout, strap as strap_module
+    from .inputs import kit
+    from .strap import layout, strap as strap_netlist
 
     netlist_path = environment("SIGNOFF_NETLIST")
     if "strap" not in record:
@@ -125,9 +128,9 @@ def strap_netlist(record, cell, folder):
         raise BenchError(f"strap netlist {made} of the record is missing")
     position = tuple(round(value * 1000) for value in record["strap"]["position_um"])
     try:
-        built = strap_module.build(kit.find_kit(), cell, outputs.pop(), netlist_path, folder / "strap",
+        built = strap_netlist.build(kit.find_kit(), cell, outputs.pop(), netlist_path, folder / "strap",
                                    position=position, reason="as in the record")
-    except (kit.KitError, layout.LayoutError, strap_module.StrapError) as error:
+    except (kit.KitError, layout.LayoutError, strap_netlist.StrapError) as error:
         raise BenchError(f"the strap of {cell} cannot be built from {netlist_path}: {error}") from None
     if netlist.body(built["path"]) != netlist.body(made):
         raise BenchError(f"the strap netlist rewritten from {netlist_path} differs from {made}, "
@@ -169,7 +172,7 @@ def table_rate(library, cell, output, related):
     """The written em_max_toggle_rate of an arc as (slews s, loads F, rates toggles/s)."""
     from liberty.parser import parse_liberty
 
-    from . import kit
+    from .inputs import kit
 
     try:
         header = kit.read_header(library)
@@ -289,10 +292,10 @@ def run_strap_point(cell, arc, slew, load, rate, header, netlist_path, folder, v
     text = spice.render(
         "strap_bench.sp", cell=cell, related=arc["related_pin"], output=arc["output"], slew=f"{slew:.6g}",
         load=f"{load:.12e}", rate=f"{rate:.6g}", header=header, netlist=netlist_path,
-        supplies=characterise.source_lines(supplies), half=f"{half:.6g}", related_node=arc["related_pin"].lower(),
+        supplies=arcs.source_lines(supplies), half=f"{half:.6g}", related_node=arc["related_pin"].lower(),
         vdd=f"{vdd:g}", delay=f"{half:.12e}", ramp=f"{ramp:.12e}", width=f"{half - ramp:.12e}",
-        period=f"{2 * half:.12e}", side=characterise.side_lines(arc["side"], vdd),
-        ports=characterise.port_nodes(netlist.ports(netlist_path, cell), arc["output"]),
+        period=f"{2 * half:.12e}", side=arcs.side_lines(arc["side"], vdd),
+        ports=arcs.port_nodes(netlist.ports(netlist_path, cell), arc["output"]),
         output_node=arc["output"].lower(), step=f"{step:.12e}", end=f"{stop + half / 2:.12e}",
         measures="\n".join(measures))
     deck, output = run_deck(folder, f"strap_{arc['related_pin']}_{slew:.3e}_{load:.3e}", text)
@@ -316,14 +319,14 @@ def nearest_point(arc, slew, load):
 
 
 def strap(record_path, library, cell):
-    from . import em
+    from .em import limits as em_limits
 
     header = environment("SIGNOFF_HEADER")
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     record = records.read(record_path)
     netlist_path = strap_netlist(record, cell, folder)
-    limits = em.load_limits()
+    limits = em_limits.load_limits()
     allowed = bar_limits(record["strap"]["bar_figures"], limits)
     worst = 0.0
     for arc in record["arcs"].values():

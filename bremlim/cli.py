@@ -6,9 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import assemble, kit, layout, netlist, strap, unitcheck, units
+from .build import assemble, unitcheck, units
+from .inputs import kit, netlist
+from .strap import layout, strap as strap_netlist
 from .errors import BremlimError, one_line
-from .units import CELLS, CORNER, GRIDS, KIT, LEFT_OUT, SAMPLE
+from .build.units import CELLS, CORNER, GRIDS, KIT, LEFT_OUT, SAMPLE
 
 PENDING = "signoff/pending"
 UNITS = "liberty"
@@ -18,26 +20,28 @@ class CommandError(BremlimError, RuntimeError):
     pass
 
 
-def command_strap(arguments):
+def command_strap(*, kit_name, cells, netlists, out, compare, record):
     """Strap netlists of the cells, with the strap's DC resistance against a 2-D solve and Magic."""
-    found = kit.find_kit(arguments.kit)
+    unknown = [cell for cell in cells if cell not in layout.OUTPUTS]
+    if unknown:
+        raise CommandError(f"no output strap is known for {', '.join(unknown)}; --cells takes "
+                           f"{', '.join(layout.OUTPUTS)}")
+    found = kit.find_kit(kit_name)
     rows = {}
-    for cell in arguments.cells:
+    for cell in cells:
         started = time.time()
-        pin = layout.OUTPUTS.get(cell)
-        if pin is None:
-            raise CommandError(f"no output strap is known for {cell}")
-        path = netlist.extracted(found, cell, Path(arguments.netlists), netlist.EXTRACTION)
-        built = strap.build(found, cell, pin, path, Path(arguments.out))
+        pin = layout.OUTPUTS[cell]
+        path = netlist.extracted(found, cell, Path(netlists), netlist.EXTRACTION)
+        built = strap_netlist.build(found, cell, pin, path, Path(out))
         x, y = (value / 1000 for value in built["position"])
         print(f"{cell}: {len(built['strap'].bars)} bars, {len(built['strap'].ports)} drain clusters, via at "
               f"({x:.3f}, {y:.3f}) um of {len(built['screen'])}, wrote {built['path']}")
         entry = {"bars": len(built["strap"].bars), "position_um": [x, y], "candidates": len(built["screen"])}
-        if arguments.compare:
-            sheet = strap.sheet_comparison(built["strap"], built["net_layout"], built["position"])
+        if compare:
+            sheet = strap_netlist.sheet_comparison(built["strap"], built["net_layout"], built["position"])
             try:
-                magic_rows = strap.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
-            except strap.StrapError as error:
+                magic_rows = strap_netlist.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
+            except strap_netlist.StrapError as error:
                 magic_rows, entry["magic"] = [], str(error)
             magic_by = {row["cluster"]: row for row in magic_rows}
             entry["clusters"] = []
@@ -50,8 +54,8 @@ def command_strap(arguments):
                       f"Magic {magic_text} ohm")
         entry["seconds"] = time.time() - started
         rows[cell] = entry
-    if arguments.record:
-        Path(arguments.record).write_text(json.dumps(rows, indent=1))
+    if record:
+        Path(record).write_text(json.dumps(rows, indent=1))
     return 0
 
 
@@ -82,9 +86,9 @@ def main(argv=None):
                      help=f"corner of the kit's shipped Liberty, which gives the header (default: {CORNER})")
     run.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL",
                      help="cells to characterise (default: all six)")
-    run.add_argument("--out", default=None, metavar="DIR",
-                     help="folder for the unit files, one Liberty and its records a cell "
-                          "(default: build/units/FLAVOUR/CORNER)")
+    run.add_argument("--out", default="build/units", metavar="DIR",
+                     help="root of the unit files, one Liberty and its records a cell in DIR/FLAVOUR/CORNER/ "
+                          "(default: build/units)")
     run.add_argument("--grid", default=None, metavar="FILE",
                      help=f"committed grid file of the library (default: {GRIDS}/LIBRARY.json)")
     run.add_argument("--refine", action="store_true",
@@ -108,6 +112,9 @@ def main(argv=None):
     whole.add_argument("--corner", default=CORNER, help=f"corner (default: {CORNER})")
     whole.add_argument("--pending", default=PENDING, metavar="FILE",
                        help=f"the list of unmet items, which names the cells not built (default: {PENDING})")
+    whole.add_argument("--cells", nargs="+", default=None, metavar="CELL",
+                       help="a library of these cells alone, with no pending file read (default: every cell with a "
+                            "unit file, the others on the pending file)")
     stamps = commands.add_parser("stamps", help="recompute the stamp of every committed unit and compare")
     stamps.add_argument("--units", default=UNITS, metavar="DIR", help=f"root of the unit files (default: {UNITS})")
     stamps.add_argument("--corner", default=CORNER, help=f"corner (default: {CORNER})")
@@ -118,12 +125,13 @@ def main(argv=None):
     stamps.add_argument("--flavours", nargs="+", default=list(units.FLAVOURS), choices=units.FLAVOURS,
                         help="flavours to check (default: both)")
     arguments = parser.parse_args(argv)
-    arguments.command_line = "python -m bremlim " + " ".join(sys.argv[1:] if argv is None else argv)
+    command_line = "python -m bremlim " + " ".join(sys.argv[1:] if argv is None else argv)
     if arguments.command == "assemble":
+        cells = None if arguments.cells is None else tuple(dict.fromkeys(arguments.cells))
         try:
             for flavour in arguments.flavours:
                 path, count = assemble.library(arguments.units, arguments.out, flavour, arguments.corner,
-                                               arguments.pending)
+                                               None if cells else arguments.pending, cells=cells)
                 print(f"wrote {path} from {count} unit files")
         except BremlimError as error:
             print(f"{whole.prog}: {one_line(error)}", file=sys.stderr)
@@ -132,7 +140,7 @@ def main(argv=None):
     if arguments.command == "stamps":
         try:
             problems = unitcheck.check(arguments.units, arguments.corner, arguments.pending, arguments.sample,
-                                       arguments.em_left_out, arguments.flavours)
+                                       arguments.em_left_out, tuple(arguments.flavours))
         except BremlimError as error:
             print(f"{stamps.prog}: {one_line(error)}", file=sys.stderr)
             return 1
@@ -146,14 +154,20 @@ def main(argv=None):
         return 0
     if arguments.command == "strap":
         try:
-            return command_strap(arguments)
+            return command_strap(kit_name=arguments.kit, cells=tuple(dict.fromkeys(arguments.cells)),
+                                 netlists=arguments.netlists, out=arguments.out, compare=arguments.compare,
+                                 record=arguments.record)
         except BremlimError as error:
             print(f"{straps.prog}: {one_line(error)}", file=sys.stderr)
             return 1
     if arguments.command == "characterise":
-        arguments.out = arguments.out or str(units.unit_folder("build/units", arguments.flavour, arguments.corner))
         try:
-            return units.characterise_units(arguments)
+            return units.characterise_units(
+                cells=tuple(dict.fromkeys(arguments.cells)), flavour=arguments.flavour, corner=arguments.corner,
+                out=arguments.out, command_line=command_line, kit_name=arguments.kit,
+                extraction=arguments.extraction, netlists=arguments.netlists, grid_file=arguments.grid,
+                refine=arguments.refine, midpoints=arguments.midpoints, sample_file=arguments.sample,
+                left_out_file=arguments.em_left_out, straps=arguments.straps)
         except BremlimError as error:
             print(f"{run.prog}: {one_line(error)}", file=sys.stderr)
             return 1

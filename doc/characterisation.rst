@@ -155,9 +155,11 @@ Each unit file carries a stamp, a hash of everything the unit is built from, by 
 path: the netlist it simulates with its comments left out (and the strap netlist for the EM table),
 the device model files keyed by their path under the kit, the deck templates, the unit's grid entry with
 its pin access, the limit file, the kit's Liberty header and the cell's own group in it, the kit's LEF,
-the versions that ``ngspice -v`` and ``magic --version`` print, and the source of every module of the
-package that ``units.py`` imports, directly or through another. The benches, reports, pending list,
-``assemble.py``, ``unitcheck.py`` and ``cli.py`` are not among them, so editing them moves no stamp.
+the versions of ngspice, Magic and KLayout, and the syntax tree of every module of the package that
+``build/units.py`` imports, directly or through another, with docstrings left out. An edit to a comment
+or a docstring therefore moves no stamp, while any change to the code does. The benches, the reports,
+the pending list, ``build/assemble.py``, ``build/unitcheck.py`` and ``cli.py`` are not among those
+modules, so editing them moves no stamp either.
 ``make stamps`` recomputes every stamp, which runs Magic and KLayout to make the netlists and straps but
 no simulation, and stops with a line naming ``make libraries`` when a committed file's stamp differs,
 when a file is missing or garbled, when a file belongs to no unit, or when a cell has no unit file and

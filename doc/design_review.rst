@@ -3,7 +3,7 @@ Design review
 
 This table records the review of the bremlim plan (the bremlim architecture) against the bremlim specification.
 Each finding came with a case that fails under the plan as first written, and the plan was changed as the fix column says.
-DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code. DR54 to DR58 came from a review of crossing insertion in the EM refinement (the specification, the note on EM limits and the crease functions of ``emtable.py`` with their test), which ran the refinement on made-up surfaces with numpy and no ngspice. DR59 and DR60 are the two repairs of the issue "Energy from the steady state, and EM tables through their creases" themselves, found by runs made outside the project. DR61 to DR68 came from a review of the energy from the steady state (the specification and the note's sections Measurements and Energy from the steady state only), which ran ngspice on the kit SPICE of ``isobufsrc_16``, ``isobufsrc_4``, ``inputiso1p_1``, ``clkinvkapwr_16`` and ``inputisolatch_1`` and OpenSTA on a made-up library, and read no project code.
+DR1 to DR12 were checked against the kit files and a timing run. DR13 to DR15 came from a second review that only read the plan. Nothing was simulated for them, so no run has confirmed their figures yet. DR21 to DR24 came from a review of the change to the CI budget, which read the specification, the architecture, the change, signoff's help and the project as it had landed. DR16 to DR20 came from a review of the characterisation as built (the bremlim architecture together with the note on characterisation), which read the kit's Liberty and LEF files and ran one script to count via positions, and no simulation. DR25 to DR29 came from a review of the output strap as built (the specification, the architecture and the notes on the filament solver and the output strap), which ran Magic, KLayout, ngspice and numpy on the kit files and read no project code. DR30 to DR36 came from a review of the change to the EM tables (the specification, the note on EM limits and the section on toggle currents of the note on the filament solver), which ran small numpy models of a bar, an edge and an interpolated curve, and no ngspice. DR30 is the change itself, found while building it, and DR37 was found by the first run of the ``strap`` bench. DR38 to DR42 came from a review of the change for the other three combinational cells (the specification and the change only), which ran ngspice on the kit SPICE of ``clkinvkapwr_16``, KLayout on the kit layout and small numpy sums, and read no project code. DR43 to DR47 came from a review of the change to build units with stamps and a sampled CI (the specification and the whole plan as changed), which read them and the project and ran nothing. DR48 to DR53 came from a review of the latch's characterisation (the specification, the architecture, the note on characterisation with its new section on the latch, and signoff's help), which ran ngspice on the kit SPICE of ``inputisolatch_1`` at the smallest load and read no project code. DR54 to DR58 came from a review of crossing insertion in the EM refinement (the specification, the note on EM limits and the crease functions of ``emtable.py`` with their test), which ran the refinement on made-up surfaces with numpy and no ngspice. DR59 and DR60 are the two repairs of the issue "Energy from the steady state, and EM tables through their creases" themselves, found by runs made outside the project. DR61 to DR68 came from a review of the energy from the steady state (the specification and the note's sections Measurements and Energy from the steady state only), which ran ngspice on the kit SPICE of ``isobufsrc_16``, ``isobufsrc_4``, ``inputiso1p_1``, ``clkinvkapwr_16`` and ``inputisolatch_1`` and OpenSTA on a made-up library, and read no project code. DR73 came from a review of the second release and the package layout (the specification and the whole plan as changed), which ran four short ngspice jobs and read the signoff command's help. It reported five findings, of which four were taken and one was checked false. Only DR73 is in this table so far, because the others belong to the leakage definition, the budget of the second release, the hot corners and the hdll twins, which are not built yet.
 
 Where the covering column says "not built yet", the fix exists only in the design and the item stands on the pending list under the key given.
 
@@ -356,3 +356,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - blocks a requirement
      - One output arc per supply kind is held edge by edge against a held run over the windows of its record.
      - ``tests/test_input_energy.py`` (``isobufsrc_4`` X from SLEEP and ``clkinvkapwr_16`` Y from A; swapped and half edges fail).
+   * - DR73
+     - The stamp's input list left out the tool versions, the planted fault patches would no longer apply once their files moved, and the flat package broke the stage order in four places: the pin access pick imported the EM module, the netlist and Magic modules the run module, the crease check the unit build, and assembly the pending list. ``characterise.py`` and ``latch.py`` also imported each other.
+     - wrong results
+     - The package is laid out by stage (``sim``, ``inputs``, ``peec``, ``timing``, ``strap``, ``em``, ``build`` and ``reports``, with ``views`` to come with the Verilog and SDF views), with what the cells and the latch share in ``timing/arcs.py``. The pin access pick is in ``em/``, the crease check in ``reports/``, the pending list in ``build/``. The stamp names the ngspice, Magic and KLayout versions and hashes each stamped module's syntax tree without docstrings. The fault patches moved with their files.
+     - ``tests/test_layers.py`` (no import runs up the stages, no circle); ``tests/test_stamp.py`` (a changed tool version moves the stamps, a comment or docstring edit moves none); signoff's ``faults`` check of the extracted run, which applies the four moved patches.

@@ -4,9 +4,9 @@ EM limits
 ``bremlim/data/sky130_em_limits.toml`` gives, for each layer of the output
 strap, its average and RMS current per micron of drawn width (routing layers)
 or its average current per cut (contacts), the junction temperature at which
-the figure holds and the document it comes from. ``em.py`` reads and checks
-the file and converts the figures once, to A/m^2 of cross-section with the
-layer thickness of the stack, and to A per cut.
+the figure holds and the document it comes from. ``bremlim/em/limits.py``
+reads and checks the file and converts the figures once, to A/m^2 of
+cross-section with the layer thickness of the stack, and to A per cut.
 
 =============================  ===============  ===============  ==========================
 Layer                          Average          RMS              Source
@@ -169,14 +169,76 @@ per cut binds at large loads, the EM term lies at 0.99 pF, and the slew term
 Per-layer record
 ----------------
 
-Beside the Liberty file each cell gets ``CELL.em.json``. For each arc it holds
-the axes and, at every grid point and every checked midpoint, the output
-current figures of each edge, the EM rate, the binding layer, conductor and
-limit side, the switching limit, the transition windows, the deck's run key,
-and per layer the worst conductor with its peak, and its average and RMS
-density at the EM rate, the limit, its source and any stand-in. It also
-records the strap netlist, the via position and the ``max_capacitance``
-brackets.
+Beside the Liberty file each cell gets ``CELL.em.json``. After the generated
+line and the unit's stamp it holds the limits in force (the file, the
+reference rate with its reason, and each layer's source, stand-in and
+``tj_c``), the strap (its netlist, the via position, the number of bars, the
+pin access screen with the rate of every legal position, and each bar's layer
+and drawn width, null for a cut), the solves and frequency span of the
+filament transfer, the supply voltages, and an entry for each arc.
+
+An arc's entry gives its pins, side inputs, sense and timing type, the axes
+``slews_s`` and ``loads_f``, a summary, the points and the
+``max_capacitance`` terms. The summary takes the first corner, the middle and
+the last corner of the grid, and gives at each the binding layer, conductor
+and limit side, the EM rate, the switching limit, the binding bar's crowding
+factor at 1 and 10 GHz and the run key. ``max_capacitance`` keeps both terms,
+the last bracket of each bisected slew row, the grid bracket of every other
+row (``em_rows_on_the_grid``), the reference rate, the slew limit and the
+number of bisection runs.
+
+The points are the grid points only, one row a point in slew-major order, so
+``clkinvkapwr_16`` and its 35 by 77 grid give 2,695 rows. The midpoints that a
+build checks are judged and then dropped. The rows are stored as a table,
+where ``columns`` names the fields of each row and ``same`` holds, once, every
+field that is equal on all rows. Figures are written to four significant
+digits and grid coordinates exactly, so a rebuild on another machine writes
+the same text. ``EM_POINT``, ``EM_EDGE`` and ``EM_LAYER`` in
+``bremlim/build/units.py`` choose the fields below.
+
+=================================================  ==============================================================
+Field                                              Meaning
+=================================================  ==============================================================
+``slew_s``, ``load_f``                             the grid point (s, F)
+``ramp_s``                                         the full duration of the input ramp (s)
+``rise.*``, ``fall.*``                             for each output edge, the transition (s), the charge (C) and
+                                                   squared charge (A^2 s) per toggle, the peak current (A), and
+                                                   the window (s, from the start of the input ramp)
+``em_rate``                                        the pin's EM rate (toggles/s)
+``layer``, ``conductor``, ``binding``              the layer, conductor and limit side that set it
+``switching_limit``                                the switching limit (toggles/s)
+``run``                                            the run key of the point's deck
+``layers.L.conductor``                             the worst conductor of layer L
+``layers.L.average_rate``, ``rms_rate``            the rate that conductor allows on each limit side (toggles/s)
+``layers.L.at_em_rate.peak``, ``unit``             its peak, in the unit named beside it (A/m^2 of section on a
+                                                   routing layer, A per cut on a cut)
+``layers.L.limit``                                 the layer's average, RMS and peak limit in the same unit, null
+                                                   where the file gives none
+``layers.L.not_judged``, ``source``, ``stand_in``  the limit sides that are not judged, the source of the figure
+                                                   and any stand-in with its reason
+=================================================  ==============================================================
+
+Each edge's delay, energy and input capacitance, the average and RMS at the
+EM rate, each layer's least rate and binding side, and the window lengths
+(``windows``) are left out. The benches and verdicts read none of them, and
+the densities follow from the rates and the limit.
+
+A rate that sets no limit is written as null, with its reason beside it under
+the rate's key and ``_reason``. A cut has no RMS figure, so every point of
+``mcon`` reads::
+
+   "layers.mcon.rms_rate": null,
+   "layers.mcon.rms_rate_reason": "The limit file gives mcon no RMS figure, so its RMS current is not judged.",
+
+A worst conductor that carries no current gives null rates with the reason
+"li1_9_5 carries no current." (for a conductor named ``li1_9_5``). A reason
+is written only beside a null rate. Where a rate is null on some rows and not
+on others, its reason is a column that is null on the rows with a number.
+
+The records are strict JSON. The benches and the reports read them through
+``records.load`` in ``bremlim/sim/records.py``, so a record that holds
+``Infinity`` or ``NaN``, or is garbled, fails with one line that names the
+file.
 
 Benches
 -------

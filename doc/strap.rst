@@ -9,7 +9,7 @@ written as a SPICE subcircuit that the EM runs simulate.
 Geometry
 --------
 
-``layout.py`` reads the cell with KLayout and traces the output net from its
+``strap/layout.py`` reads the cell with KLayout and traces the output net from its
 li1 label through li1, licon on diffusion, mcon and met1, the way the kit's
 KLayout LVS deck connects them. MOS devices are extracted at the same time
 (gate = poly over diffusion, type from the implants, ``hvtp`` for the

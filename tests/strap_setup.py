@@ -2,7 +2,9 @@
 
 from pathlib import Path
 
-from bremlim import characterise, em, emtable, grids, kit, netlist
+from bremlim.em import limits as em_limits, tables as emtable
+from bremlim.inputs import grids, kit, netlist
+from bremlim.timing import characterise
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 CORNER = "tt_025C_1v80"
@@ -31,7 +33,7 @@ def strap_arc(folder, related="A", output="X"):
     operating conditions. The timing axes are the committed ones, as in a build, so that the pick runs
     at the same points."""
     found, header, shipped, setup, arcs, conditions = extracted_cell(CELL, folder)
-    cells, em_arcs = emtable.build_cells(found, header, {CELL: shipped}, [setup], {CELL: arcs}, em.load_limits(),
+    cells, em_arcs = emtable.build_cells(found, header, {CELL: shipped}, [setup], {CELL: arcs}, em_limits.load_limits(),
                                          conditions["temperature"], folder / "strap")
     em_arc = next(em_arc for em_arc in em_arcs if em_arc.arc.related == related and em_arc.arc.output == output)
     return cells[CELL].built, em_arc.arc.setup, em_arc.arc, conditions

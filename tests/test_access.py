@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bremlim import access, em
-from bremlim.access import AccessError, Position
+from bremlim.em import access, limits as em_limits
+from bremlim.em.access import AccessError, Position
 from bremlim.peec.geometry import Bar, Strap
 
 from test_strap import tee  # noqa: F401  (the fixture)
@@ -151,7 +151,7 @@ def test_screen_picks_the_narrow_bar_position(tee, order):  # noqa: F811
 
     edges = {"rise": (TIME, np.column_stack([1e-4 * PULSE, 0 * PULSE])),
              "fall": (TIME, np.column_stack([0 * PULSE, -1e-4 * PULSE]))}
-    limits = em.load_limits()
+    limits = em_limits.load_limits()
     rows, chosen = access.screen(positions, {(0, 0)}, build, [(edges, (1e-9, 1e-9))], limits, 25.0)
     assert chosen.position == (1, 1) and not chosen.centre
     assert chosen.conductor == "b"
@@ -162,7 +162,7 @@ def test_screen_picks_the_narrow_bar_position(tee, order):  # noqa: F811
 # negligible conductors
 
 def conductor(name, charge):
-    return em.Conductor("li1", name, charge / 2, charge / 2, charge ** 2 / 2e-10, charge ** 2 / 2e-10, charge / 1e-10,
+    return em_limits.Conductor("li1", name, charge / 2, charge / 2, charge ** 2 / 2e-10, charge ** 2 / 2e-10, charge / 1e-10,
                         0.17)
 
 
@@ -195,6 +195,6 @@ def test_positions_differing_in_one_stub(monkeypatch, order, stubs, expected):
     monkeypatch.setattr(access, "bar_conductors", lambda geometry, shares, edges: lists[geometry])
     positions = list(lists)[::-1] if order else list(lists)
     rows, chosen = access.screen(positions, set(), lambda position: position, [({}, (1e-9, 1e-9))],
-                                 em.load_limits(), 25.0)
+                                 em_limits.load_limits(), 25.0)
     assert chosen.position == expected
     assert (len({entry.profile for entry in rows}) == 1) == (expected == (2020, 910))

@@ -4,8 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from bremlim import access, em, emtable, grids, kit, layout, strap
+from bremlim.em import access, limits as em_limits, tables as emtable
+from bremlim.inputs import grids, kit
+from bremlim.strap import layout, strap as strap_netlist
 from strap_setup import extracted_cell
+
+pytestmark = pytest.mark.ngspice
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 GRID = Path(__file__).parents[1] / "grids" / "bremlim_lpflow_extracted__tt_025C_1v80.json"
@@ -20,8 +24,8 @@ def screened(tmp_path_factory):
     folder = tmp_path_factory.mktemp("access")
     found, _, _, setup, arcs, conditions = extracted_cell(CELL, folder)
     arcs = [arc for arc in arcs if arc.output == "X"]
-    limits = em.load_limits()
-    built = strap.build(found, CELL, "X", setup.netlist, folder / "strap")
+    limits = em_limits.load_limits()
+    built = strap_netlist.build(found, CELL, "X", setup.netlist, folder / "strap")
     runs, _ = emtable.access_runs(setup, built, arcs, limits, conditions["temperature"])
     net_layout = built["net_layout"]
     positions = [(point.x, point.y) for point in net_layout.candidates + net_layout.off_grid]

@@ -1,13 +1,16 @@
 """Whole libraries from unit files: the same bytes in any order, equal to one library written whole."""
 
 import copy
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bremlim import assemble, liberty
-from bremlim.assemble import AssembleError
+from bremlim import cli
+from bremlim.build import assemble
+from bremlim.timing import liberty
+from bremlim.build.assemble import AssembleError
 from test_liberty import HEADER, MODEL
 
 ROOT = Path(__file__).parents[1]
@@ -121,13 +124,83 @@ def test_a_missing_unit_not_on_the_pending_list_stops_it(tmp_path):
     for path in committed_units("plain")[1:]:
         (units / path.name).write_text(path.read_text())
     missing = committed_units("plain")[0].stem
-    with pytest.raises(AssembleError, match=f"no unit file of {missing}"):
+    built = [cell for cell in assemble.ALL_CELLS if cell != missing]
+    with pytest.raises(AssembleError) as stop:
         assemble.library(tmp_path / "units", tmp_path / "out", "plain", CORNER, ROOT / "signoff" / "pending")
+    assert str(stop.value) == (f"{units} has no unit file of {missing}, and {ROOT / 'signoff' / 'pending'} does not "
+                               f"list it as not present; to assemble the cells built, name them with --cells "
+                               f"{' '.join(built)}")
     pending = tmp_path / "pending"
     pending.write_text((ROOT / "signoff" / "pending").read_text() +
                        f"lpflow_plain:liberty:{missing}/{CORNER}/present  left out for this test\n")
     target, count = assemble.library(tmp_path / "units", tmp_path / "out", "plain", CORNER, pending)
     assert count == len(committed_units("plain")) - 1 and missing not in target.read_text()
+
+
+def test_an_empty_unit_folder_names_the_command_that_fills_it(tmp_path):
+    with pytest.raises(AssembleError) as stop:
+        assemble.library(tmp_path, tmp_path / "out", "plain", CORNER, ROOT / "signoff" / "pending")
+    assert str(stop.value) == (f"{tmp_path / 'plain' / CORNER} holds no unit file; python -m bremlim characterise "
+                               f"--flavour plain --corner {CORNER} --out {tmp_path} writes them")
+
+
+# a library of named cells
+
+CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+
+
+def refuse_pending(monkeypatch):
+    def refuse(*arguments):
+        raise AssertionError("the pending file was read")
+    monkeypatch.setattr(assemble, "present_rows", refuse)
+    monkeypatch.setattr(assemble.pending, "parse", refuse)
+
+
+@pytest.mark.parametrize("flavour, records", [
+    ("plain", ["current.json"]),
+    ("extracted", ["current.json", "em.json"]),
+])
+def test_named_cells_alone_with_no_pending_file(tmp_path, monkeypatch, flavour, records):
+    refuse_pending(monkeypatch)
+    target, count = assemble.library(ROOT / "liberty", tmp_path, flavour, CORNER, cells=(CELL,))
+    folder = ROOT / "liberty" / flavour / CORNER
+    assert count == 1
+    assert target.read_text() == assemble.assemble([folder / f"{CELL}.lib"], folder.as_posix())
+    assert re.findall(r'^  cell \("(\w+)"\)', target.read_text(), re.M) == [CELL]
+    assert sorted(path.name for path in (tmp_path / flavour).iterdir()) == sorted(
+        [target.name] + [f"{CELL}.{suffix}" for suffix in records])
+
+
+def test_the_command_with_cells_reads_no_pending_file(tmp_path, capsys):
+    pending = tmp_path / "no_such_pending"
+    assert cli.main(["assemble", "--cells", CELL, "--pending", str(pending), "--out", str(tmp_path / "lib")]) == 0
+    libraries = [tmp_path / "lib" / flavour / f"bremlim_lpflow_{flavour}__{CORNER}.lib"
+                 for flavour in ("plain", "extracted")]
+    assert capsys.readouterr().out.splitlines() == [f"wrote {library} from 1 unit files" for library in libraries]
+    for library in libraries:
+        text = library.read_text()
+        assert re.findall(r'^  cell \("(\w+)"\)', text, re.M) == [CELL]
+
+
+def test_a_named_cell_without_a_unit_file_names_what_is_there(tmp_path):
+    units = tmp_path / "units" / "plain" / CORNER
+    units.mkdir(parents=True)
+    (units / f"{CELL}.lib").write_text((ROOT / "liberty" / "plain" / CORNER / f"{CELL}.lib").read_text())
+    other = assemble.ALL_CELLS[0]
+    with pytest.raises(AssembleError) as stop:
+        assemble.library(tmp_path / "units", tmp_path / "out", "plain", CORNER, cells=(other,))
+    assert str(stop.value) == f"{units} has no unit file of {other}; it holds units of {CELL}"
+    with pytest.raises(AssembleError, match="--flavours names the flavours that were built"):
+        assemble.library(tmp_path / "units", tmp_path / "out", "extracted", CORNER, cells=(CELL,))
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_named_cell_outside_the_library_is_refused(capsys, tmp_path):
+    assert cli.main(["assemble", "--cells", "nokit_cell", "--out", str(tmp_path)]) == 1
+    line = capsys.readouterr().err.strip()
+    assert line == (f"python -m bremlim assemble: nokit_cell is not a cell of the library; --cells takes "
+                    f"{', '.join(assemble.ALL_CELLS)}")
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_every_plain_direct_bench_finds_its_record(tmp_path):

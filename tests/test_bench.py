@@ -4,7 +4,8 @@ import subprocess
 
 import pytest
 
-from bremlim import bench, records, spice
+from bremlim import bench
+from bremlim.sim import records, spice
 
 RATE = 1e8
 
@@ -167,7 +168,7 @@ def test_run_point_time_step_failure(tmp_path, monkeypatch):
 
 # strap bench
 
-from bremlim import em
+from bremlim.em import limits as em_limits
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["first-worst", "last-worst"])
@@ -193,7 +194,7 @@ def test_expected_share_by_hand():
 
 
 def test_bar_limits_by_hand():
-    limits = em.load_limits()
+    limits = em_limits.load_limits()
     found = bench.bar_limits({"li1_a": {"layer": "li1", "width_um": 0.17}, "via": {"layer": "mcon", "width_um": None}},
                              limits)
     assert found["li1_a"] == (pytest.approx(0.8e-3 * 0.17), pytest.approx(0.60e-3 * 0.17))
@@ -241,7 +242,7 @@ def test_missing_strap_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_netlist_body_leaves_out_comments(tmp_path):
-    from bremlim import netlist
+    from bremlim.inputs import netlist
 
     (tmp_path / "a.spice").write_text("* from /one\nr1 a b 1\n")
     (tmp_path / "b.spice").write_text("* from /two\nr1 a b 1\n")

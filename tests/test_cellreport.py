@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from bremlim import cellreport
-from bremlim.cellreport import ReportError
+from bremlim.reports import cells as cellreport
+from bremlim.reports.cells import ReportError
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_16"
 

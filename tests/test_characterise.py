@@ -2,9 +2,13 @@ from pathlib import Path
 
 import pytest
 
-from bremlim import characterise, kit, logic, measure, netlist, spice
-from bremlim.characterise import Arc, CharacteriseError, Setup
-from bremlim.table import midpoints
+from bremlim.inputs import kit, netlist
+from bremlim.sim import measure, spice
+from bremlim.timing import arcs, characterise, logic
+from bremlim.timing.arcs import Arc, CharacteriseError, Setup
+from bremlim.sim.table import midpoints
+
+pytestmark = pytest.mark.ngspice
 
 THRESHOLDS = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
 SETUP = Setup(cell="case_buf", flavour="plain", corner="tt_025C_1v80", netlist=Path("case_buf.spice"),
@@ -74,7 +78,7 @@ def flat_table(value_ns):
 def test_estimate_transition(reference, expected):
     arc = make_arc()
     arc.reference = reference
-    assert characterise.estimate_transition(arc, 1e-10, 1e-14) == pytest.approx(expected)
+    assert arcs.estimate_transition(arc, 1e-10, 1e-14) == pytest.approx(expected)
 
 
 # The slew nearest 0.1 ns on a log scale, with the nearer one on either side
@@ -83,14 +87,14 @@ def test_estimate_transition(reference, expected):
     ([1e-11, 2e-11, 1.5e-10, 1.5e-9], 1.5e-10),
 ])
 def test_capacitance_point(slews, expected):
-    assert characterise._capacitance_point(make_arc(slews=slews)) == (expected, LOADS[0])
+    assert arcs.capacitance_point(make_arc(slews=slews)) == (expected, LOADS[0])
 
 
 # Midpoint refinement
 
 def fill(arc, shape):
     """Results from shape(x, y) in tens of ps, with x and y the slew and load in grid steps."""
-    for point in characterise._grid(arc) + sum(characterise.checkpoints(arc), []):
+    for point in arcs.grid_points(arc) + sum(characterise.checkpoints(arc), []):
         value = 1e-11 * shape(point[0] / 1e-10, point[1] / 1e-15)
         arc.results[point] = {"rise": {"delay": value, "transition": 2 * value},
                               "fall": {"delay": 1.2 * value, "transition": 1.5 * value}}
@@ -200,12 +204,12 @@ def _a_to_x(tmp_path, monkeypatch):
 def test_falling_first_run_gives_the_fall_from_its_dc_state(tmp_path, monkeypatch):
     arc = _a_to_x(tmp_path, monkeypatch)
     slew, load = arc.slews[0], arc.loads[-1]
-    deck = characterise.arc_deck(arc, [(slew, load)], falling_first=True)
+    deck = arcs.arc_deck(arc, [(slew, load)], falling_first=True)
     assert "pwl(0 1.8 {tfirst} 1.8 {tfirst+ramp} 0 " in deck.text
     data = spice.run(deck)[deck.outputs[0]]
     # the run stops where the rise-first run's second edge begins
-    assert data["time"][-1] == pytest.approx(characterise.point_timing(arc, slew, load)["second"])
-    figures = characterise.measure_point(arc, data, slew, load, falling_first=True)
+    assert data["time"][-1] == pytest.approx(arcs.point_timing(arc, slew, load)["second"])
+    figures = arcs.measure_point(arc, data, slew, load, falling_first=True)
     assert list(figures) == ["fall"] and figures["fall"]["input_rising"] is False
     # the falling output returns about half of C V^2, as in the rise-first run's second half
     assert figures["fall"]["energy"] == pytest.approx(-load * arc.setup.vdd ** 2 / 2, rel=0.15)
@@ -216,9 +220,9 @@ def test_charge_per_toggle(tmp_path, monkeypatch):
     setup = arc.setup
 
     slew, load = arc.slews[0], arc.loads[-1]
-    deck = characterise.arc_deck(arc, [(slew, load)])
+    deck = arcs.arc_deck(arc, [(slew, load)])
     output = spice.run(deck)
-    figures = characterise.measure_point(arc, output[deck.outputs[0]], slew, load)
+    figures = arcs.measure_point(arc, output[deck.outputs[0]], slew, load)
 
     assert output["_cached"] is False
     for edge in ("rise", "fall"):

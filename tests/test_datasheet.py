@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from bremlim.datasheet import DatasheetError, by_arc, histograms, main, median_error, read_reference
+from bremlim.reports.histograms import DatasheetError, by_arc, histograms, main, median_error, read_reference
 
 CASE = Path(__file__).parent / "cases" / "reference_small.csv"
 

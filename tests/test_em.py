@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bremlim.em import (LIMITS, Budget, Conductor, EmError, binding_layer, load_limits, peak_verdict, pin_rate,
+from bremlim.em.limits import (LIMITS, Budget, Conductor, EmError, binding_layer, load_limits, peak_verdict, pin_rate,
                         switching_limit, toggle_rate, verdict)
 from bremlim.peec import load_stack
 
@@ -179,10 +179,10 @@ def test_least_bar_in_either_order(limits, order):
 @pytest.mark.parametrize("share, tied", [(0.5, True), (0.99, True), (1.01, False), (2.0, False)])
 def test_symmetric_filaments_tie_within_the_tolerance(limits, order, share, tied):
     # the second filament's rate is lower by share of the tolerance
-    from bremlim import em
+    from bremlim.em import limits as em_limits
 
     first = bar_at("li1", 3e8, "average", "f1")
-    second = bar_at("li1", 3e8 * (1 - share * em.TIE), "average", "f2")
+    second = bar_at("li1", 3e8 * (1 - share * em_limits.TIE), "average", "f2")
     bars = [first, second] if not order else [second, first]
     pin = pin_rate(bars, limits, CORNER_C, WINDOWS)
     assert pin.conductor == (bars[0].name if tied else "f2")

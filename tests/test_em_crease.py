@@ -3,9 +3,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from bremlim import characterise, emtable
-from bremlim.emtable import EmArc
-from bremlim.table import interpolate
+from bremlim.em import tables as emtable
+from bremlim.timing import characterise
+from bremlim.em.tables import EmArc
+from bremlim.sim.table import interpolate
 
 # A made-up EM surface min(A, B): A rises as a power of slew and load, B is flat, so the crease where they
 # meet runs diagonally across the grid (in log) and bends the surface by a fixed step in slope.
@@ -166,7 +167,7 @@ def point(conductor, binding):
 
 
 def test_junction_is_the_crease_cell_nearest_the_old_miss():
-    from bremlim import crease
+    from bremlim.reports import crease
 
     slews, loads = [1e-11, 5e-11, 1e-10, 5e-10], [1e-15, 2e-15, 4e-15]
     # the RMS term of li1_16 binds the fast slews, the average of li1_19 the slow ones, with the crease
@@ -178,7 +179,7 @@ def test_junction_is_the_crease_cell_nearest_the_old_miss():
 
 
 def test_a_table_with_no_crease_fails():
-    from bremlim import crease
+    from bremlim.reports import crease
 
     slews, loads = [1e-11, 5e-11], [1e-15, 2e-15]
     by_point = {(slew, load): point(f"li1_16_0#{slew > 2e-11:d}", "rms") for slew in slews for load in loads}
@@ -187,7 +188,7 @@ def test_a_table_with_no_crease_fails():
 
 
 def test_dense_points_span_the_junction_and_its_neighbours():
-    from bremlim import crease
+    from bremlim.reports import crease
 
     slews, loads = [1e-11, 2e-11, 4e-11, 8e-11, 1.6e-10], [1e-15, 2e-15, 4e-15]
     dense_slews, dense_loads = crease.dense_points(slews, loads, 2, 0, count=5)

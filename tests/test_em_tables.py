@@ -6,9 +6,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import characterise, em, emtable, grids, kit
+from bremlim.em import limits as em_limits, tables as emtable
+from bremlim.inputs import grids, kit
+from bremlim.timing import characterise
 from bremlim.peec.crowding import split_filament_currents
 from strap_setup import CORNER, strap_arc
+
+pytestmark = pytest.mark.ngspice
 
 LIBRARY = (Path(__file__).parents[1] / "liberty" / "extracted" / "tt_025C_1v80"
            / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib")
@@ -19,7 +23,7 @@ CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 @pytest.fixture(scope="module")
 def strap(tmp_path_factory):
     built, setup, arc, conditions = strap_arc(tmp_path_factory.mktemp("emtables"))
-    limits = em.load_limits()
+    limits = em_limits.load_limits()
     cell = emtable.StrapCell(CELL, built, limits, conditions["temperature"])
     em_arc = emtable.EmArc(arc, cell, list(arc.slews), list(arc.loads))
     return em_arc, limits
@@ -72,10 +76,10 @@ def test_pin_rate_is_the_least_over_filaments_bars_and_cuts(strap):
     point = (em_arc.slews[0], em_arc.loads[-1])
     emtable.run_and_judge([(em_arc, [point])], keep=True)
     run = em_arc.runs[point]
-    rates = [em.conductor_rate(conductor, limits.layer(conductor.layer)).rate
+    rates = [em_limits.conductor_rate(conductor, limits.layer(conductor.layer)).rate
              for conductor in run.bars + run.filaments]
     # symmetric filaments tie within the tolerance, and the first of them is named
-    assert min(rates) <= run.pin.rate <= min(rates) * (1 + em.TIE)
+    assert min(rates) <= run.pin.rate <= min(rates) * (1 + em_limits.TIE)
     # a filament is as dense as its bar or denser; where they tie within the tolerance the bar is named
     conductors = run.bars + run.filaments
     least = conductors[rates.index(min(rates))]
@@ -131,9 +135,9 @@ def test_filaments_at_the_least_load_are_as_dense_as_their_bar(strap):
     emtable.run_and_judge([(em_arc, [point])], keep=True)
     run = em_arc.runs[point]
     for bar in run.bars:
-        if em.is_cut(bar.layer):
+        if em_limits.is_cut(bar.layer):
             continue
-        own = em.conductor_rate(bar, limits.layer(bar.layer)).rate
-        filaments = [em.conductor_rate(item, limits.layer(item.layer)).rate for item in run.filaments
+        own = em_limits.conductor_rate(bar, limits.layer(bar.layer)).rate
+        filaments = [em_limits.conductor_rate(item, limits.layer(item.layer)).rate for item in run.filaments
                      if item.name.split("#")[0] == bar.name]
         assert min(filaments) == pytest.approx(own, rel=0.01), bar.name

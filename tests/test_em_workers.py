@@ -5,8 +5,12 @@ import re
 
 import pytest
 
-from bremlim import characterise, em, emtable, measure, spice
+from bremlim.em import limits as em_limits, tables as emtable
+from bremlim.sim import measure, spice
+from bremlim.timing import arcs, characterise
 from strap_setup import CELL, strap_arc
+
+pytestmark = pytest.mark.ngspice
 
 _real_judge_run = emtable.judge_run
 
@@ -30,7 +34,7 @@ def _judge_and_tag(cell, run, keep=False):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     built, _, arc, conditions = strap_arc(tmp_path_factory.mktemp("workers"))
-    cell = emtable.StrapCell(CELL, built, em.load_limits(), conditions["temperature"])
+    cell = emtable.StrapCell(CELL, built, em_limits.load_limits(), conditions["temperature"])
     points = [(slew, load) for slew in arc.slews[:2] for load in arc.loads[:3]]
     pooled = _judged(arc, cell, points, 2)
     local = _judged(arc, cell, points, 1)
@@ -64,14 +68,14 @@ def test_kept_node_currents_come_back_from_the_pool(runs):
 def test_a_measurement_failure_in_a_worker_names_the_point(runs, monkeypatch):
     arc, cell, points, _, _ = runs
     parent, failing = os.getpid(), points[-1]
-    measure_point = characterise.measure_point
+    measure_point = arcs.measure_point
 
     def failing_in_a_worker(arc, data, slew, load):
         if os.getpid() != parent and (slew, load) == failing:
             raise measure.MeasureError("no output edge")
         return measure_point(arc, data, slew, load)
 
-    monkeypatch.setattr(characterise, "measure_point", failing_in_a_worker)
+    monkeypatch.setattr(emtable, "measure_point", failing_in_a_worker)
     # the fixture's pool has warmed the cache, so every deck goes to a worker
     monkeypatch.setattr(spice, "_WARMED", True)
     message = f"{arc.label} at slew {failing[0]:.4g} s, load {failing[1]:.4g} F on the strap: no output edge"

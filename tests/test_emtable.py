@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bremlim.emtable import EmTableError, em_loads, midpoint_misses, timing_axes
+from bremlim.em.tables import EmTableError, em_loads, midpoint_misses, timing_axes
 
 LIBRARY = (Path(__file__).parents[1] / "liberty" / "extracted" / "tt_025C_1v80"
            / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib")
@@ -49,8 +49,9 @@ def test_timing_axes_of_the_written_library():
 
 # max_capacitance
 
-from bremlim import emtable, liberty
-from bremlim.emtable import bisect_loads, crossing, least_term, sample_checkpoints
+from bremlim.em import tables as emtable
+from bremlim.timing import liberty
+from bremlim.em.tables import bisect_loads, crossing, least_term, sample_checkpoints
 
 
 def test_crossing_just_past_the_target():

@@ -2,11 +2,15 @@ import json
 
 import pytest
 
-from bremlim import characterise, grids
-from bremlim.characterise import Arc, CharacteriseError, Setup, Stages
-from bremlim.grids import GridError
+from bremlim.inputs import grids
+from bremlim.timing import characterise
+from bremlim.timing.arcs import Arc, CharacteriseError, Setup
+from bremlim.timing.characterise import Stages
+from bremlim.inputs.grids import GridError
 
 from test_characterise import THRESHOLDS
+
+pytestmark = pytest.mark.ngspice
 
 LIMIT = 1.5e-9
 SLEWS = [1e-11, 1e-10, 1.5e-9]
@@ -144,7 +148,7 @@ def test_netlist_key_skips_comments_only(tmp_path):
 
 
 def test_grid_key_follows_the_deck_template(tmp_path, monkeypatch):
-    from bremlim import spice
+    from bremlim.sim import spice
 
     setup = setup_in(tmp_path)
     key = characterise.grid_key(setup)
@@ -158,7 +162,7 @@ def test_grid_key_follows_the_deck_template(tmp_path, monkeypatch):
 def test_a_latch_grid_key_follows_its_own_template(tmp_path, monkeypatch):
     from dataclasses import replace
 
-    from bremlim import spice
+    from bremlim.sim import spice
 
     setup = replace(setup_in(tmp_path), templates=("arc.sp", "latch.sp"))
     key = characterise.grid_key(setup)
@@ -269,8 +273,9 @@ def test_sampled_midpoints_that_hold_pass(tmp_path, monkeypatch):
 # A real arc thinned back to its shipped index
 
 def test_thinned_committed_grid_fails_the_sampled_check(tmp_path, monkeypatch):
-    from bremlim import kit, netlist, spice
-    from bremlim.units import library_name
+    from bremlim.inputs import kit, netlist
+    from bremlim.sim import spice
+    from bremlim.build.units import library_name
 
     monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
     cell, corner = "sky130_fd_sc_hd__lpflow_isobufsrc_4", "tt_025C_1v80"

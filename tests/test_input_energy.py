@@ -8,7 +8,10 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import kit, netlist, records, spice
+from bremlim.inputs import kit, netlist
+from bremlim.sim import records, spice
+
+pytestmark = pytest.mark.ngspice
 
 ROOT = Path(__file__).parents[1]
 DECK = Path(__file__).parent / "cases" / "input_energy.sp"

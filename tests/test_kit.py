@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from bremlim import kit
-from bremlim.kit import KitError
+from bremlim.inputs import kit
+from bremlim.inputs.kit import KitError
 
 CASE = Path(__file__).parent / "cases" / "kit_case.lib"
 CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
@@ -109,6 +109,10 @@ def test_case_cell_missing(tmp_path):
         kit.read_cell(CASE, "case_nand", cache_dir=tmp_path)
 
 
+def test_case_cell_names(tmp_path):
+    assert kit.cell_names(CASE, cache_dir=tmp_path) == ["case_inv"]
+
+
 # Finding the kit
 
 
@@ -173,3 +177,10 @@ def test_cache(tmp_path, real_liberty, monkeypatch):
 
     monkeypatch.setattr(kit, "parse_liberty", refuse)
     assert kit.read_cell(real_liberty, CELL, cache_dir=tmp_path) == first
+
+
+def test_real_cell_names_are_cached(tmp_path, real_liberty, monkeypatch):
+    names = kit.cell_names(real_liberty, cache_dir=tmp_path)
+    assert CELL in names and len(names) == len(set(names))
+    monkeypatch.setattr(kit, "_cell_spans", lambda *arguments: {})
+    assert kit.cell_names(real_liberty, cache_dir=tmp_path) == names

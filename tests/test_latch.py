@@ -4,8 +4,12 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from bremlim import characterise, kit, latch, measure, netlist, spice
-from bremlim.latch import LatchError, Search
+from bremlim.inputs import kit, netlist
+from bremlim.sim import measure, spice
+from bremlim.timing import characterise, latch
+from bremlim.timing.latch import LatchError, Search
+
+pytestmark = pytest.mark.ngspice
 
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 CORNER = "tt_025C_1v80"

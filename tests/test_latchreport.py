@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from bremlim import kit, latchreport
-from bremlim.latchreport import LatchReportError
+from bremlim.inputs import kit
+from bremlim.reports import latch as latchreport
+from bremlim.reports.latch import LatchReportError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = latchreport.CELL

@@ -6,9 +6,10 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from bremlim import layout, netlist
-from bremlim.kit import find_kit
-from bremlim.layout import LayoutError
+from bremlim.inputs import netlist
+from bremlim.strap import layout
+from bremlim.inputs.kit import find_kit
+from bremlim.strap.layout import LayoutError
 from bremlim.peec import LoopSystem, load_stack
 from bremlim.peec.geometry import parse
 

@@ -6,8 +6,8 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import liberty
-from bremlim.liberty import LibertyError
+from bremlim.timing import liberty
+from bremlim.timing.liberty import LibertyError
 
 HEADER = {
     "time_unit": 1e-9,
@@ -174,7 +174,7 @@ def test_em_groups_read_by_opensta_and_yosys_without_a_warning(tmp_path):
 ])
 def test_em_table_interpolates_off_the_grid(tmp_path, slew, load, expected):
     from bremlim import bench
-    from bremlim.table import interpolate
+    from bremlim.sim.table import interpolate
 
     path = write(tmp_path, model=em_model())
     slews, loads, rates = bench.table_rate(path, "case_buf", "X", "A")

@@ -2,8 +2,8 @@ import itertools
 
 import pytest
 
-from bremlim import logic
-from bremlim.logic import LogicError
+from bremlim.timing import logic
+from bremlim.timing.logic import LogicError
 
 
 def truth_table(function, inputs):

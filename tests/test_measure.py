@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bremlim.measure import (
+from bremlim.sim.measure import (
     MeasureError,
     Thresholds,
     average_rms,

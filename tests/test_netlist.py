@@ -5,9 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from bremlim import kit, magic, netlist, spice
-from bremlim.kit import KitError
-from bremlim.netlist import Network, NetlistError
+from bremlim.inputs import kit, magic, netlist
+from bremlim.sim import spice
+from bremlim.inputs.kit import KitError
+from bremlim.inputs.netlist import Network, NetlistError
+
+pytestmark = pytest.mark.ngspice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"

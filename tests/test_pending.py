@@ -1,6 +1,6 @@
 import pytest
 
-from bremlim import pending
+from bremlim.build import pending
 
 
 def write(tmp_path, text):

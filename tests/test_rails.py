@@ -3,8 +3,12 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from bremlim import characterise, kit, measure, netlist, spice
-from bremlim.measure import MeasureError
+from bremlim.inputs import kit, netlist
+from bremlim.sim import measure, spice
+from bremlim.timing import arcs, characterise
+from bremlim.sim.measure import MeasureError
+
+pytestmark = pytest.mark.ngspice
 
 # A square pulse of 1 mA over 1 ns, so each pin's charge is its share times 1 pC
 TIME = np.linspace(0.0, 3e-9, 3001)
@@ -71,11 +75,11 @@ def test_kapwr_rise_from_kapwr(kapwr_arc, monkeypatch):
     folder, arc = kapwr_arc
     monkeypatch.setattr(spice, "BUILD", folder / "build")
     slew, load = arc.slews[0], arc.loads[-1]
-    deck = characterise.arc_deck(arc, [(slew, load)])
+    deck = arcs.arc_deck(arc, [(slew, load)])
     data = spice.run(deck)[deck.outputs[0]]
-    figures = characterise.measure_point(arc, data, slew, load)
+    figures = arcs.measure_point(arc, data, slew, load)
 
-    window = [value + characterise.point_timing(arc, slew, load)["first"] for value in figures["rise"]["window"]]
+    window = [value + arcs.point_timing(arc, slew, load)["first"] for value in figures["rise"]["window"]]
     kapwr = measure.signed_charge(data["time"], -data["i(v_kapwr)"], window)
     vpwr = measure.signed_charge(data["time"], -data["i(v_vpwr)"], window)
     assert figures["rise"]["charge"] == pytest.approx(load * arc.setup.vdd, rel=0.05)
@@ -90,7 +94,7 @@ def test_deck_drawing_from_vpwr_fails(kapwr_arc, monkeypatch):
     ports = ["VPWR" if port == "KAPWR" else "KAPWR" if port == "VPWR" else port for port in arc.setup.ports]
     swapped = replace(arc, setup=replace(arc.setup, ports=ports))
     slew, load = arc.slews[0], arc.loads[-1]
-    deck = characterise.arc_deck(swapped, [(slew, load)])
+    deck = arcs.arc_deck(swapped, [(slew, load)])
     data = spice.run(deck)[deck.outputs[0]]
     with pytest.raises(MeasureError, match="must come from KAPWR"):
-        characterise.measure_point(swapped, data, slew, load)
+        arcs.measure_point(swapped, data, slew, load)

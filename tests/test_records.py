@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from bremlim import records
-from bremlim.records import RecordError
+from bremlim.sim import records
+from bremlim.sim.records import RecordError
 
 
 @pytest.mark.parametrize("value, text", [(2.0223536e10, "2.022e10"), (1.5e-12, "1.5e-12"), (0.5, "0.5"),
@@ -21,10 +21,10 @@ def test_exact_number_reads_back_the_same():
         assert float(records.number(value, exact=True)) == value
 
 
-def test_nan_fails_and_infinity_reads_back():
-    with pytest.raises(RecordError):
-        records.dumps({"a": math.nan})
-    assert json.loads(records.dumps({"a": [math.inf, -math.inf]})) == {"a": [math.inf, -math.inf]}
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_a_non_finite_number_is_not_written(value):
+    with pytest.raises(RecordError, match="strict JSON"):
+        records.dumps({"a": [1.0, value]})
 
 
 def test_grid_coordinates_stay_exact_and_figures_round():
@@ -83,7 +83,7 @@ def test_read_gives_points_back(tmp_path):
 
 
 def test_em_record_keeps_what_the_benches_and_verdicts_read(tmp_path):
-    from bremlim import units
+    from bremlim.build import units
 
     edge = {"delay": 1e-10, "transition": 2e-10, "charge": 1e-13, "squared_charge": 1e-20, "peak": 1e-3,
             "window": [0.0, 1e-9], "energy": 1e-15, "input_capacitance": 1e-15, "input_rising": True}

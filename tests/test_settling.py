@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bremlim import characterise, settling
-from bremlim.characterise import CharacteriseError
-from bremlim.settling import SettlingError
+from bremlim.reports import settling
+from bremlim.timing import arcs
+from bremlim.timing.arcs import CharacteriseError
+from bremlim.reports.settling import SettlingError
 
 ROOT = Path(__file__).parents[1]
 CORNER = "tt_025C_1v80"
@@ -30,7 +31,7 @@ def test_tail_against_a_hand_calculation():
     # the supply energy past the window of an exponential: V * excess * tau * exp(-window / tau)
     tau, excess, final, window = 50e-6, 2e-11, 1e-10, (0.0, 10e-9)
     time, current = decaying(tau, excess, final)
-    tail = characterise.tail_energy(time, current, VDD, 1e-10, window, 40e-15, "made-up edge")
+    tail = arcs.tail_energy(time, current, VDD, 1e-10, window, 40e-15, "made-up edge")
     assert tail == pytest.approx(VDD * excess * tau * math.exp(-window[1] / tau), rel=1e-3)
     # about 1.8 fJ, so a factor of 2 or a sign would show
     assert 1.7e-15 < tail < 1.9e-15
@@ -43,12 +44,12 @@ def test_a_run_still_moving_fails_at_its_limit(factor, settled):
     time = np.linspace(0.0, 10e-3, 2001)
     current = 1e-10 + 2e-17 * (1 - time / 10e-3)
     moving = 1e-17 * VDD * 5e-3
-    edge = factor * moving / characterise.SETTLED_SHARE
+    edge = factor * moving / arcs.SETTLED_SHARE
     if settled:
-        characterise.tail_energy(time, current, VDD, 1e-10, (0.0, 10e-9), edge, "made-up edge")
+        arcs.tail_energy(time, current, VDD, 1e-10, (0.0, 10e-9), edge, "made-up edge")
     else:
         with pytest.raises(CharacteriseError, match="still moves"):
-            characterise.tail_energy(time, current, VDD, 1e-10, (0.0, 10e-9), edge, "made-up edge")
+            arcs.tail_energy(time, current, VDD, 1e-10, (0.0, 10e-9), edge, "made-up edge")
 
 
 @pytest.mark.parametrize("garble, says", [
@@ -58,7 +59,7 @@ def test_a_run_still_moving_fails_at_its_limit(factor, settled):
 def test_a_garbled_or_short_run_fails(garble, says):
     time, current = garble(*decaying(50e-6, 2e-11, 1e-10))
     with pytest.raises(CharacteriseError, match=says):
-        characterise.tail_energy(time, current, VDD, 1e-10, (0.0, 10e-9), 40e-15, "made-up edge")
+        arcs.tail_energy(time, current, VDD, 1e-10, (0.0, 10e-9), 40e-15, "made-up edge")
 
 
 # the report's picks
@@ -72,7 +73,7 @@ def row(share, cell="sky130_fd_sc_hd__lpflow_isobufsrc_16", pin="SLEEP", edge="r
 @pytest.mark.parametrize("energy, tail", [(-2e-14, 1.1e-15), (2e-14, -1.1e-15), (-2e-14, -1.1e-15)],
                          ids=["negative-edge", "negative-tail", "both-negative"])
 def test_a_share_is_taken_in_magnitude(energy, tail):
-    found = characterise.settling_row("A", None, "SLEEP", "rise", (1e-11, 5e-16), (0.0, 1e-8), energy, tail)
+    found = arcs.settling_row("A", None, "SLEEP", "rise", (1e-11, 5e-16), (0.0, 1e-8), energy, tail)
     assert found["share"] == pytest.approx(0.055)
     assert settling.over_bound([dict(found, cell="sky130_fd_sc_hd__lpflow_isobufsrc_4", flavour="plain")])
 

@@ -1,6 +1,6 @@
 import pytest
 
-from bremlim.sheet import SheetError, resistances
+from bremlim.strap.sheet import SheetError, resistances
 
 
 def strip(length, width, series=0.0, step=0.01):

@@ -1,7 +1,9 @@
 import pytest
 
-from bremlim import spice
-from bremlim.spice import Deck, SpiceError
+from bremlim.sim import spice
+from bremlim.sim.spice import Deck, SpiceError
+
+pytestmark = pytest.mark.ngspice
 
 DIVIDER = """* bremlim test divider
 v1 in 0 1.8

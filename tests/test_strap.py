@@ -5,9 +5,11 @@ import pytest
 
 from bremlim.peec import LoopSystem, load_stack
 from bremlim.peec.geometry import Bar, Node, Port, Strap, Subdivision
-from bremlim.netlist import transistors
-from bremlim.strap import (StrapError, kind, node_area_shares, node_names, port_currents, screen_access,
-                           strap_subcircuit, worst)
+from bremlim.inputs.netlist import transistors
+from bremlim.strap.strap import (StrapError, kind, node_area_shares, node_names, port_currents, screen_access,
+                                 strap_subcircuit, worst)
+
+pytestmark = pytest.mark.ngspice
 
 BLOCK = """.subckt cell A VGND VNB VPB VPWR X
 X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
@@ -54,7 +56,7 @@ def test_worst_in_any_order(values, index):
 
 @pytest.mark.parametrize("share, index", [(0.5, 0), (0.99, 0), (1.01, 1), (2.0, 1)])
 def test_worst_tie_within_the_tolerance(share, index):
-    from bremlim.strap import TIE
+    from bremlim.strap.strap import TIE
 
     assert worst([3.0, 3.0 * (1 + share * TIE), 1.0])[0] == index
     assert worst([3.0 * (1 + share * TIE), 3.0, 1.0])[0] == 0
@@ -124,7 +126,8 @@ def test_screen_keeps_the_densest_position_in_either_order(tee, order):
 
 
 def test_strap_reads_a_netlist_through_its_includes(tmp_path):
-    from bremlim import kit, netlist, strap
+    from bremlim.inputs import kit, netlist
+    from bremlim.strap import strap as strap_netlist
 
     # signoff hands its benches a file that includes the netlist, so the rewrite must follow the include
     from strap_setup import CELL
@@ -133,7 +136,7 @@ def test_strap_reads_a_netlist_through_its_includes(tmp_path):
     extracted = netlist.extracted(found, CELL, tmp_path / "extracted", netlist.EXTRACTION)
     wrapper = tmp_path / "cells.spice"
     wrapper.write_text(f'* the cells of a bench\n.include "{extracted}"\n')
-    direct = strap.build(found, CELL, "X", extracted, tmp_path / "direct")
-    included = strap.build(found, CELL, "X", wrapper, tmp_path / "included")
+    direct = strap_netlist.build(found, CELL, "X", extracted, tmp_path / "direct")
+    included = strap_netlist.build(found, CELL, "X", wrapper, tmp_path / "included")
     body = [line for line in direct["path"].read_text().splitlines() if not line.startswith("*")]
     assert [line for line in included["path"].read_text().splitlines() if not line.startswith("*")] == body

@@ -6,9 +6,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from bremlim import characterise, spice, strap
-from bremlim.measure import charge
+from bremlim.sim import spice
+from bremlim.strap import strap as strap_netlist
+from bremlim.timing import arcs
+from bremlim.sim.measure import charge
 from strap_setup import CELL, strap_arc
+
+pytestmark = pytest.mark.ngspice
 
 ROOT = Path(__file__).parents[1]
 LIBRARY = ROOT / "liberty" / "extracted" / "tt_025C_1v80" / f"{CELL}.lib"
@@ -38,29 +42,29 @@ def run(tmp_path_factory):
     slew, load, largest = slews[2] * 1e-9, loads[2] * 1e-12, loads[-1] * 1e-12
 
     # every bar's current besides the usual vectors, at the third point and at the largest load
-    vectors = strap.bar_vectors(built["strap"])
-    deck = characterise.arc_deck(arc, [(slew, load), (slew, largest)], extra=vectors.values())
+    vectors = strap_netlist.bar_vectors(built["strap"])
+    deck = arcs.arc_deck(arc, [(slew, load), (slew, largest)], extra=vectors.values())
     output = spice.run(deck)
     data = output[deck.outputs[1]]
-    return {"built": built, "data": data, "figures": characterise.measure_point(arc, data, slew, largest),
-            "delays": characterise.measure_point(arc, output[deck.outputs[0]], slew, load),
+    return {"built": built, "data": data, "figures": arcs.measure_point(arc, data, slew, largest),
+            "delays": arcs.measure_point(arc, output[deck.outputs[0]], slew, load),
             "written": written, "arc": arc, "slew": slew, "load": largest}
 
 
 def test_bar_currents_at_the_pin_access_sum_to_the_pin_current(run):
     built, data = run["built"], run["data"]
-    via = strap.via_node(built["strap"])
+    via = strap_netlist.via_node(built["strap"])
     time = data["time"]
     into_via = np.zeros_like(time)
     for bar in built["strap"].bars:
         if bar.layer != "li1" or via not in (bar.start, bar.end):
             continue
-        current = data[strap.bar_vectors(built["strap"])[bar.name]]
+        current = data[strap_netlist.bar_vectors(built["strap"])[bar.name]]
         into_via += current if bar.end == via else -current
     pin = data["i(vsense)"]
     for edge in ("rise", "fall"):
         window = run["figures"][edge]["window"]
-        start = characterise.point_timing(run["arc"], run["slew"], run["load"])["first" if edge == "rise" else "second"]
+        start = arcs.point_timing(run["arc"], run["slew"], run["load"])["first" if edge == "rise" else "second"]
         span = (start + window[0], start + window[1])
         assert charge(time, into_via, span) == pytest.approx(charge(time, pin, span), rel=0.01), edge
     # At the largest load the strap's own capacitance at the via and the landing takes under 1%.

@@ -2,7 +2,10 @@
 
 import pytest
 
-from bremlim import kit, layout, netlist, strap
+from bremlim.inputs import kit, netlist
+from bremlim.strap import layout, strap as strap_netlist
+
+pytestmark = pytest.mark.ngspice
 
 # The bound of the design (DR6): close enough to catch a halved width.
 BOUND = 0.10
@@ -30,8 +33,8 @@ def cases():
 @pytest.mark.parametrize("cell,pin", list(cases()))
 def test_strap_resistance_against_magic(cell, pin, tmp_path):
     found = kit.find_kit()
-    built = strap.build(found, cell, pin, netlist.plain(found, cell, tmp_path / "plain"), tmp_path / "strap")
-    rows = strap.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
+    built = strap_netlist.build(found, cell, pin, netlist.plain(found, cell, tmp_path / "plain"), tmp_path / "strap")
+    rows = strap_netlist.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
     assert len(rows) == len(built["net_layout"].clusters)
     worst = max(rows, key=lambda row: abs(row["error"]))
     assert abs(worst["error"]) <= BOUND, (
@@ -49,10 +52,10 @@ def test_devices_on_each_drain_agree_with_magic(cell, pin, tmp_path):
     """KLayout's assignment of devices to drains against Magic's own extraction of the same layout."""
     found = kit.find_kit()
     path = netlist.plain(found, cell, tmp_path / "plain")
-    built = strap.build(found, cell, pin, path, tmp_path / "strap")
+    built = strap_netlist.build(found, cell, pin, path, tmp_path / "strap")
     gates = {device.name: netlist.net_of(device.gate)
              for device in netlist.transistors(netlist.subcircuit(path.read_text(), cell)[0])}
-    rows = strap.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
+    rows = strap_netlist.magic_comparison(found, built["strap"], built["net_layout"], built["position"])
     for row in rows:
         ours = sorted(gates[name] for name in built["matched"][row["cluster"]])
         assert ours == row["magic_gates"], row["cluster"]

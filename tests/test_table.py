@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bremlim.table import insert_point, interpolate, interpolation_error, midpoints
+from bremlim.sim.table import insert_point, interpolate, interpolation_error, midpoints
 
 # Nine different corners, and no plane through them
 INDEX_1 = [1.0, 2.0, 4.0]
