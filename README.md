@@ -15,6 +15,8 @@ On a fresh machine of the project's kind, from the repository root:
 
 `.ci/run` installs missing Debian packages, finds Python 3.11 and calls `make test`.
 
+`make sample` on a clean clone of b3a983a, held to six cores while a two-core `.ci/run` used the other two, took 10 min 43 s with its venv, at most 0.6 GB in any one process, and left 3.5 GB under `build/` (2.1 GB of ngspice run folders, 0.85 GB of run cache, 0.56 GB of venv). Its characterisation took 21.8 minutes in that two-core `.ci/run` (report "Characterisation budget", section The package by stage on eight and two cores).
+
 ### Build units and whole libraries
 
 A build unit is one cell in one flavour at one corner. Its files are committed under `liberty/FLAVOUR/CORNER/`: `CELL.lib`, a whole Liberty library that holds the one cell with the corner's header, `CELL.current.json`, the cell's output current record, and in the extracted flavour `CELL.em.json`, the per-layer EM record. Each file is headed as generated and carries the unit's stamp, a hash of everything the unit is built from, by content: the netlist it simulates and its strap netlist, the device model files, the deck templates, its grid entry, the limit file, the kit's Liberty header and cell, the ngspice and Magic versions and the source of every module that the unit build imports.

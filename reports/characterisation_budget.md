@@ -183,3 +183,39 @@ without a single ngspice run.
 | `max_capacitance` bisection | 45 | 209 | 168.1 | 65.1 |
 
 The extracted `make refine` that wrote the committed grid file, with the pin access of each output, ran from an empty cache on this machine's eight cores while other jobs shared them: 1,901 decks, 14,716 points, 11,972 s of ngspice CPU and 72 min of wall time. It gave the same axes as the committed grid for every arc, and only the EM input key of `inputiso1p_1` changed, because its via moved to (2.020, 0.910) um.
+
+## The package by stage on eight and two cores
+
+Commit b3a983a lays the package out by stage, runs pytest under pytest-xdist (one worker a usable core,
+each running one ngspice at a time in its own build folder, with `OPENBLAS_NUM_THREADS=1`) and hashes
+the stamped modules by their syntax tree. Its decks are the same as before, so the characterisation did
+no new work. Both runs below are `.ci/run` on a clean clone of b3a983a with CI=true, an empty HOME and
+`../shared` beside it, on this 8-core machine. Both ended with exit 0, pytest at 1,046 passed and 9
+xfailed, and both signoff runs SIGNOFF PASS. Step times are read from the run's clock (the log lines'
+seconds since the start, and on eight cores, where that clock was not kept, the times of the files each
+step writes).
+
+| Step | 8 cores (min) | 2 cores, `taskset -c 0,1` (min) |
+| --- | --- | --- |
+| venv, pip, the peer harness and the peer comparison | 2.6 | 3.5 |
+| pytest | 3.8 (226 s) | 5.6 (335 s) |
+| stamps and the plain sample | 0.8 | 1.9 |
+| extracted sample | 6.2 (370 s) | 20.2 (1,212 s) |
+| signoff plain | 0.9 | 1.3 |
+| signoff extracted | 8.4 | 12.7 |
+| total | 22.9 (1,376 s) | 45.5 (2,730 s) |
+
+The eight-core run is 5.4 minutes shorter than the clean-clone run of 3317d35 (28 min 21 s), whose
+steps were not recorded, so it does not show where the time was saved. The two-core run is 4 minutes
+longer than the run of 9c5b258 (41 min 31 s) and 14.5 minutes inside the bound of 60. Its pytest took
+5.6 minutes against 7.1 serially there. Each worker keeps its own run cache, so decks that two test
+modules share now run in each worker, and one test of the committed grid (25 decks one after another)
+sets the floor. Everything else ran slower with the same work: the extracted sample took 1,212 s against
+1,077 s with the same 618 decks, signoff's extracted `arcs` 422 s against 402 s and its benches 582 s
+against 487 s, and the run does not show why. A `make sample` on another clean clone ran on cores 2 to 7
+during the first eleven minutes of the two-core run, so that run's pytest and plain sample shared the
+machine's memory and disks with it.
+
+That `make sample` (venv, the three sampled units with their midpoint checks on six ngspice workers, and
+the assembly) took 10 min 43 s, at most 0.6 GB in any one process, and left 3.5 GB under `build/`: 2.1 GB
+of run folders, 0.85 GB of run cache and 0.56 GB of venv.
