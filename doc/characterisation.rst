@@ -131,6 +131,23 @@ reaches ``default_max_transition``.
 In the extracted flavour ``make refine`` also picks each output's pin access (note "Output
 strap") and writes the position to the grid file, so every other build places the via there.
 
+The latch's ``setup_falling``, ``hold_falling`` and ``min_pulse_width`` tables are refined in the same
+way, by searches instead of delay runs. Each starts from the kit's constraint index (0.01, 0.5 and 1.5 ns
+of SLEEP_B by the same three slews of D, and those of SLEEP_B alone for the pulse width). A fresh search
+is run at the midpoint of every interval of each axis and at the centre of every table cell, for both D
+edges, and for the pulse width at the midpoint of every interval of its one axis, on the width it writes.
+Where linear interpolation misses a search by more than 60% of the 5% or 2 ps bound, a slew is added on
+the axis that carries the miss. The pulse width is the larger of the searched width and the ramp's own
+length, so it has a corner where the two cross, and that slew is added as well, found by linear
+interpolation between its neighbours unless it lies within 5% of the interval from either end. Setup and
+hold bend hard between 0.01 and 0.5 ns. In the refinement that wrote the committed grid files they took
+four passes in both netlists, and these tables may take up to eight. The rise and fall tables of a group
+share its index, setup and hold each have their own, and the kit's points stay on every axis. ``make
+refine`` writes the final slews to the constraint section of the grid file, and every other build
+searches exactly those points. ``make libraries`` searches every constraint midpoint again, and a build
+of the CI sample the centres of each table's four corner cells and the first and last midpoints of the
+pulse width. A miss past the bound stops the build.
+
 Build units
 -----------
 
@@ -166,13 +183,15 @@ when a file is missing or garbled, when a file belongs to no unit, or when a cel
 no row on ``signoff/pending``.
 
 CI rebuilds in full only the units named in ``grids/ci_sample``, with their NLDM midpoints and a fixed
-sample of their EM midpoints, and signoff's ``rebuilt`` holds every file of those units to the committed
-one: a ``.lib`` file figure by figure within 1%, a record word for word. Today the sample is the plain
-and the extracted unit of ``inputiso1p_1``, which pulls its output up from VPWR and is the cheapest
-cell, and the extracted unit of ``clkbufkapwr_8``, the KAPWR cell with an EM table. The other units are
-still judged on every landing: signoff's ``arcs`` check simulates one point between grid points of every
-table, ``reference`` takes the kit median, the benches play every record back in ngspice, and the stamp
-shows that the committed files are what today's code would write from today's inputs.
+sample of their constraint and EM midpoints, and signoff's ``rebuilt`` holds every file of those units to
+the committed one: a ``.lib`` file figure by figure within 1%, a record word for word. Today the sample
+is the plain and the extracted unit of ``inputiso1p_1``, which pulls its output up from VPWR and is the
+cheapest cell, the extracted unit of ``clkbufkapwr_8``, the KAPWR cell with an EM table, and the
+extracted latch, whose decks, searches and EM table no other unit takes. The other units are still judged
+on every landing: signoff's ``arcs`` check simulates one point between grid points of every delay and
+slew table and the latch's constraints at one grid point only, ``reference`` takes the kit median, the
+benches play every record back in ngspice, and the stamp shows that the committed files are what today's
+code would write from today's inputs.
 
 Supplies
 --------
@@ -243,12 +262,19 @@ threshold at which a timing tool measures its width. Such a pulse can still writ
 the plain netlist is written by a pulse whose top is 0.82 V), but its width means nothing to STA, so the
 written width is never less than the ramp. At 0.5 ns and 1.5 ns that floor is the figure, as in the kit.
 
-Each constraint is a bisection for the least offset at which the cell works, over every point of the
-shipped constraint index (3 related by 3 constrained slews, and 3 slews for the pulse). The interval runs
-from minus to plus both ramps and 1 ns (from 0 to twice the ramp and 2 ns for the pulse). Both ends are
-run first, the far end first so that setup has its reference delay, and a search whose ends do not fail
-and work as expected stops the build. Then 14 halvings leave under 1 ps of the widest interval, and the
-limit written is the working end. Every search's step runs together in shared decks of up to five runs,
+Each constraint is a bisection for the least offset at which the cell works, at every point of the
+committed constraint index, which holds the kit's 3 related by 3 constrained slews (3 slews for the
+pulse) and the slews that refinement added between them (section Grid). The interval runs
+from minus to plus both ramps and 1 ns (from 0 to twice the ramp and 2 ns for the pulse). The far end
+is run first, so that setup has its reference delay. A search at a point of the kit's index then runs
+the near end and halves the interval 14 times, which leaves under 1 ps of the widest interval. A search
+at a point between searched ones is seeded instead. It first runs the two ends of a bracket around the
+value that linear interpolation of the searched points gives, 5 ps and a tenth of the spread of the
+surrounding cell's corners either side. Where the bracket misses the limit it falls back to the near end
+of the interval, and it halves until its interval is as narrow as an unseeded search's would be. The
+committed index is searched in the order of the refinement passes that made it, so each point is seeded
+from the points of earlier passes, and the midpoints from the whole table. A search whose interval does
+not bracket the limit stops the build, and the limit written is the working end. Every search's step runs together in shared decks of up to five runs,
 so the models load once per deck. Setup, hold and pulse are run at the smallest load of the D to Q grid.
 
 The EM table, ``max_capacitance`` and the per-layer record of Q come from the D to Q arc, on the strap

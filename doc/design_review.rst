@@ -361,3 +361,8 @@ Where the covering column says "not built yet", the fix exists only in the desig
      - wrong results
      - The package is laid out by stage (``sim``, ``inputs``, ``peec``, ``timing``, ``strap``, ``em``, ``build`` and ``reports``, with ``views`` to come with the Verilog and SDF views), with what the cells and the latch share in ``timing/arcs.py``. The pin access pick is in ``em/``, the crease check in ``reports/``, the pending list in ``build/``. The stamp names the ngspice, Magic and KLayout versions and hashes each stamped module's syntax tree without docstrings. The fault patches moved with their files.
      - ``tests/test_layers.py`` (no import runs up the stages, no circle); ``tests/test_stamp.py`` (a changed tool version moves the stamps, a comment or docstring edit moves none); signoff's ``faults`` check of the extracted run, which applies the four moved patches.
+   * - DR74
+     - Plain hold of D rising at SLEEP_B 0.25 ns and D 0.01 ns needs 98.0 ps where the 3 by 3 table gives 82.1 ps.
+     - wrong results
+     - Constraint tables refined and checked at midpoints like the NLDM grid.
+     - ``tests/test_latch_between.py``, ``tests/test_constraint_grid.py``

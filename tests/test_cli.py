@@ -102,13 +102,13 @@ def test_cell_message_names_only_the_six_that_the_kit_holds(monkeypatch, capsys,
 # A run with the simulation faked: where the units go, and what it says of the midpoints
 
 def fake_characterise(received):
-    def characterise(setups, shipped, header, grid=None, sample=()):
-        received.update(grid=grid, sample=set(sample))
+    def characterise(setups, shipped, header, grid=None, sample=(), every=False):
+        received.update(grid=grid, sample=set(sample), every=every)
         models, arcs = {}, {}
         for setup in setups:
             models[setup.cell] = dict(copy.deepcopy(MODEL), name=setup.cell, record={"arcs": {}})
             arcs[setup.cell] = [SimpleNamespace(label=f"{setup.cell} A to X", slews=[1e-11, 1e-10],
-                                                loads=[1e-15, 1e-14], misses=[], setup=setup)]
+                                                loads=[1e-15, 1e-14], misses=[], setup=setup, constraints=[])]
         return models, arcs, []
     return characterise
 
@@ -162,7 +162,7 @@ def test_assemble_without_cells_names_the_missing_ones(faked_run, capsys):
 
 
 def test_a_cell_outside_the_sample_checks_no_midpoint(faked_run):
-    assert faked_run.received["sample"] == {SAMPLED}
+    assert faked_run.received["sample"] == {SAMPLED} and faked_run.received["every"] is False
     assert (f"midpoints (sample) checked on: {SAMPLED}; no midpoint checked on: {UNSAMPLED}\n"
             in faked_run.printed)
     assert f"  {SAMPLED} A to X: grid 2x2, no midpoint miss\n" in faked_run.printed
@@ -235,6 +235,15 @@ def test_the_em_stage_gets_plain_values(monkeypatch, tmp_path):
     assert options["corner"] == CORNER and options["straps"] == "build/strap" and options["every"] is False
     assert all(isinstance(key, str) and isinstance(value, str) for key, value in options["left_out"].items())
     assert (tmp_path / "extracted" / CORNER / f"{SAMPLED}.lib").is_file()
+
+
+def test_every_midpoint_asks_for_every_constraint_midpoint(monkeypatch, tmp_path):
+    received = {}
+    monkeypatch.setattr(units.characterise, "characterise", fake_characterise(received))
+    monkeypatch.setattr(units, "STATS", str(tmp_path / "stats"))
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert cli.main(["characterise", "--cells", SAMPLED, "--midpoints", "all", "--out", str(tmp_path)]) == 0
+    assert received["sample"] == {SAMPLED} and received["every"] is True
 
 
 def test_no_stage_takes_a_namespace_parameter():

@@ -40,6 +40,39 @@ def test_bisection_fails_on_a_limit_just_outside_its_interval(limit, says):
         searches_to(limit)
 
 
+def seeded_to(limit, seed, steps=10):
+    search = Search("hold", "rise", 1e-11, 1e-11, -1e-9, 1e-9, seed=seed)
+    latch.bisect([search], lambda batch, offsets: [offset >= limit for offset in offsets], steps)
+    return search
+
+
+def test_a_seeded_search_ends_as_narrow_in_fewer_runs():
+    limit = 0.123e-9
+    wide, seeded = searches_to(limit), seeded_to(limit, (0.1e-9, 0.15e-9))
+    assert seeded.low < limit <= seeded.high and seeded.high - seeded.low <= 2e-9 / 2 ** 10
+    # the upper end, the seed's two ends and five halvings of its 50 ps
+    assert len(seeded.steps) == 8 < len(wide.steps)
+
+
+@pytest.mark.parametrize("seed", [(0.1231e-9, 0.2e-9), (0.05e-9, 0.1229e-9)],
+                         ids=["limit-just-below-the-seed", "limit-just-above-the-seed"])
+def test_a_seed_that_misses_the_limit_falls_back_to_the_interval(seed):
+    search = seeded_to(0.123e-9, seed)
+    assert search.low < 0.123e-9 <= search.high and search.high - search.low <= 2e-9 / 2 ** 10
+    if seed[0] > 0.123e-9:
+        assert (-1e-9, False) in search.steps
+    else:
+        assert (seed[0], False) in search.steps and (seed[1], False) in search.steps
+
+
+@pytest.mark.parametrize("limit, says", [(1.001e-9, "fails at 1000 ps, its upper end"),
+                                         (-1.001e-9, "works at -1000 ps, its lower end")],
+                         ids=["above-the-upper-end", "below-the-lower-end"])
+def test_a_seeded_search_fails_on_a_limit_outside_its_interval(limit, says):
+    with pytest.raises(LatchError, match=f"does not bracket the limit.*{says}"):
+        seeded_to(limit, (-0.5e-9, 0.5e-9))
+
+
 def test_bisection_runs_the_upper_ends_first():
     seen = []
 

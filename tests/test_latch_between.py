@@ -1,4 +1,4 @@
-"""The latch's committed constraint tables against fresh searches between their index points."""
+"""The latch's committed constraint tables against fresh searches between the kit's index points."""
 
 from pathlib import Path
 
@@ -17,16 +17,25 @@ UNITS = Path(__file__).resolve().parents[1] / "liberty"
 
 
 @pytest.fixture(scope="module")
-def plain(tmp_path_factory):
+def data_arcs(tmp_path_factory):
+    """The D to Q arc of each netlist flavour, made only when a case asks for it."""
     found = kit.find_kit("sky130A")
     folder = tmp_path_factory.mktemp("between")
     shipped = kit.read_cell(found.liberty(CORNER), CELL, cache_dir=folder / "kit")
     header = kit.read_header(found.liberty(CORNER), cache_dir=folder / "kit")
-    path = netlist.plain(found, CELL, folder / "netlists")
     conditions = header["operating_conditions"]
-    setup = characterise.cell_setup(found, header, shipped, CELL, "plain", CORNER, path, "tt",
-                                    conditions["temperature"], conditions["voltage"])
-    return latch.make_arcs(setup, shipped)[0]
+    made = {}
+
+    def arc(flavour):
+        if flavour not in made:
+            path = (netlist.plain(found, CELL, folder / "plain") if flavour == "plain" else
+                    netlist.extracted(found, CELL, folder / "extracted", netlist.EXTRACTION))
+            setup = characterise.cell_setup(found, header, shipped, CELL, flavour, CORNER, path, "tt",
+                                            conditions["temperature"], conditions["voltage"])
+            made[flavour] = latch.make_arcs(setup, shipped)[0]
+        return made[flavour]
+
+    return arc
 
 
 def written_table(flavour, timing_type, table):
@@ -38,15 +47,21 @@ def written_table(flavour, timing_type, table):
             [[value * 1e-9 for value in row] for row in found["values"]])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the constraint tables hold the kit's 3 by 3 index alone, and the "
-                                       "plain hold of D rising gives 82.1 ps where the cell needs 98.0 ps")
-def test_plain_hold_of_d_rising_between_the_index_points(plain):
-    """SLEEP_B falling in 0.25 ns and D rising in 0.01 ns lies between the kit's index points 0.01 and 0.5 ns."""
-    related, constrained = 0.25e-9, 0.01e-9
-    search = Search("hold", "rise", related, constrained,
-                    *latch.search_interval(plain.latch, plain.setup.thresholds, related, constrained))
-    needed = latch.run_searches(plain, [search])[0]
-    written = interpolate(*written_table("plain", "hold_falling", "rise_constraint"), related, constrained)
+# Each case lies between the kit's index points 0.01 and 0.5 ns, where a table of the kit's 3 by 3 index
+# alone missed by 3 to 5 times the bound.
+@pytest.mark.parametrize("flavour, kind, edge, related, constrained", [
+    ("plain", "hold", "rise", 0.25e-9, 0.01e-9),
+    ("extracted", "hold", "fall", 0.25e-9, 0.01e-9),
+    ("plain", "setup", "rise", 0.01e-9, 0.25e-9),
+    ("plain", "setup", "fall", 0.25e-9, 0.01e-9),
+    ("extracted", "setup", "rise", 0.01e-9, 0.25e-9),
+], ids=["plain-hold-rise", "extracted-hold-fall", "plain-setup-rise", "plain-setup-fall", "extracted-setup-rise"])
+def test_a_fresh_search_between_the_index_points(data_arcs, flavour, kind, edge, related, constrained):
+    arc = data_arcs(flavour)
+    search = Search(kind, edge, related, constrained,
+                    *latch.search_interval(arc.latch, arc.setup.thresholds, related, constrained))
+    needed = latch.run_searches(arc, [search])[0]
+    written = interpolate(*written_table(flavour, f"{kind}_falling", f"{edge}_constraint"), related, constrained)
     miss = interpolation_error(written, needed, characterise.ARC_REL, characterise.ARC_ABS)
     assert miss <= 1.0, (f"the table gives {written * 1e12:.1f} ps where the cell needs {needed * 1e12:.1f} ps, "
                          f"{miss:.2f} of the 5% or 2 ps bound")

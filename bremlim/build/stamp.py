@@ -158,7 +158,7 @@ def inputs(unit, found, netlist_path, grid_path, strap_path=None, left_out=None)
     flavour, corner, cell = unit
     process = corner.split("_")[0]
     header, shipped = shipped_texts(found.liberty(corner), cell)
-    grid = grids.read(grid_path, ("nldm", "em") if flavour == "extracted" else ("nldm",))
+    grid = grids.read(grid_path, grids.sections_of(flavour))
     parts = {
         "unit": digest(" ".join(unit)),
         "netlist": digest(netlist.body(netlist_path)),
@@ -166,6 +166,7 @@ def inputs(unit, found, netlist_path, grid_path, strap_path=None, left_out=None)
         "kit cell": digest(shipped),
         "cell LEF": digest(found.lef.read_bytes()),
         "grid nldm": digest(json.dumps(grid_entry(grid, cell, "nldm"), sort_keys=True)),
+        "grid constraints": digest(json.dumps(grid_entry(grid, cell, "constraints"), sort_keys=True)),
         "ngspice": digest(spice.ngspice_version()),
     }
     for name, value in model_files(found, process).items():

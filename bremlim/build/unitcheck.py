@@ -32,7 +32,7 @@ def check_flavour(found, flavour, corner, root, pending_path, left_out, netlists
     """Problems of one flavour's units, each a line; an empty list when every stamp holds."""
     name = units.library_name(flavour, corner)
     grid_path = grids.library_grid(units.GRIDS, name)
-    grid = grids.read(grid_path, ("nldm", "em") if flavour == "extracted" else ("nldm",))
+    grid = grids.read(grid_path, grids.sections_of(flavour))
     folder = units.unit_folder(root, flavour, corner)
     absent = assemble.present_rows(pending_path, flavour, corner)
     problems = []

@@ -65,13 +65,16 @@ def em_column(column):
 
 
 def write_record(path, record, unit, value, kind):
-    """A record with each arc's points as a table at the records' precision, headed as generated."""
+    """A record with each arc's points, and a latch's searches, as a table at the records' precision, headed
+    as generated."""
     flavour, corner, cell = unit
     keep = em_column if kind == "EM" else None
     arcs = {label: dict(arc, points=records.table(arc["points"], keep)) for label, arc in record["arcs"].items()}
+    latch = {"latch": dict(record["latch"], searches=records.table(record["latch"]["searches"]))} \
+        if "latch" in record else {}
     text = records.dumps({"generated": f"{kind} record of the unit {flavour} {corner} {cell}, written by python -m "
                                       f"bremlim characterise; do not edit", "stamp": value,
-                          **dict(record, arcs=arcs)})
+                          **dict(record, arcs=arcs, **latch)})
     Path(path).write_text(text + "\n")
 
 
@@ -122,7 +125,7 @@ def characterise_units(*, cells, flavour, corner, out, command_line, kit_name=KI
     grid, sample = {}, set()
     if not refine:
         check_grid_file(grid_path, flavour, corner, named=grid_file is not None)
-        grid = grids.read(grid_path, ("nldm", "em") if flavour == "extracted" else ("nldm",))
+        grid = grids.read(grid_path, grids.sections_of(flavour))
         if midpoints == "all":
             sample = set(cells)
         else:
@@ -148,7 +151,7 @@ def characterise_units(*, cells, flavour, corner, out, command_line, kit_name=KI
         print(f"on the committed grid {grid_path}, midpoints ({midpoints}) checked on: {', '.join(checked) or 'none'}"
               + (f"; no midpoint checked on: {', '.join(unchecked)}" if unchecked else ""))
     models, arcs, stages = characterise.characterise(
-        setups, shipped, header, grid=None if refine else (grid["nldm"], grid_path), sample=sample)
+        setups, shipped, header, grid=None if refine else (grid, grid_path), sample=sample, every=midpoints == "all")
     for cell, model in models.items():
         model["area"] = kit.cell_area_from_lef(found, cell)
         attributes = shipped[cell].get("attributes", {})
@@ -167,6 +170,9 @@ def characterise_units(*, cells, flavour, corner, out, command_line, kit_name=KI
         sections = {"nldm": {"inputs": {setup.cell: characterise.grid_key(setup) for setup in setups},
                              "arcs": {arc.label: {"slews_s": arc.slews, "loads_f": arc.loads}
                                       for cell_arcs in arcs.values() for arc in cell_arcs}}}
+        latches = [arc for cell_arcs in arcs.values() for arc in cell_arcs if arc.constraints]
+        sections["constraints"] = {"inputs": {arc.setup.cell: characterise.grid_key(arc.setup) for arc in latches},
+                                   "arcs": {table.label: table.axes() for arc in latches for table in arc.constraints}}
         if em_section is not None:
             sections["em"] = em_section
         grids.write(grid_path, "make refine", grids.merged(grid_path, sections, cells))
@@ -206,20 +212,23 @@ def characterise_units(*, cells, flavour, corner, out, command_line, kit_name=KI
     print(f"wrote {len(setups)} units to {folder}")
     for arc_list in arcs.values():
         for arc in arc_list:
-            grid = f"{len(arc.slews)}x{len(arc.loads)}"
-            if not (refine or arc.setup.cell in sample):
-                worst = "no midpoint checked"
-            elif arc.misses:
-                worst = f"worst midpoint miss {arc.misses[0][0]:.2f} of the bound"
-            else:
-                worst = "no midpoint miss"
-            print(f"  {arc.label}: grid {grid}, {worst}")
+            checked = refine or arc.setup.cell in sample
+            print(f"  {arc.label}: grid {len(arc.slews)}x{len(arc.loads)}, {midpoint_words(checked, arc.misses)}")
+            for table in arc.constraints:
+                shape = f"{len(table.related)}" if table.pulse else f"{len(table.related)}x{len(table.constrained)}"
+                print(f"  {table.label}: grid {shape}, {midpoint_words(checked, table.misses)}")
     for row in stages:
         print(f"  step {row['step']}: decks {row['decks']} ({row['cached']} from the cache), grid points "
               f"{row['points']}, ngspice CPU {row['cpu_s']:.1f} s, wall {row['wall_s']:.1f} s")
     print(f"decks {stats['decks']} ({stats['cached']} from the cache), grid points {stats['points']}, "
           f"ngspice CPU {stats['cpu_s']:.1f} s, wall {wall:.1f} s")
     return 0
+
+
+def midpoint_words(checked, misses):
+    if not checked:
+        return "no midpoint checked"
+    return f"worst midpoint miss {misses[0][0]:.2f} of the bound" if misses else "no midpoint miss"
 
 
 def electromigration(found, header, shipped, setups, arcs, models, stages, grid, sample, *, corner, left_out,

@@ -1,6 +1,7 @@
 """Report of the latch's constraints, pulse width and stored-state leakage against the kit's tables."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -43,6 +44,8 @@ def written(path, cell=CELL):
                     if table.group_name.endswith("_constraint"):
                         found[(kind, table.group_name)] = [_floats(row) for row in table["values"]] \
                             if isinstance(table["values"], list) else [_floats(table["values"])]
+                        found[("index", kind, table.group_name)] = [
+                            _floats(table[name][0]) for name in ("index_1", "index_2") if table[name] is not None]
         unit = library["leakage_power_unit"]
         if unit is None:
             raise KeyError("no leakage_power_unit")
@@ -89,14 +92,25 @@ def report(units, liberty_path, command, run):
     for kind, table in CONSTRAINTS:
         for row, related in enumerate(index):
             for column, constrained in enumerate(index):
-                values = [figures[(kind, table)][row][column] for figures in (kit_figures, *ours.values())]
+                values = [kit_figures[(kind, table)][row][column]] + \
+                    [at(figures, kind, table, related, constrained) for figures in ours.values()]
                 lines.append(f"| {kind} | {table.split('_')[0]} | {related:g} | {constrained:g} | " +
                              " | ".join(f"{value:.4f}" for value in values) + " |")
     lines += ["", "## Minimum pulse width of SLEEP_B high (ns)", "",
               "| SLEEP_B slew | Kit | Plain | Extracted |", "| --- | --- | --- | --- |"]
     for place, slew in enumerate(kit_figures[("index", "min_pulse_width")]):
-        values = [figures[("min_pulse_width", "rise_constraint")][0][place] for figures in (kit_figures, *ours.values())]
+        values = [kit_figures[("min_pulse_width", "rise_constraint")][0][place]] + \
+            [at(figures, "min_pulse_width", "rise_constraint", slew) for figures in ours.values()]
         lines.append(f"| {slew:g} | " + " | ".join(f"{value:.4f}" for value in values) + " |")
+    lines += ["", "## Constraint index", "",
+              "Each of our tables holds the kit's index points and the points that the midpoint refinement added "
+              "between them (note \"Characterisation\", section Grid). The figures above are ours at the kit's "
+              "points.", "",
+              "| Group | Netlist | SLEEP_B slews (ns) | D slews (ns) |", "| --- | --- | --- | --- |"]
+    for kind in ("setup_falling", "hold_falling", "min_pulse_width"):
+        for flavour, figures in ours.items():
+            axes = figures[("index", kind, "rise_constraint")]
+            lines.append(f"| {kind} | {flavour} | {_axis(axes[0])} | {_axis(axes[1]) if len(axes) > 1 else ''} |")
     lines += ["", "## Leakage of each stored state", "",
               "Ours is the power of every supply after the state has been written and held for 1 ms, at the same "
               "gmin as signoff's runs. The VPWR column gives that supply's current alone.", "",
@@ -117,6 +131,28 @@ def report(units, liberty_path, command, run):
                   f"{vpwr_ratio[1]:.2f} (extracted). Most of our figure is the current of the well ties (VPB) "
                   "through gmin, which is the same in both states.", ""]
     return "\n".join(lines)
+
+
+def at(figures, kind, table, related, constrained=None):
+    """Our figure at one index point, found by its slews, which every refined index keeps."""
+    axes = figures[("index", kind, table)]
+    try:
+        row = _place(axes[0], related)
+        column = _place(axes[1], constrained) if constrained is not None else row
+        return figures[(kind, table)][row][column] if constrained is not None else figures[(kind, table)][0][row]
+    except (IndexError, ValueError) as error:
+        raise LatchReportError(f"{kind} {table}: {error}") from None
+
+
+def _place(axis, value):
+    for place, point in enumerate(axis):
+        if math.isclose(point, value, rel_tol=1e-6):
+            return place
+    raise ValueError(f"the index {axis} lacks the kit's point {value:g}")
+
+
+def _axis(values):
+    return ", ".join(f"{value:g}" for value in values)
 
 
 def _when(state):

@@ -86,3 +86,37 @@ def interpolation_error(predicted, measured, rel=0.05, abs_=2e-12):
     if bound == 0.0:
         raise ValueError("the allowed bound is zero")
     return abs(predicted - measured) / bound
+
+
+def neighbours(index, middle):
+    below = max(value for value in index if value < middle)
+    above = min(value for value in index if value > middle)
+    return below, above
+
+
+def checkpoints(first, second):
+    """Midpoints along the first axis at every point of the second, the reverse, and every cell's centre."""
+    first_mid, second_mid = midpoints(first), midpoints(second)
+    along_first = [(x1, x2) for x1 in first_mid for x2 in second]
+    along_second = [(x1, x2) for x1 in first for x2 in second_mid]
+    centres = [(x1, x2) for x1 in first_mid for x2 in second_mid]
+    return along_first, along_second, centres
+
+
+def additions(first, second, error, threshold):
+    """Points to add on each axis where a checkpoint's error passes threshold.
+
+    A centre that misses while neither of its axis midpoints asks for a point adds one on the axis whose
+    midpoints miss more.
+    """
+    along_first, along_second, centres = checkpoints(first, second)
+    add_first = {x1 for x1, x2 in along_first if error[(x1, x2)] > threshold}
+    add_second = {x2 for x1, x2 in along_second if error[(x1, x2)] > threshold}
+    for x1, x2 in centres:
+        if error[(x1, x2)] <= threshold or x1 in add_first or x2 in add_second:
+            continue
+        lower, upper = neighbours(first, x1), neighbours(second, x2)
+        first_side = max(error[(x1, upper[0])], error[(x1, upper[1])])
+        second_side = max(error[(lower[0], x2)], error[(lower[1], x2)])
+        (add_first if first_side >= second_side else add_second).add(x1 if first_side >= second_side else x2)
+    return sorted(add_first), sorted(add_second)

@@ -10,6 +10,14 @@ from ..sim import measure, records, spice
 from ..sim.table import interpolate
 from ..errors import BremlimError
 
+# the bound of linear interpolation between grid points
+ARC_REL = 0.05
+ARC_ABS = 2e-12
+# Refine at 60% of the arc bound, because signoff simulates each check point again with its own solver
+# settings and the two runs differ by up to about 1%.
+REFINE_SHARE = 0.6
+
+
 class CharacteriseError(BremlimError, RuntimeError):
     pass
 
@@ -53,6 +61,8 @@ class Arc:
     render: object = None
     measurer: object = None
     latch: object = None
+    # a latch data arc's setup, hold and pulse width tables
+    constraints: list = field(default_factory=list)
 
     @property
     def label(self):

@@ -7,23 +7,20 @@ from pathlib import Path
 import numpy as np
 
 from . import latch, logic
-from .arcs import (SETTLING_SPAN, SETTLING_STEP, STEADY_LEAKAGE_SPAN, STEADY_SPAN, Arc, CharacteriseError, Setup,
-                   arc_deck, arc_signals, capacitance_point, grid_points, measure_point, node, point_timing,
-                   reference_tables, render_arc, run_lines, settling_row, source_lines, supply_current, tail_energy)
+from .arcs import (ARC_ABS, ARC_REL, REFINE_SHARE, SETTLING_SPAN, SETTLING_STEP, STEADY_LEAKAGE_SPAN, STEADY_SPAN,
+                   Arc, CharacteriseError, Setup, arc_deck, arc_signals, capacitance_point, grid_points, measure_point,
+                   node, point_timing, reference_tables, render_arc, run_lines, settling_row, source_lines,
+                   supply_current, tail_energy)
 from ..inputs import grids, netlist
 from ..sim import measure, spice
-from ..sim.table import interpolate, interpolation_error, midpoints
+from ..sim.table import additions as axis_additions, checkpoints as axis_checkpoints, interpolate, interpolation_error, \
+    neighbours
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHUNK = 8
 EXTENSION_FACTOR = 1.5
 EXTENSION_STEPS = 8
 REFINEMENTS = 3
-# Refine at 60% of the 5% / 2 ps arc bound, because signoff simulates each check point again with its own
-# solver settings and the two runs differ by up to about 1%.
-REFINE_SHARE = 0.6
-ARC_REL = 0.05
-ARC_ABS = 2e-12
 POWER_TYPES = ("primary_power", "backup_power")
 
 
@@ -115,13 +112,8 @@ def extend_loads(loads, worst_slew, limit, factor=EXTENSION_FACTOR, steps=EXTENS
                             f"after {steps} load steps of {factor:g} times")
 
 
-
 def checkpoints(arc):
-    slew_mid, load_mid = midpoints(arc.slews), midpoints(arc.loads)
-    along_slew = [(slew, load) for slew in slew_mid for load in arc.loads]
-    along_load = [(slew, load) for slew in arc.slews for load in load_mid]
-    centres = [(slew, load) for slew in slew_mid for load in load_mid]
-    return along_slew, along_load, centres
+    return axis_checkpoints(arc.slews, arc.loads)
 
 
 def _point_error(arc, point):
@@ -144,28 +136,8 @@ def _refinement(arc):
 
 
 def additions(arc, error, threshold):
-    """Slews and loads to add where a midpoint's error passes threshold.
-
-    A centre that misses while neither of its axis midpoints asks for a point adds one on the axis whose
-    midpoints miss more.
-    """
-    along_slew, along_load, centres = checkpoints(arc)
-    add_slews = {slew for slew, load in along_slew if error[(slew, load)] > threshold}
-    add_loads = {load for slew, load in along_load if error[(slew, load)] > threshold}
-    for slew, load in centres:
-        if error[(slew, load)] <= threshold or slew in add_slews or load in add_loads:
-            continue
-        lower, upper = neighbours(arc.slews, slew), neighbours(arc.loads, load)
-        slew_side = max(error[(slew, upper[0])], error[(slew, upper[1])])
-        load_side = max(error[(lower[0], load)], error[(lower[1], load)])
-        (add_slews if slew_side >= load_side else add_loads).add(slew if slew_side >= load_side else load)
-    return sorted(add_slews), sorted(add_loads)
-
-
-def neighbours(index, middle):
-    below = max(value for value in index if value < middle)
-    above = min(value for value in index if value > middle)
-    return below, above
+    """Slews and loads to add where a midpoint's error passes threshold."""
+    return axis_additions(arc.slews, arc.loads, error, threshold)
 
 
 # cells
@@ -457,10 +429,12 @@ def cell_setup(kit, header, shipped, cell, flavour, corner, netlist_path, proces
                  rails=rails, templates=("arc.sp", "latch.sp") if "sequential" in shipped else ("arc.sp",))
 
 
-def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print):
+def characterise(setups, shipped_cells, header, grid=None, sample=(), every=False, log=print):
     """Characterise every cell; returns per-cell models, their arcs and the steps' run statistics.
 
-    grid is (section, path) of a committed grid file; without one every axis is extended and refined.
+    grid is (sections, path) of a committed grid file, its nldm and constraints sections read; without one
+    every axis is extended and refined. every checks every constraint midpoint of the sampled cells, not
+    the fixed few of a sample.
     """
     stages = Stages()
     stages.start("side states")
@@ -476,7 +450,7 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
     if grid is None:
         sweep(arcs, limit, stages, log=log)
     else:
-        committed(arcs, *grid, limit, sample, stages, log=log)
+        committed(arcs, grid[0]["nldm"], grid[1], limit, sample, stages, log=log)
     stages.start("falling edges from the steady state")
     falling_first_energy(arcs)
     stages.start("input power and leakage")
@@ -515,7 +489,9 @@ def characterise(setups, shipped_cells, header, grid=None, sample=(), log=print)
     rest = {}
     for setup in latches:
         stages.start("latch input power, leakage and constraints")
-        rest[setup.cell] = latch.characterise_rest(by_cell[setup.cell], log=log)
+        constraints = None if grid is None else (grid[0]["constraints"], grid[1], grid_key(setup))
+        rest[setup.cell] = latch.characterise_rest(by_cell[setup.cell], grid=constraints,
+                                                   sampled=setup.cell in sample, every=every, log=log)
         steady_power.update(rest[setup.cell]["steady_power"])
         leakage[setup.cell] = rest[setup.cell]["leakage"]
         tails[setup.cell] = tails.get(setup.cell, []) + rest[setup.cell]["settling"]

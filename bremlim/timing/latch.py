@@ -1,11 +1,16 @@
 """The isolation latch: write phases, the enable arc, constraint searches, pulse width and held-state leakage."""
 
+import math
+from bisect import bisect_right
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from . import arcs, logic
+from .arcs import ARC_ABS, ARC_REL, REFINE_SHARE
+from ..inputs import grids
 from ..sim import measure, spice
+from ..sim.table import additions, checkpoints, interpolate, interpolation_error, midpoints
 from ..errors import BremlimError
 
 # Q must lie within this share of the supply of its rail before a measured edge and where a run is judged.
@@ -27,9 +32,15 @@ LEAKAGE_STEP = 20e-6
 # the share of the hold after which each supply current must stay within STEADY_SHARE of its last value
 STEADY_FROM = 0.5
 STEADY_SHARE = 0.01
-# runs a deck in the searches, so that both workers have decks at every step
-SEARCH_CHUNK = 5
-CONSTRAINTS = ("setup", "hold")
+# runs a deck in the searches; loading the models costs about as much as one run
+SEARCH_CHUNK = 10
+GROUPS = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
+# Slews of a committed constraint index lie at least this far apart, so that each prints apart in ns at
+# the seven digits of the Liberty writer.
+MIN_SPACING = 1e-14
+# Setup and hold bend hard between the kit's first two slews and took four passes in both netlists, so
+# these tables may take more passes than the NLDM grid.
+CONSTRAINT_REFINEMENTS = 8
 
 
 class LatchError(BremlimError, RuntimeError):
@@ -327,7 +338,8 @@ def make_arcs(setup, shipped):
 @dataclass
 class Search:
     """A bisection for the least offset at which the cell works, between an end where it fails and one where
-    it works. edge is the data edge (setup and hold) or the value written by the pulse (rise writes 1)."""
+    it works. edge is the data edge (setup and hold) or the value written by the pulse (rise writes 1).
+    seed is a narrower bracket to try first, from the limits found around the point."""
     kind: str
     edge: str
     related_slew: float
@@ -336,6 +348,7 @@ class Search:
     high: float
     reference: float | None = None
     steps: list = field(default_factory=list)
+    seed: tuple | None = None
 
     @property
     def label(self):
@@ -343,25 +356,57 @@ class Search:
                 f"{self.constrained_slew * 1e9:g} ns")
 
 
-def bisect(searches, judge_all, steps=SEARCH_STEPS):
-    """Narrow every search step by step, all searches of a step in one batch.
+def _bracket_error(search, offset, works):
+    end = "lower" if works else "upper"
+    return LatchError(f"{search.label}: the search from {search.low * 1e12:.4g} ps to {search.high * 1e12:.4g} ps "
+                      f"does not bracket the limit (the cell {'works' if works else 'fails'} at "
+                      f"{offset * 1e12:.4g} ps, its {end} end)")
 
-    judge_all(searches, offsets) gives for each search whether the cell works at its offset. The first two
-    batches try the upper end and then the lower one (setup takes its reference delay at the upper end), and
-    a search whose interval does not bracket the limit fails the run.
+
+def bisect(searches, judge_all, steps=SEARCH_STEPS):
+    """Narrow every search until its interval is 2**steps times narrower than it began, all searches of a
+    step in one batch.
+
+    judge_all(searches, offsets) gives for each search whether the cell works at its offset. The first batch
+    tries every upper end, where setup takes its reference delay. A search then tries its lower end, or the
+    two ends of its seed, and the lower end after all where the seed's lower end works. A search whose
+    interval does not bracket the limit fails the run.
     """
-    highs = judge_all(searches, [search.high for search in searches])
-    lows = judge_all(searches, [search.low for search in searches])
-    for search, low, high in zip(searches, lows, highs):
-        search.steps += [(search.low, low), (search.high, high)]
-        if low or not high:
-            raise LatchError(f"{search.label}: the search from {search.low * 1e12:.4g} ps to "
-                             f"{search.high * 1e12:.4g} ps does not bracket the limit (the cell "
-                             f"{'works' if low else 'fails'} at {search.low * 1e12:.4g} ps and "
-                             f"{'works' if high else 'fails'} at {search.high * 1e12:.4g} ps)")
-    for _ in range(steps):
-        middles = [(search.low + search.high) / 2 for search in searches]
-        for search, middle, works in zip(searches, middles, judge_all(searches, middles)):
+    resolution = [(search.high - search.low) / 2 ** steps for search in searches]
+    lowest = [search.low for search in searches]
+    for search, works in zip(searches, judge_all(searches, [search.high for search in searches])):
+        if not works:
+            raise _bracket_error(search, search.high, False)
+        search.steps.append((search.high, True))
+    probes = [[end for end in search.seed or () if search.low < end < search.high] or [search.low]
+              for search in searches]
+    failed = [None] * len(searches)
+    while True:
+        batch = [number for number, queue in enumerate(probes) if queue]
+        if not batch:
+            break
+        offsets = [probes[number].pop(0) for number in batch]
+        for number, offset, works in zip(batch, offsets, judge_all([searches[number] for number in batch], offsets)):
+            search = searches[number]
+            search.steps.append((offset, works))
+            if works and offset == lowest[number]:
+                raise _bracket_error(search, offset, True)
+            if works:
+                search.high = min(search.high, offset)
+                probes[number] = [] if failed[number] is not None else [lowest[number]]
+            else:
+                failed[number] = offset if failed[number] is None else max(failed[number], offset)
+        for number in batch:
+            if not probes[number] and failed[number] is None:
+                probes[number] = [lowest[number]]
+    for search, low in zip(searches, failed):
+        search.low = low
+    halvings = [max(0, math.ceil(math.log2((search.high - search.low) / step) - 1e-6))
+                for search, step in zip(searches, resolution)]
+    for round_ in range(max(halvings, default=0)):
+        batch = [search for search, count in zip(searches, halvings) if count > round_]
+        middles = [(search.low + search.high) / 2 for search in batch]
+        for search, middle, works in zip(batch, middles, judge_all(batch, middles)):
             search.steps.append((middle, works))
             if works:
                 search.high = middle
@@ -449,23 +494,6 @@ def judge(arc, search, run, data):
     return delay <= (1 + latch.degrade) * search.reference, delay
 
 
-def constraint_searches(arc):
-    """Setup and hold of each data edge over the constraint index, and the pulse width writing each value."""
-    latch, thresholds = arc.latch, arc.setup.thresholds
-    searches = []
-    for kind in CONSTRAINTS:
-        for edge in ("rise", "fall"):
-            for related in latch.slews:
-                for constrained in latch.slews:
-                    low, high = search_interval(latch, thresholds, related, constrained)
-                    searches.append(Search(kind, edge, related, constrained, low, high))
-    for edge in ("rise", "fall"):
-        for related in latch.pulse_slews:
-            low, high = pulse_interval(thresholds, related)
-            searches.append(Search("pulse", edge, related, related, low, high))
-    return searches
-
-
 def run_searches(arc, searches, steps=SEARCH_STEPS):
     """Every search of a latch arc, with each step's runs of one kind in shared decks."""
 
@@ -481,29 +509,298 @@ def run_searches(arc, searches, steps=SEARCH_STEPS):
             records.update(zip(numbers, zip(runs[kind], data)))
         return [judge(arc, batch[number], *records[number])[0] for number in range(len(batch))]
 
-    return bisect(searches, judge_all, steps)
+    return bisect(searches, judge_all, steps) if searches else []
 
 
-def constraint_tables(arc, searches, time_unit):
-    """Liberty timing groups of the data pin and the enable from finished searches."""
-    latch = arc.latch
-    index = [slew / time_unit for slew in latch.slews]
-    found = {(search.kind, search.edge, search.related_slew, search.constrained_slew): search.high
-             for search in searches}
-    groups = {latch.data: [], latch.enable: []}
-    for kind in CONSTRAINTS:
-        tables = {}
+# constraint tables
+
+@dataclass
+class Table:
+    """The index of one constraint group and the searches made on and between its points.
+
+    Setup and hold have an enable (related) and a data (constrained) axis and a limit for each data edge.
+    The pulse width has the enable's slew alone, and a search for writing each value.
+    """
+    kind: str
+    label: str
+    related: list
+    constrained: list | None = None
+    searches: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+    @property
+    def pulse(self):
+        return self.constrained is None
+
+    def points(self):
+        if self.pulse:
+            return [(slew, slew) for slew in self.related]
+        return [(related, constrained) for related in self.related for constrained in self.constrained]
+
+    def checkpoints(self):
+        if self.pulse:
+            return [(slew, slew) for slew in midpoints(self.related)]
+        return sum(checkpoints(self.related, self.constrained), [])
+
+    def axes(self):
+        return {"related_s": self.related, **({} if self.pulse else {"constrained_s": self.constrained})}
+
+
+def kit_tables(cell, latch):
+    """Setup, hold and pulse width on the shipped constraint index."""
+    return [Table("setup", f"{cell} {latch.data} {GROUPS['setup']}", list(latch.slews), list(latch.slews)),
+            Table("hold", f"{cell} {latch.data} {GROUPS['hold']}", list(latch.slews), list(latch.slews)),
+            Table("pulse", f"{cell} {latch.enable} {GROUPS['pulse']}", list(latch.pulse_slews))]
+
+
+def committed_tables(cell, latch, grid, path, key):
+    """The tables on the committed index; stops where an entry is missing or lacks a shipped point."""
+    tables = kit_tables(cell, latch)
+    for table in tables:
+        related, constrained = grids.constraint_axes(grid, table.label, cell, key, path)
+        if (constrained is None) != table.pulse:
+            raise grids.GridError(f"{table.label}: {path} gives it the wrong number of axes; run {grids.REFINE}")
+        if not (grids.contains(related, table.related) and
+                (table.pulse or grids.contains(constrained, table.constrained))):
+            raise grids.GridError(f"{table.label}: {path} lacks points of the shipped index; run {grids.REFINE}")
+        for axis, shipped in ((related, table.related), (constrained, table.constrained)):
+            if axis is None:
+                continue
+            if axis[0] < shipped[0] * (1 - 1e-9) or axis[-1] > shipped[-1] * (1 + 1e-9):
+                raise grids.GridError(f"{table.label}: {path} gives a slew outside the shipped index; "
+                                      f"run {grids.REFINE}")
+            if min(high - low for low, high in zip(axis, axis[1:])) < MIN_SPACING:
+                raise grids.GridError(f"{table.label}: {path} gives two slews closer than "
+                                      f"{MIN_SPACING * 1e12:g} ps; run {grids.REFINE}")
+        table.related, table.constrained = related, constrained
+    return tables
+
+
+def search_tables(arc, wanted, steps=SEARCH_STEPS):
+    """Search both edges at every (table, points, base) of wanted that has not been searched yet, in one batch.
+
+    base is None, or the (related, constrained) axes of searched points around them that seed each search.
+    """
+    latch, thresholds = arc.latch, arc.setup.thresholds
+    searches = []
+    for table, points, base in wanted:
         for edge in ("rise", "fall"):
-            tables[f"{edge}_constraint"] = [[found[(kind, edge, related, constrained)] / time_unit
-                                             for constrained in latch.slews] for related in latch.slews]
-        groups[latch.data].append({"related_pin": latch.enable, "timing_type": f"{kind}_falling",
-                                   "index_1": index, "index_2": index, "tables": tables})
-    widths = [pulse_width(found[("pulse", "rise", slew, slew)], found[("pulse", "fall", slew, slew)], slew,
-                          arc.setup.thresholds) / time_unit for slew in latch.pulse_slews]
-    groups[latch.enable].append({"related_pin": latch.enable, "related_output_pin": latch.output,
-                                 "timing_type": "min_pulse_width",
-                                 "index_1": [slew / time_unit for slew in latch.pulse_slews],
-                                 "tables": {"rise_constraint": widths}})
+            for point in points:
+                if (edge, *point) in table.searches:
+                    continue
+                interval = (pulse_interval(thresholds, point[0]) if table.pulse else
+                            search_interval(latch, thresholds, *point))
+                search = Search(table.kind, edge, *point, *interval,
+                                seed=None if base is None else seed(table, edge, point, *base))
+                table.searches[(edge, *point)] = search
+                searches.append(search)
+    run_searches(arc, searches, steps)
+
+
+# A search between searched points first tries the value that linear interpolation of them gives, give or
+# take SEED_FLOOR and SEED_SHARE of the spread of the points it weighs. In the refinement that wrote the
+# committed grid files, setup and hold missed that value by up to 0.21 of the spread (19 ps at 0.255 ns of
+# SLEEP_B and 0.01 ns of D, plain), and 11 of the 3,464 seeded searches of both netlists, most of them of
+# the pulse width, fell back to their interval.
+SEED_FLOOR = 5e-12
+SEED_SHARE = 0.1
+
+
+def seed(table, edge, point, related, constrained):
+    """A bracket around the limit at point that the searched limits on the related and constrained axes give.
+
+    The spread is that of the searched points the interpolation weighs, so a point on a line of the grid
+    takes the two on that line."""
+    if table.pulse:
+        values = {(slew,): table.searches[(edge, slew, slew)].high for slew in related}
+        predicted = float(np.interp(point[0], related, [values[(slew,)] for slew in related]))
+        corners = [values[(slew,)] for slew in _around(related, point[0])]
+    else:
+        values = [[table.searches[(edge, first, second)].high for second in constrained] for first in related]
+        predicted = interpolate(related, constrained, values, *point)
+        corners = [values[related.index(first)][constrained.index(second)]
+                   for first in _around(related, point[0]) for second in _around(constrained, point[1])]
+    margin = SEED_FLOOR + SEED_SHARE * (max(corners) - min(corners))
+    return predicted - margin, predicted + margin
+
+
+def _around(axis, value):
+    """The axis points that linear interpolation at value weighs: the one it lies on, or the two beside it."""
+    for point in axis:
+        if math.isclose(point, value, rel_tol=1e-9):
+            return [point]
+    place = min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return axis[place:place + 2]
+
+
+def levels(axis, kit):
+    """The refinement pass that put each slew of an axis there: 0 for the kit's, and k + 1 for the midpoint of
+    two neighbours of earlier passes. A slew that no pass would give takes the pass after the last."""
+    if len(set(axis)) != len(axis):
+        raise LatchError(f"the axis {axis} repeats a slew")
+    found = {value: 0 for value in axis if grids.contains(kit, [value])}
+    passes = 0
+    while len(found) < len(axis):
+        known = sorted(found)
+        middles = [(low + high) / 2 for low, high in zip(known, known[1:])]
+        added = [value for value in axis if value not in found and grids.contains(middles, [value])]
+        passes += 1
+        for value in added or [value for value in axis if value not in found]:
+            found[value] = passes
+    return [found[value] for value in axis]
+
+
+def level_order(table, latch):
+    """The table's points pass by pass, each with the axes of the earlier passes' points that seed them."""
+    related = dict(zip(table.related, levels(table.related, latch.pulse_slews if table.pulse else latch.slews)))
+    constrained = ({} if table.pulse else
+                   dict(zip(table.constrained, levels(table.constrained, latch.slews))))
+
+    def level(point):
+        return related[point[0]] if table.pulse else max(related[point[0]], constrained[point[1]])
+
+    order = []
+    for number in range(max(map(level, table.points())) + 1):
+        points = [point for point in table.points() if level(point) == number]
+        base = None if number == 0 else (
+            [value for value in table.related if related[value] < number],
+            None if table.pulse else [value for value in table.constrained if constrained[value] < number])
+        order.append((points, base))
+    return order
+
+
+def table_value(table, edge, point, thresholds):
+    """The written figure at a searched point: the limit of a data edge, or the pulse width."""
+    if table.pulse:
+        return pulse_width(table.searches[("rise", *point)].high, table.searches[("fall", *point)].high, point[0],
+                           thresholds)
+    return table.searches[(edge, *point)].high
+
+
+def table_errors(table, thresholds, points=None):
+    """Each checkpoint's miss of linear interpolation over the arc bound, the worse of the two edges; points
+    limits them to some of the checkpoints."""
+    errors = {}
+    for edge in ("width",) if table.pulse else ("rise", "fall"):
+        if table.pulse:
+            values = [table_value(table, edge, point, thresholds) for point in table.points()]
+        else:
+            values = [[table_value(table, edge, (related, constrained), thresholds)
+                       for constrained in table.constrained] for related in table.related]
+        for point in table.checkpoints() if points is None else points:
+            predicted = (float(np.interp(point[0], table.related, values)) if table.pulse else
+                         interpolate(table.related, table.constrained, values, *point))
+            miss = interpolation_error(predicted, table_value(table, edge, point, thresholds), ARC_REL, ARC_ABS)
+            errors[point] = max(errors.get(point, 0.0), miss)
+    table.misses = sorted(((value, point) for point, value in errors.items() if value > 1.0), reverse=True)
+    return errors
+
+
+def table_additions(table, errors, threshold, thresholds):
+    """Related and constrained slews to add where a checkpoint's error passes threshold, and for the pulse
+    width the slews where its ramp starts to bind."""
+    if table.pulse:
+        middles = {slew for slew, _ in table.checkpoints() if errors[(slew, slew)] > threshold}
+        return sorted(middles | set(floor_crossings(table, thresholds))), []
+    return additions(table.related, table.constrained, errors, threshold)
+
+
+# The pulse width is the larger of the searched width and the ramp's own length, so it has a corner where
+# they cross, which midpoints find only after many passes and may straddle. The crossing is added to the
+# axis instead, from linear interpolation of the searched width less the ramp, unless it lies within
+# CROSSING_SHARE of an interval's length from either end.
+CROSSING_SHARE = 0.05
+
+
+def floor_crossings(table, thresholds):
+    """The slews between searched points where the pulse width's binding term changes."""
+    def above_floor(slew):
+        searched = max(table.searches[(edge, slew, slew)].high for edge in ("rise", "fall"))
+        return searched - max(measure.ramp_duration(slew, thresholds, rising) for rising in (True, False))
+
+    found = []
+    for low, high in zip(table.related, table.related[1:]):
+        below, above = above_floor(low), above_floor(high)
+        if below * above >= 0:
+            continue
+        crossing = low + (high - low) * below / (below - above)
+        if CROSSING_SHARE * (high - low) < crossing - low and CROSSING_SHARE * (high - low) < high - crossing:
+            found.append(crossing)
+    return found
+
+
+def refine_tables(arc, tables, passes=CONSTRAINT_REFINEMENTS, log=print):
+    """Search the tables and their checkpoints, and add points where interpolation misses, pass by pass."""
+    thresholds = arc.setup.thresholds
+    search_tables(arc, [(table, table.points(), None) for table in tables])
+    for attempt in range(passes + 1):
+        search_tables(arc, [(table, table.checkpoints(), (table.related, table.constrained)) for table in tables])
+        growing = False
+        for table in tables:
+            related, constrained = table_additions(table, table_errors(table, thresholds), REFINE_SHARE,
+                                                   thresholds)
+            if attempt == passes or not (related or constrained):
+                continue
+            table.related = sorted(table.related + related)
+            if constrained:
+                table.constrained = sorted(table.constrained + constrained)
+            growing = True
+            log(f"  {table.label}: pass {attempt + 1} adds {len(related)} related and {len(constrained)} "
+                f"constrained slews")
+        if not growing:
+            break
+        search_tables(arc, [(table, table.points(), None) for table in tables])
+
+
+def sample_checkpoints(table):
+    """The checkpoints a sampled build runs: the centres of the corner cells, or the pulse's end intervals."""
+    if table.pulse:
+        return list(dict.fromkeys([table.checkpoints()[0], table.checkpoints()[-1]]))
+    related, constrained = midpoints(table.related), midpoints(table.constrained)
+    return list(dict.fromkeys((first, second) for first in (related[0], related[-1])
+                              for second in (constrained[0], constrained[-1])))
+
+
+def check_tables(arc, tables, sampled, every=False, log=print):
+    """Search the committed tables pass by pass, each pass seeded by the earlier ones. Where sampled, the
+    corner cells' checkpoints (every checkpoint where every is set) must meet the arc bound."""
+    orders = [level_order(table, arc.latch) for table in tables]
+    for number in range(max(len(order) for order in orders)):
+        search_tables(arc, [(table, *order[number]) for table, order in zip(tables, orders) if number < len(order)])
+    if not sampled:
+        return
+    chosen = {table.label: table.checkpoints() if every else sample_checkpoints(table) for table in tables}
+    search_tables(arc, [(table, chosen[table.label], (table.related, table.constrained)) for table in tables])
+    for table in tables:
+        table_errors(table, arc.setup.thresholds, chosen[table.label])
+        log(f"  {table.label}: {len(chosen[table.label])} midpoints checked, {len(table.misses)} past the bound")
+    missed = [table for table in tables if table.misses]
+    if missed:
+        raise LatchError(
+            "sampled constraint midpoints miss the 5% or 2 ps bound of linear interpolation (run make refine): " +
+            ", ".join(f"{table.label} {table.misses[0][0]:.2f} of the bound at " + (
+                f"slew {table.misses[0][1][0]:.4g} s" if table.pulse else
+                f"slews {table.misses[0][1][0]:.4g} s and {table.misses[0][1][1]:.4g} s") for table in missed))
+
+
+def constraint_tables(arc, tables, time_unit):
+    """Liberty timing groups of the data pin and the enable from searched tables."""
+    latch, thresholds = arc.latch, arc.setup.thresholds
+    groups = {latch.data: [], latch.enable: []}
+    for table in tables:
+        related = [slew / time_unit for slew in table.related]
+        if table.pulse:
+            widths = [table_value(table, "width", point, thresholds) / time_unit for point in table.points()]
+            groups[latch.enable].append({"related_pin": latch.enable, "related_output_pin": latch.output,
+                                         "timing_type": GROUPS[table.kind], "index_1": related,
+                                         "tables": {"rise_constraint": widths}})
+            continue
+        values = {f"{edge}_constraint": [[table_value(table, edge, (slew, constrained), thresholds) / time_unit
+                                          for constrained in table.constrained] for slew in table.related]
+                  for edge in ("rise", "fall")}
+        groups[latch.data].append({"related_pin": latch.enable, "timing_type": GROUPS[table.kind],
+                                   "index_1": related, "index_2": [slew / time_unit for slew in table.constrained],
+                                   "tables": values})
     return groups
 
 
@@ -703,11 +1000,12 @@ def settling_runs(arc, enable_arc, energy_runs):
 
 # the whole cell
 
-def characterise_rest(cell_arcs, log=print):
+def characterise_rest(cell_arcs, grid=None, sampled=False, every=False, log=print):
     """Input pins with Q held, stored-state leakage and every constraint search of a latch cell's arcs.
 
-    Returns the input power, capacitance and leakage figures in the form characterise.assemble takes, the
-    finished searches, and each stored state's supply currents.
+    grid is (section, path, key) of the committed constraint grid; without one the tables are refined from
+    the shipped index. The tables go on the data arc's constraints. Returns the input power, capacitance
+    and leakage figures in the form characterise.assemble takes, and each stored state's supply currents.
     """
     arc = next(arc for arc in cell_arcs if arc.timing_type == "combinational")
     setup, latch = arc.setup, arc.latch
@@ -760,19 +1058,28 @@ def characterise_rest(cell_arcs, log=print):
         leakage.append((run.marks["state"], leakage_power(arc, run, data)))
         currents.append({"state": run.marks["state"], "supply_a": leakage_currents(arc, run, data)})
 
-    searches = constraint_searches(arc)
-    log(f"  {arc.setup.cell}: {len(searches)} constraint searches of {SEARCH_STEPS} steps")
-    run_searches(arc, searches)
-    return {"steady_power": steady_power, "capacitance": capacitance, "leakage": leakage, "searches": searches,
-            "currents": currents, "settling": settling}
+    if grid is None:
+        arc.constraints = kit_tables(setup.cell, latch)
+        refine_tables(arc, arc.constraints, log=log)
+    else:
+        arc.constraints = committed_tables(setup.cell, latch, *grid)
+        check_tables(arc, arc.constraints, sampled, every, log=log)
+    searched = [search for table in arc.constraints for search in table.searches.values()]
+    seeded = [search for search in searched if search.seed]
+    outside = [search for search in seeded if not search.seed[0] <= search.low < search.high <= search.seed[1]]
+    log(f"  {setup.cell}: {len(searched)} constraint searches, {len(seeded)} of them seeded, {len(outside)} of "
+        f"those ending outside their seed, {sum(len(search.steps) for search in searched)} runs")
+    return {"steady_power": steady_power, "capacitance": capacitance, "leakage": leakage, "currents": currents,
+            "settling": settling}
 
 
 def finish(model, cell_arcs, rest, time_unit):
     """The latch group, the constraint groups and the searches' record added to an assembled model."""
     arc = next(arc for arc in cell_arcs if arc.timing_type == "combinational")
     latch = arc.latch
-    searches = rest["searches"]
-    for pin, groups in constraint_tables(arc, searches, time_unit).items():
+    searches = [table.searches[(edge, *point)] for table in arc.constraints for edge in ("rise", "fall")
+                for point in table.points()]
+    for pin, groups in constraint_tables(arc, arc.constraints, time_unit).items():
         model["pins"][pin].setdefault("timing", []).extend(groups)
     model["latch"] = {"names": list(latch.names), "enable": latch.enable, "data_in": latch.data}
     model["record"]["latch"] = {
