@@ -219,3 +219,33 @@ machine's memory and disks with it.
 That `make sample` (venv, the three sampled units with their midpoint checks on six ngspice workers, and
 the assembly) took 10 min 43 s, at most 0.6 GB in any one process, and left 3.5 GB under `build/`: 2.1 GB
 of run folders, 0.85 GB of run cache and 0.56 GB of venv.
+
+## The latch's refined constraint tables on eight and two cores
+
+Commit a0a9447 refines the latch's setup, hold and pulse-width tables between the kit's index points
+(note "Characterisation", section Grid). The extracted latch of the CI sample now searches the 273 grid
+points of its setup and hold tables (10 by 13 and 11 by 13) for both D edges and its 8 pulse slews for
+both written values, and the centres of each table's four corner cells, 582 searches and 6,026 runs
+where it ran 42 searches before. Both runs below are `.ci/run` on a clean clone of a0a9447 with CI=true,
+an empty HOME and `../shared` beside it, on this 8-core machine, one after the other. Both ended with
+exit 0, pytest at 1,096 passed and 9 xfailed, and both signoff runs SIGNOFF PASS. Step times on two
+cores are read from the log lines' seconds since the start, and on eight cores from the times of the
+files each step writes.
+
+| Step | 8 cores (min) | 2 cores, `taskset -c 0,1` (min) |
+| --- | --- | --- |
+| venv, pip, the peer harness and the peer comparison | 1.9 | 2.5 |
+| pytest | 2.3 (136 s) | 2.9 (173 s) |
+| stamps and the plain sample | 0.4 | 0.7 |
+| extracted sample | 7.8 (471 s) | 21.0 (1,261 s) |
+| of which the latch's input power, leakage and constraints | 5.4 (322 s) | 14.0 (838 s) |
+| signoff plain | 0.5 | 0.9 |
+| signoff extracted | 6.0 | 7.2 |
+| total | 19.0 (1,142 s) | 35.2 (2,113 s) |
+
+The latch's step took 1,620 s of ngspice CPU on eight cores and 1,440 s on two, for 714 decks. Both
+runs are shorter than those of b3a983a (22.9 and 45.5 minutes) although they do more work: on two cores
+the EM grid of the sample took 146 s against 355 s in the run of 9c5b258 with the same 174 decks, and
+pytest 173 s against 335 s. The runs do not show why the machine ran faster today, so the two days'
+figures are not compared step by step. On two cores the run is 25 minutes inside the bound of 60 and 5
+minutes over the goal of 30.
