@@ -264,18 +264,19 @@ written width is never less than the ramp. At 0.5 ns and 1.5 ns that floor is th
 
 Each constraint is a bisection for the least offset at which the cell works, at every point of the
 committed constraint index, which holds the kit's 3 related by 3 constrained slews (3 slews for the
-pulse) and the slews that refinement added between them (section Grid). The interval runs
-from minus to plus both ramps and 1 ns (from 0 to twice the ramp and 2 ns for the pulse). The far end
-is run first, so that setup has its reference delay. A search at a point of the kit's index then runs
-the near end and halves the interval 14 times, which leaves under 1 ps of the widest interval. A search
-at a point between searched ones is seeded instead. It first runs the two ends of a bracket around the
-value that linear interpolation of the searched points gives, 5 ps and a tenth of the spread of the
-surrounding cell's corners either side. Where the bracket misses the limit it falls back to the near end
-of the interval, and it halves until its interval is as narrow as an unseeded search's would be. The
-committed index is searched in the order of the refinement passes that made it, so each point is seeded
-from the points of earlier passes, and the midpoints from the whole table. A search whose interval does
-not bracket the limit stops the build, and the limit written is the working end. Every search's step runs together in shared decks of up to five runs,
-so the models load once per deck. Setup, hold and pulse are run at the smallest load of the D to Q grid.
+pulse) and the slews that refinement added between them (section Grid). The interval runs from minus to
+plus both ramps and 1 ns (from 0 to twice the ramp and 2 ns for the pulse). The far end is run first, so
+that setup has its reference delay. A search at a point of the kit's index then runs the near end and
+halves the interval 14 times, which leaves under 1 ps of the widest interval. A search at a point between
+searched ones is seeded instead. It first runs the two ends of a bracket around the value that linear
+interpolation of the searched points gives, 5 ps and a tenth of the spread of the points it interpolates
+between either side (the two on a line of the grid, or the four corners of a cell). Where the bracket
+misses the limit it falls back to the near end of the interval, and it halves until its interval is as
+narrow as an unseeded search's would be. The committed index is searched in the order of the refinement
+passes that made it, so each point is seeded from the points of earlier passes, and the midpoints from
+the whole table. A search whose interval does not bracket the limit stops the build, and the limit
+written is the working end. Every search's step runs together in shared decks of up to ten runs, so the
+models load once per deck. Setup, hold and pulse are run at the smallest load of the D to Q grid.
 
 The EM table, ``max_capacitance`` and the per-layer record of Q come from the D to Q arc, on the strap
 netlist as for the other cells, so the table's ``related_pin`` is D. At the fastest slew the two arcs

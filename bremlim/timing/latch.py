@@ -612,9 +612,9 @@ def seed(table, edge, point, related, constrained):
     The spread is that of the searched points the interpolation weighs, so a point on a line of the grid
     takes the two on that line."""
     if table.pulse:
-        values = {(slew,): table.searches[(edge, slew, slew)].high for slew in related}
-        predicted = float(np.interp(point[0], related, [values[(slew,)] for slew in related]))
-        corners = [values[(slew,)] for slew in _around(related, point[0])]
+        values = {slew: table.searches[(edge, slew, slew)].high for slew in related}
+        predicted = float(np.interp(point[0], related, list(values.values())))
+        corners = [values[slew] for slew in _around(related, point[0])]
     else:
         values = [[table.searches[(edge, first, second)].high for second in constrained] for first in related]
         predicted = interpolate(related, constrained, values, *point)
